@@ -1,0 +1,81 @@
+Biaxel whole channel, five photocurrents at high gain
+* ------------------------------------------------------------------------------
+* channel.spice
+* Whole channel with the sequencer in the loop
+* ------------------------------------------------------------------------------
+
+.include $ROOT/design/sequencer.spice
+.include $ROOT/design/channel.spice
+
+.model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
+
+* ---------------------------------------------------------------- supplies
+VDD   vdd   0 pwl(0 0 1u {vdd})
+VDDD  vddd  0 pwl(0 0 1u {vddd})
+IREF  vdd   iref dc 10u
+VREF  vref_source 0 0.5
+RREF  vref_source vref 100
+CREF  vref  0 100p
+
+* ---------------------------------------------------------------- logic inputs
+* The clock rises at 50.5 ns plus whole periods. RSTN rises just before the edge
+* at 2.05 us, which is therefore cycle 0 of the first frame.
+VCLK  clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+RCLK  clk_source clk 50
+CCLK  clk 0 20f
+VRSTN rstn 0 pwl(0 0 1.96u 0 1.961u {vddd})
+VRUN  run  0 pwl(0 0 1u {vddd})
+VLOW  low  0 0
+VHIGH high 0 pwl(0 0 1u {vddd})
+
+* ---------------------------------------------------------------- detector
+* Frames start at 2.05 us and last 12 us (20 reset cycles and NINT = 100). The
+* current moves at cycle 10, while the clamp holds the detector at VREF.
+CDET  det 0 100f
+RDET  det 0 1e15
+IPH   det 0 pwl(0 0 27.04u 0 27.05u 0.3n 39.04u 0.3n 39.05u 0.6n
++ 51.04u 0.6n 51.05u 0.9n 63.04u 0.9n 63.05u 1.2n)
+
+* ---------------------------------------------------------------- channel
+* GAIN low selects 10 fF. NINT = 100 (bits 6, 5 and 2).
+XCHAN vdd 0 vddd iref vref det clk rstn run low
++ low low low low low low low low low high high low low high low low
++ vout adc_sample channel
+
+* ---------------------------------------------------------------- ADC input
+XLS_ADC vdd 0 vddd adc_sample adc_switch adc_switchb lvlshift
+XADC_N  vout adc_switch  adc_cap 0   sg13_hv_nmos w=20u l=0.45u ng=4
+XADC_P  vout adc_switchb adc_cap vdd sg13_hv_pmos w=40u l=0.4u ng=8
+CADC    adc_cap 0 10p
+
+.control
+save v(vout) v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) i(vdd)
+tran 1n 76u 0 10n
+
+* ---------------------------------------------------------------- readings
+let current = vector(6)
+let current[0] = 0
+let current[1] = 0
+let current[2] = 0.3e-9
+let current[3] = 0.6e-9
+let current[4] = 0.9e-9
+let current[5] = 1.2e-9
+echo "tint = 10e-6" > readings.txt
+let k = 1
+while k <= 6
+  let t_sample = -1
+  meas tran t_sample when v(adc_sample)=0.5 fall=$&k
+  meas tran v_adc find v(adc_cap) at=$&t_sample
+  meas tran v_sho find v(xchan.sho) at=$&t_sample
+  let index = k - 1
+  let i_frame = current[index]
+  echo "frame $&k time = $&t_sample current = $&i_frame adc = $&v_adc sho = $&v_sho" >> readings.txt
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- supply current
+meas tran supply_avg avg i(vdd) from=62.05u to=74.05u
+let supply_ma = -1000 * supply_avg
+echo "supply_ma = $&supply_ma"
+.endc
+.end

@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# test_readings.py
+# Parsing of the channel deck's frame readings
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from biaxel import readings
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_parse_good_case():
+    data = readings.parse((CASES / "readings_good.txt").read_text(), 6, 12e-6)
+    assert data.tint == 10e-6
+    assert list(data.current) == [0, 0, 0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9]
+    assert data.adc[5] == pytest.approx(2.45)
+    assert data.sho[1] == pytest.approx(1.28)
+
+
+@pytest.mark.parametrize("name", [
+    "readings_missing_frame.txt",
+    "readings_failed_measure.txt",
+    "readings_garbled.txt",
+    "readings_no_tint.txt",
+    "readings_wrong_spacing.txt",
+])
+def test_parse_bad_case_fails(name):
+    with pytest.raises(ValueError):
+        readings.parse((CASES / name).read_text(), 6, 12e-6)
+
+
+def test_parse_empty_fails():
+    with pytest.raises(ValueError):
+        readings.parse("", 6, 12e-6)
