@@ -7,6 +7,7 @@ SIGNOFF_CONFIG := signoff/biaxel.toml
 BUILD          := build
 COSIM          := $(BUILD)/sequencer_cosim.so
 RTL            := rtl/sequencer_cosim.v rtl/sequencer.sv
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: build channel test signoff clean
 
@@ -25,10 +26,10 @@ channel: build
 
 test: build
 	python3 -m pytest -q tests
-	signoff run $(SIGNOFF_CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 signoff: build
-	signoff run $(SIGNOFF_CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -35,3 +35,24 @@ def test_parse_bad_case_fails(name):
 def test_parse_empty_fails():
     with pytest.raises(ValueError):
         readings.parse("", 6, 12e-6)
+
+
+def test_channel_post_prints_figures(tmp_path, monkeypatch, capsys):
+    from biaxel import channel_post
+
+    (tmp_path / "readings.txt").write_text((CASES / "readings_good.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert channel_post.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # Dark 1.30 V and 1.15 V more at 1.2 nA for 10 us: 1.15 / 75 k electrons.
+    assert float(printed["gain_uv_per_e"]) == pytest.approx(15.3, rel=0.01)
+    assert float(printed["dark_adc_v"]) == pytest.approx(1.30)
+
+
+def test_channel_post_fails_on_garbled_readings(tmp_path, monkeypatch):
+    from biaxel import channel_post
+
+    (tmp_path / "readings.txt").write_text((CASES / "readings_garbled.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        channel_post.main()

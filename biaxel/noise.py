@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# noise.py
+# Input-referred noise sum at high gain
+# ------------------------------------------------------------------------------
+
+import math
+import re
+
+BOLTZMANN       = 1.380649e-23
+ELECTRON_CHARGE = 1.602176634e-19
+KELVIN_OFFSET   = 273.15
+
+# Names the noise deck writes, one "name = value" a line, in SI units.
+DECK_VALUES = (
+    "cf",            # feedback capacitance at high gain
+    "c_island",      # detector island plus Cf, seen at DET at reset release
+    "vn_reset_det",  # DET in reset, integrated
+    "vn_az_inm",     # INM in auto-zero, integrated
+    "vn_int_hold",   # HOLD tracking OUT in integration, integrated
+    "vn_read_vout",  # VOUT in read, integrated
+    "read_gain",     # HOLD to VOUT
+    "leakage",       # DC current into DET in integration
+    "tint",          # integration time
+)
+
+
+def parse_deck_values(text):
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if not match:
+            raise ValueError(f"unreadable line: {line!r}")
+        name, number = match.groups()
+        if name not in DECK_VALUES:
+            raise ValueError(f"unknown value: {name}")
+        value = float(number)
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        values[name] = value
+    missing = [name for name in DECK_VALUES if name not in values]
+    if missing:
+        raise ValueError(f"missing values: {', '.join(missing)}")
+    for name in ("cf", "c_island", "read_gain", "tint"):
+        if values[name] <= 0:
+            raise ValueError(f"{name} must be positive")
+    for name in ("vn_reset_det", "vn_az_inm", "vn_int_hold", "vn_read_vout"):
+        if values[name] < 0:
+            raise ValueError(f"{name} must not be negative")
+    return values
+
+
+def ktc_electrons(capacitance, temp_c):
+    """rms charge of kT/C noise on a capacitance, in electrons."""
+    if capacitance <= 0:
+        raise ValueError("capacitance must be positive")
+    kelvin = temp_c + KELVIN_OFFSET
+    if kelvin <= 0:
+        raise ValueError("temperature below absolute zero")
+    return math.sqrt(BOLTZMANN * kelvin * capacitance) / ELECTRON_CHARGE
+
+
+def voltage_to_electrons(voltage, capacitance):
+    return voltage * capacitance / ELECTRON_CHARGE
+
+
+def shot_electrons(current, time):
+    return math.sqrt(abs(current) * time / ELECTRON_CHARGE)
+
+
+def terms(values, temp_c):
+    """Each term in electrons rms at the input, hard reset assumed."""
+    cf = values["cf"]
+    return {
+        "noise_reset_switch_e": ktc_electrons(values["c_island"], temp_c),
+        "noise_reset_ota_e": voltage_to_electrons(values["vn_reset_det"], values["c_island"]),
+        "noise_sample_e": voltage_to_electrons(values["vn_int_hold"], cf),
+        "noise_autozero_e": voltage_to_electrons(values["vn_az_inm"], cf),
+        "noise_read_e": voltage_to_electrons(values["vn_read_vout"] / values["read_gain"], cf),
+        "noise_leakage_e": shot_electrons(values["leakage"], values["tint"]),
+    }
+
+
+def total(term_values):
+    return math.sqrt(sum(value * value for value in term_values.values()))

@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------------
+# noise_post.py
+# Noise figures from the noise deck's values
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+from biaxel import noise
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    values = noise.parse_deck_values((run_dir / "noise_values.txt").read_text())
+    term_values = noise.terms(values, temp_c)
+
+    print("noise estimate: .noise plus sampled kT/C, hard reset assumed (taper not credited)")
+    for name, value in term_values.items():
+        print(f"{name} = {value:.4g}")
+    print(f"island_ff = {values['c_island'] * 1e15:.4g}")
+    print(f"cf_ff = {values['cf'] * 1e15:.4g}")
+    print(f"noise_e = {noise.total(term_values):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

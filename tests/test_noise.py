@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# test_noise.py
+# Known answers for the noise sum
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from biaxel import noise
+
+GOOD_VALUES = """\
+tint = 10e-6
+leakage = -1.6e-15
+cf = 1.0e-14
+c_island = 1.85e-13
+vn_int_hold = 1.0e-4
+vn_reset_det = 1.0e-4
+vn_az_inm = 2.0e-5
+read_gain = 0.5
+vn_read_vout = 1.0e-4
+"""
+
+
+def test_ktc_known_answer():
+    # kT at 85 C on 185 fF is 188.8 electrons rms.
+    assert noise.ktc_electrons(185e-15, 85.0) == pytest.approx(188.8, rel=1e-3)
+
+
+def test_ktc_scales_as_root_of_temperature_and_capacitance():
+    base = noise.ktc_electrons(100e-15, 27.0)
+    assert noise.ktc_electrons(400e-15, 27.0) == pytest.approx(2 * base)
+    assert noise.ktc_electrons(100e-15, 4 * 300.15 - 273.15) == pytest.approx(2 * base)
+
+
+def test_voltage_to_electrons_known_answer():
+    # 16 uV on 10 fF is one electron.
+    assert noise.voltage_to_electrons(16.02176634e-6, 10e-15) == pytest.approx(1.0)
+
+
+def test_shot_noise_known_answer_and_sign():
+    # 1.6 fA for 10 us is 0.1 electron on average, so 0.316 electron rms.
+    assert noise.shot_electrons(1.602176634e-15, 10e-6) == pytest.approx(math.sqrt(0.1))
+    assert noise.shot_electrons(-1.602176634e-15, 10e-6) == pytest.approx(math.sqrt(0.1))
+
+
+def test_terms_and_total():
+    values = noise.parse_deck_values(GOOD_VALUES)
+    terms = noise.terms(values, 85.0)
+    assert terms["noise_reset_switch_e"] == pytest.approx(188.8, rel=1e-3)
+    assert terms["noise_reset_ota_e"] == pytest.approx(1e-4 * 185e-15 / noise.ELECTRON_CHARGE)
+    assert terms["noise_sample_e"] == pytest.approx(1e-4 * 1e-14 / noise.ELECTRON_CHARGE)
+    # The read term is referred back through the read gain.
+    assert terms["noise_read_e"] == pytest.approx(2 * terms["noise_sample_e"])
+    total = noise.total(terms)
+    assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in terms.values())))
+    assert total > max(terms.values())
+
+
+def test_total_is_independent_of_order():
+    first = {"a": 3.0, "b": 4.0}
+    second = {"b": 4.0, "a": 3.0}
+    assert noise.total(first) == noise.total(second) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("broken", [
+    GOOD_VALUES.replace("cf = 1.0e-14\n", ""),
+    GOOD_VALUES.replace("cf = 1.0e-14", "cf = 1.0e-1x"),
+    GOOD_VALUES.replace("cf = 1.0e-14", "cf = -1.0e-14"),
+    GOOD_VALUES.replace("vn_az_inm = 2.0e-5", "vn_az_inm = nan"),
+    GOOD_VALUES + "stray line\n",
+    GOOD_VALUES + "unknown = 1\n",
+    "",
+])
+def test_broken_values_fail(broken):
+    with pytest.raises(ValueError):
+        noise.parse_deck_values(broken)
