@@ -1,0 +1,180 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst
+   Review findings of the Biaxel plan and their cover
+   ------------------------------------------------------------------------------
+
+==========================
+Biaxel design review table
+==========================
+
+1 Review of the plan
+====================
+
+The plan was reviewed twice by reading and hand calculation before any
+circuit was drawn. Each finding below names the failing case, its severity,
+the fix that was made (or the reason for none) and the bench or run that
+covers it. The benches named here are in ``benches/``. A cover marked as not
+built yet is listed in ``signoff/pending``.
+
+2 First review
+==============
+
+The first review found seven serious and eight minor faults. They are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Reset is the fastest integrator loop (feedback factor 0.95, 0.8 pF on
+       OUT), so phase margin falls to 36 to 55 degrees at tt and ss_cold.
+     - serious
+     - C_rl (2 pF) is switched onto OUT in auto-zero and reset, and through
+       low-gain integration. Five loop states are checked.
+     - ``ctia_loop`` prints each state's margin; row ctia_stability at every
+       corner.
+   * - R2
+     - The buffer's NMOS input pair cannot follow SHO down to its dark level
+       (1.09 to 1.33 V), so a dark read takes about 64 ns.
+     - serious
+     - Complementary input pairs in the buffer.
+     - ``buffer_step`` includes a step to the dark level; the dark frame of
+       ``channel`` (row function).
+   * - R3
+     - At ss, -40 C, 3.0 V with MIM at bcs, 1.33 V of swing takes SHO to the
+       follower's limit.
+     - serious
+     - The ss_cold corner takes cap = bcs, and the follower's current source
+       is wide with about 0.12 V of saturation voltage.
+     - ``channel`` at ss_cold (rows inl and function).
+   * - R4
+     - A hard reset freezes kT times the whole island plus Cf, not kT Cf.
+     - serious
+     - Tapered reset. The noise sum counts the island term until a seeded
+       transient-noise run shows the taper working.
+     - ``noise`` (rows noise and noise_stretch). The transient-noise run is
+       not built yet.
+   * - R5
+     - The OTA noise on DET frozen at reset release was missing from the
+       budget, and grows with a large input pair.
+     - serious
+     - Input capacitance at most 60 fF, C_rl on OUT in reset, and the term in
+       the noise sum.
+     - ``noise`` term noise_reset_ota_e.
+   * - R6
+     - The drawn core gives no way to break the loop or bias the
+       integration states.
+     - serious
+     - VREFA is a port of its own; integration states are biased through
+       noiseless resistors between DET, OUT and INM.
+     - ``ctia_loop`` and ``noise``.
+   * - R7
+     - The feedback factor in integration is 0.01 to 0.04, not 0.075, so the
+       integration-state OTA noise is larger.
+     - serious
+     - Input capacitance limit of R5 and a budget at 0.05.
+     - ``noise`` term noise_sample_e.
+   * - M1
+     - The strobe table broke its own falling-edge rule.
+     - minor
+     - Edge column in the timing table; integration runs from a rising edge
+       to a rising edge.
+     - Sequencer bench, not built yet.
+   * - M2
+     - ADC_SAMPLE fell on the edge that opens the read leg.
+     - minor
+     - Read falls half a cycle after ADC_SAMPLE.
+     - ``channel`` (row function).
+   * - M3
+     - The buffer's second pole ignored the output device's gate
+       capacitance.
+     - minor
+     - Budget at 80 MHz and 30 MHz, buffer current 1.1 mA.
+     - ``buffer_step`` and ``buffer_loop``.
+   * - M4
+     - The whole-channel run ended before the last reading.
+     - minor
+     - The run goes to 76 us.
+     - ``channel`` reads six frames; the CI time is recorded in the
+       datasheet.
+   * - M5
+     - A planted follower-well fault moves INL too little to be caught.
+     - minor
+     - The circuit faults are C0 at twice its size and the nulling resistor
+       shorted.
+     - Planted faults, not built yet.
+   * - M6
+     - At 3.6 V every rail-to-rail gate sees more than the 3.3 V VGS rating.
+     - minor
+     - None, because the supply range requires it. The datasheet states it as
+       a reliability condition.
+     - Datasheet section on operating conditions.
+   * - M7
+     - A 4 by 5 bank has no centre cell, so C0 and C1 cannot share a
+       centroid.
+     - minor
+     - C0 as two 5 fF halves and C1 as 38 halves.
+     - ``design/fb_bank.spice``; the layout is not built yet.
+   * - M8
+     - Every switch at 0.5 V is NMOS only, so nothing cancels its charge.
+     - minor
+     - S_az carries half-size dummies.
+     - ``autozero`` (row bias_error).
+
+3 Second review
+===============
+
+A second reading of the plan found four more cases. Each was checked with the
+shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Load fell at cycle 21 while the tapered reset switch still conducted
+       (it turns off 107 to 130 ns into the ramp), so C_rl left a loop at
+       unity feedback and the reset noise doubled.
+     - serious
+     - Load falls at cycle 24 in high gain, after the taper has ended at
+       every corner. For NINT of 4 or less load stays high through
+       integration, so NINT below 2 is still taken as 2.
+     - ``rtl/sequencer.sv``; ``reset`` runs the taper with the strobes of the
+       timing table.
+   * - S2
+     - In reset and integration C_az is the only path between DET and INM,
+       so the operating point of the loop and noise benches rails OUT.
+     - serious
+     - Noiseless resistors from OUT to INM, in series with a source that
+       sets the OUT level, and from DET to VREF. 1 Tohm proved too weak
+       against switch leakage, so the noise bench uses 1 Gohm, whose pole
+       lies far below the noise band.
+     - ``noise`` prints the operating point of OUT and INM; ``ctia_loop``.
+   * - S3
+     - The last frame before RUN falls was never read out, and the first
+       reset phase after RUN rises pulsed ADC_SAMPLE on a stale hold
+       voltage.
+     - serious
+     - The sequencer reads the last frame out before it parks, and
+       ADC_SAMPLE pulses only in a reset phase that follows an integration.
+     - ``rtl/sequencer.sv``; the check in the sequencer bench is not built
+       yet.
+   * - S4
+     - The level shifter was never run with slow transistors at 3.6 V and
+       VDDD at 1.08 V, where its cross-coupled PMOS is strongest.
+     - serious
+     - The shifter is sized for ss, -40 C, 3.6 V and 1.08 V, and that case
+       is a row of the project's configuration.
+     - ``lvlshift`` at every corner and at 3.6 V.
