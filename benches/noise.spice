@@ -58,8 +58,10 @@ echo "tint = 10e-6" > noise_values.txt
 op
 let out_int = v(out)
 let inm_int = v(inm)
+let det_int = v(det)
 echo "out_integration_v = $&out_int"
 echo "inm_integration_v = $&inm_int"
+echo "det_integration_v = $&det_int"
 let leakage = (v(det) - v(vref)) / 1e9
 echo "leakage = $&leakage" >> noise_values.txt
 
@@ -83,9 +85,12 @@ alterparam s_rst=1
 alterparam s_load=1
 alterparam v_set=0
 reset
-noise v(det) idet dec 10 16k 1g
+* The reset switch's own share of this noise is its kT/C, which the sum counts
+* already, so every device's share goes to a file for the sum to take it out.
+noise v(det) idet dec 10 16k 1g 1
 let vn_reset_det = onoise_total
 echo "vn_reset_det = $&vn_reset_det" >> noise_values.txt
+print all > reset_contributions.txt
 
 * ---------------------------------------------------------------- auto-zero
 alterparam s_rst=0

@@ -52,6 +52,39 @@ def parse_deck_values(text):
     return values
 
 
+DEVICE_SHARE = re.compile(r"^onoise_total_n\.(\S+)\.nsg13_\w*mos$")
+RESET_SWITCH = "xcore.xsrst"
+
+
+def switch_share(text, total, prefix=RESET_SWITCH):
+    """rms share of the devices under prefix in a per-device noise listing."""
+    listed_total = None
+    shares = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*(.+?)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise ValueError(f"unreadable line: {line!r}")
+        name, number = match.groups()
+        value = float(number)
+        if name == "onoise_total":
+            listed_total = value
+        device = DEVICE_SHARE.match(name)
+        if device and device.group(1).startswith(prefix):
+            shares.append(value)
+    if listed_total is None:
+        raise ValueError("the listing has no onoise_total")
+    if not math.isclose(listed_total, total, rel_tol=1e-4):
+        raise ValueError(f"the listing's total {listed_total} is not the deck's {total}")
+    if not shares:
+        raise ValueError(f"no device under {prefix} in the listing")
+    share = math.sqrt(sum(value * value for value in shares))
+    if share > total * (1 + 1e-6):
+        raise ValueError("the switch share exceeds the total")
+    return share
+
+
 def ktc_electrons(capacitance, temp_c):
     """rms charge of kT/C noise on a capacitance, in electrons."""
     if capacitance <= 0:
@@ -70,12 +103,13 @@ def shot_electrons(current, time):
     return math.sqrt(abs(current) * time / ELECTRON_CHARGE)
 
 
-def terms(values, temp_c):
+def terms(values, temp_c, reset_switch_share):
     """Each term in electrons rms at the input, hard reset assumed."""
     cf = values["cf"]
+    reset_rest = math.sqrt(max(values["vn_reset_det"] ** 2 - reset_switch_share ** 2, 0.0))
     return {
         "noise_reset_switch_e": ktc_electrons(values["c_island"], temp_c),
-        "noise_reset_ota_e": voltage_to_electrons(values["vn_reset_det"], values["c_island"]),
+        "noise_reset_ota_e": voltage_to_electrons(reset_rest, values["c_island"]),
         "noise_sample_e": voltage_to_electrons(values["vn_int_hold"], cf),
         "noise_autozero_e": voltage_to_electrons(values["vn_az_inm"], cf),
         "noise_read_e": voltage_to_electrons(values["vn_read_vout"] / values["read_gain"], cf),

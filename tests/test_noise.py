@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -44,11 +45,39 @@ def test_shot_noise_known_answer_and_sign():
     assert noise.shot_electrons(-1.602176634e-15, 10e-6) == pytest.approx(math.sqrt(0.1))
 
 
+CASES = Path(__file__).parent / "cases"
+
+
+def test_switch_share_known_answer():
+    # Per-device totals of 0.3 and 0.4 mV make 0.5 mV; components are not counted again.
+    listing = (CASES / "reset_contributions_good.txt").read_text()
+    assert noise.switch_share(listing, 5.0e-4) == pytest.approx(5.0e-4)
+
+
+def test_switch_share_in_either_order():
+    lines = (CASES / "reset_contributions_good.txt").read_text().splitlines()
+    assert noise.switch_share("\n".join(reversed(lines)), 5.0e-4) == pytest.approx(5.0e-4)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("xsrst", "xswitch"),
+    lambda text: text.replace("onoise_total = 5.0e-04\n", ""),
+    lambda text: text.replace("onoise_total = 5.0e-04", "onoise_total = 6.0e-04"),
+    lambda text: text.replace("xsrst2.nsg13_hv_nmos = 4.0e-04", "xsrst2.nsg13_hv_nmos = 4.0e-03"),
+    lambda text: text.replace("xsrst1.nsg13_hv_nmos = 3.0e-04", "xsrst1.nsg13_hv_nmos = 3.O-04"),
+])
+def test_switch_share_broken_listing_fails(edit):
+    listing = edit((CASES / "reset_contributions_good.txt").read_text())
+    with pytest.raises(ValueError):
+        noise.switch_share(listing, 5.0e-4)
+
+
 def test_terms_and_total():
     values = noise.parse_deck_values(GOOD_VALUES)
-    terms = noise.terms(values, 85.0)
+    terms = noise.terms(values, 85.0, 0.6e-4)
     assert terms["noise_reset_switch_e"] == pytest.approx(188.8, rel=1e-3)
-    assert terms["noise_reset_ota_e"] == pytest.approx(1e-4 * 185e-15 / noise.ELECTRON_CHARGE)
+    # 0.1 mV in all, of which the switch makes 0.06 mV, leaves 0.08 mV.
+    assert terms["noise_reset_ota_e"] == pytest.approx(0.8e-4 * 185e-15 / noise.ELECTRON_CHARGE)
     assert terms["noise_sample_e"] == pytest.approx(1e-4 * 1e-14 / noise.ELECTRON_CHARGE)
     # The read term is referred back through the read gain.
     assert terms["noise_read_e"] == pytest.approx(2 * terms["noise_sample_e"])
@@ -75,3 +104,9 @@ def test_total_is_independent_of_order():
 def test_broken_values_fail(broken):
     with pytest.raises(ValueError):
         noise.parse_deck_values(broken)
+
+
+def test_switch_share_stray_line_fails():
+    listing = (CASES / "reset_contributions_good.txt").read_text() + "stray line\n"
+    with pytest.raises(ValueError):
+        noise.switch_share(listing, 5.0e-4)
