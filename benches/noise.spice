@@ -6,7 +6,9 @@ Biaxel input-referred noise at high gain
 
 * ---------------------------------------------------------------- state
 * Strobe levels as fractions of VDD. The defaults are high-gain integration.
-.param s_rst=0 s_az=0 s_clp=0 s_load=0 s_smp=1 s_rd=0
+* The read leg stays closed in every state, because the buffer input has no DC
+* path while it is open, and the follower keeps the buffer out of the core's noise.
+.param s_rst=0 s_az=0 s_clp=0 s_load=0 s_smp=1 s_rd=1
 .param v_set=0.5 a_det=1 a_hold=0
 
 VDD   vdd   0 {vdd}
@@ -49,6 +51,10 @@ IHOLD hold 0 dc 0 ac {a_hold}
 RSET  out  nset 1e9 noisy=0
 VSET  nset inm  {v_set}
 RDC   det  vref 1e9 noisy=0
+
+* HOLD floats while sample is low, so it is held near the middle of the OUT range.
+RHOLD hold nhold 1e9 noisy=0
+VHOLD nhold 0 1.2
 
 .control
 set noaskquit
@@ -103,7 +109,6 @@ echo "vn_az_inm = $&vn_az_inm" >> noise_values.txt
 
 * ---------------------------------------------------------------- read
 alterparam s_smp=0
-alterparam s_rd=1
 alterparam a_det=0
 alterparam a_hold=1
 reset
