@@ -1,0 +1,80 @@
+buffer_step: read leg and buffer settling into the ADC sampling capacitor
+* ------------------------------------------------------------------------------
+* buffer_step.spice
+* Buffer settling after a read strobe
+* ------------------------------------------------------------------------------
+
+* supplies and bias
+VSUP    vdd     0       pwl(0 0 1u {vdd})
+VSUPD   vddd    0       pwl(0 0 1u {vddd})
+VMEAS   vdd     vddb    dc 0
+* The reference ramps with the supply, because 10 uA forced into the unpowered
+* bias chain stops the first time step.
+IREF    vdd     iref    pwl(0 0 1u 10u)
+XBIAS   vdd     0       iref    vdd     vdd     ib      bias
+
+* SHO from the follower
+* The follower runs at 10 uA in weak inversion, so its output is modelled as
+* 3.6 kohm from a stepped source. Levels change while the read leg is open.
+VSHO    level   0       pwl(0 1.4 2.7u 1.4 2.701u 2.6 3.7u 2.6 3.701u 1.4
++                           4.7u 1.4 4.701u 2.3 5.7u 2.3 5.701u 1.1)
+RSHO    level   sho     3.6k
+CSHO    sho     0       100f
+
+* read strobe and ADC sampling strobe, every 1 us from 2 us
+* Read stays closed for 500 ns so that each step has a settled final value.
+* The ADC switch opens 40 ns before read does, as in the frame.
+VREAD   readsrc 0       pulse(0 {vddd} 2u 1n 1n 499n 1u)
+RREAD   readsrc readin  1k
+XREADB  readlg  readin  vddd    0       sg13g2_buf_1
+XREADL  vdd     0       vddd    readlg  rd      rdb     lvlshift
+VADC    adcsrc  0       pulse(0 {vddd} 2u 1n 1n 459n 1u)
+RADC    adcsrc  adcin   1k
+XADCB   adclg   adcin   vddd    0       sg13g2_buf_1
+XADCL   vdd     0       vddd    adclg   sample  sampleb lvlshift
+
+* buffer
+XBUF    vddb    0       ib      sho     rd      rdb     vout    buffer
+
+* ADC sampling switch and capacitor
+XSWN    vout    sample  adc     0       sg13_hv_nmos w=20u l=0.45u ng=2
+XSWP    vout    sampleb adc     vdd     sg13_hv_pmos w=40u l=0.4u  ng=4
+CADC    adc     0       10p
+
+.control
+save vout adc sho rd i(vmeas) vdd
+tran 0.1n 6.5u 0 0.1n
+
+meas tran idd_a avg i(vmeas) from=2.6u to=2.9u
+let idd_ma = idd_a*1e3
+echo "idd_ma = $&idd_ma"
+
+* up, down and dark steps are the reads at 3, 4 and 6 us
+let half = vecmax(v(vdd))/2
+let reads = vector(3)
+let reads[0] = 2.95e-6
+let reads[1] = 3.95e-6
+let reads[2] = 5.95e-6
+let settle = vector(3)
+let index = 0
+dowhile index < 3
+  let window = reads[index]
+  meas tran start when v(rd)=$&half rise=1 td=$&window
+  let stop = start + 430e-9
+  meas tran final find v(adc) at=$&stop
+  let late = (abs(v(adc) - final) gt 1e-3) * (time ge start) * (time le stop)
+  let settle[index] = (vecmax(late*time) - start)*1e9
+  let index = index + 1
+end
+
+let settle_up_ns = settle[0]
+let settle_down_ns = settle[1]
+let settle_dark_ns = settle[2]
+let settle_ns = vecmax(settle)
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
+echo "settle_dark_ns = $&settle_dark_ns"
+echo "settle_ns = $&settle_ns"
+.endc
+
+.end
