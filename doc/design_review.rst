@@ -125,7 +125,9 @@ in the following table.
    * - M8
      - Every switch at 0.5 V is NMOS only, so nothing cancels its charge.
      - minor
-     - S_az carries half-size dummies.
+     - S_az carries a dummy of 0.9 times its size. A half-size dummy left
+       2.4 to 4.4 mV, because the T-switch sends about 90% of its channel
+       charge to INM.
      - ``autozero`` (row bias_error).
 
 3 Second review

@@ -23,7 +23,29 @@ clock and a programmable integration count.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic, each the worst over the four
+locked corners (tt, ss_cold, ss_hot, ff_hot) unless the row names one corner.
+Each was printed by `signoff sim signoff/biaxel.toml BENCH --corner CORNER`.
+The datasheet (`doc/datasheet.rst`) gives every corner.
+
+| Row | Limit | Figure | Corner | Netlist | Bench |
+|---|---|---|---|---|---|
+| inl | at most 1 % | 0.068 % | ff_hot | schematic | channel |
+| function | at most 2 % | 0.20 % | ss_hot | schematic | channel |
+| function_typ | 12.8 to 17.6 uV/e- | 15.67 uV/e- | tt | schematic | channel |
+| supply_current | at most 1.7 mA | 1.19 mA | tt | schematic | channel |
+| buffer_settle | at most 60 ns | 58.0 ns | ss_hot | schematic | buffer_step |
+| buffer_stability | at least 60 deg | 62.3 deg | ff_hot | schematic | buffer_loop |
+| ctia_stability | at least 60 deg | 81.2 deg | ss_cold | schematic | ctia_loop |
+| detector_settle | at most 1.0 us | 0.53 us | ss_hot | schematic | reset |
+| bias_error | within 2 mV, mean and 3 sigma | -0.18 to +0.20 mV | tt, 30 samples | schematic | autozero |
+| noise | at most 250 e- (estimate) | 216 e- | ff_hot | schematic | noise |
+| model_agreement | at most 3 % | not built | | | model |
+| logic rows | failures 0, slack 0 or more | not built | | | sequencer |
+
+The stretch rows are missed: noise is 216 e- against 150 e-, and buffer
+settling 58.0 ns against 40 ns. Bias error before auto-zero is -12.0 to
++11.8 mV over the same samples.
 
 ## Use
 
