@@ -68,10 +68,8 @@ module sequencer (
         unique case (mode)
             PARK: begin
                 if (run) begin
-                    mode_next       = RESET_PHASE;
-                    cycle_next      = 5'd0;
-                    have_frame_next = 1'b0;
                     frame_start     = 1'b1;
+                    have_frame_next = 1'b0;
                 end
             end
             RESET_PHASE: begin
@@ -87,14 +85,17 @@ module sequencer (
             INTEGRATE: begin
                 count_next = to_gray(from_gray(count) + 16'd1);
                 if (count_next == nint_gray) begin
-                    mode_next       = RESET_PHASE;
-                    cycle_next      = 5'd0;
-                    have_frame_next = 1'b1;
                     frame_start     = 1'b1;
+                    have_frame_next = 1'b1;
                 end
             end
             default: mode_next = PARK;
         endcase
+
+        if (frame_start) begin
+            mode_next  = RESET_PHASE;
+            cycle_next = 5'd0;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
