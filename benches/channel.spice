@@ -50,7 +50,7 @@ CADC    adc_cap 0 10p
 
 .control
 save v(vout) v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) i(vdd)
-tran 1n 76u 0 10n
+tran 1n 76u 0 10n uic
 
 * ---------------------------------------------------------------- readings
 let current = vector(6)

@@ -57,7 +57,7 @@ let trel = 2.3e-6
 foreach current 0 1.2e-9
   alterparam iph = $current
   reset
-  tran 0.5n 3.5u
+  tran 0.5n 3.5u uic
   let err = abs(v(det)-v(vref))
   let outside = (err gt 1e-3) * (time gt trel)
   let tlast = vecmax(time * outside)

@@ -171,3 +171,12 @@ reads as a failed margin.
 The first noise bench took Cf from the magnitude of OUT at 10 kHz, where the
 1 Gohm path from DET to VREF is comparable with 1/(2 pi f Cf), and read
 20 fF. It now takes the reactive part at 100 kHz, which gives 10.0 fF at tt.
+
+4.10 Operating point before power-up
+------------------------------------
+
+The channel, reset and auto-zero benches ramp the supply from zero, but
+ngspice still solved an operating point at time zero. With every switch off,
+INM and the plates of C_az float, so Newton failed and the point came from
+ngspice's transient fallback. These benches now start with ``uic`` from the
+unpowered state, which is what a ramp from zero means.
