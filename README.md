@@ -25,14 +25,15 @@ clock and a programmable integration count.
 
 The figures below are from the schematic, each the worst over the four
 locked corners (tt, ss_cold, ss_hot, ff_hot) unless the row names one corner.
-Each was printed by `signoff sim signoff/biaxel.toml BENCH --corner CORNER`.
+Each was printed by `signoff run signoff/biaxel.toml`, which `make test`
+runs in CI.
 The datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row | Limit | Figure | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| inl | at most 1 % | 0.068 % | ff_hot | schematic | channel |
-| function | at most 2 % | 0.20 % | ss_hot | schematic | channel |
-| function_typ | 12.8 to 17.6 uV/e- | 15.67 uV/e- | tt | schematic | channel |
+| inl | at most 1 % | 0.058 % | ss_cold | schematic | channel |
+| function | at most 2 % | 0.21 % | ss_hot | schematic | channel |
+| function_typ | 12.8 to 17.6 uV/e- | 15.66 uV/e- | tt | schematic | channel |
 | supply_current | at most 1.7 mA | 1.19 mA | tt | schematic | channel |
 | buffer_settle | at most 60 ns | 58.0 ns | ss_hot | schematic | buffer_step |
 | buffer_stability | at least 60 deg | 62.3 deg | ff_hot | schematic | buffer_loop |
@@ -40,6 +41,7 @@ The datasheet (`doc/datasheet.rst`) gives every corner.
 | detector_settle | at most 1.0 us | 0.53 us | ss_hot | schematic | reset |
 | bias_error | within 2 mV, mean and 3 sigma | -0.18 to +0.20 mV | tt, 30 samples | schematic | autozero |
 | noise | at most 250 e- (estimate) | 216 e- | ff_hot | schematic | noise |
+| lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
 | model_agreement | at most 3 % | not built | | | model |
 | logic rows | failures 0, slack 0 or more | not built | | | sequencer |
 
