@@ -31,7 +31,8 @@ CINJ    inm     inject  1
 VINJ    inject  0       dc 0 ac 1
 
 * ADC sampling capacitor
-* The switch is left out because its resistance would add phase.
+* The switch is left out, because its resistance would isolate the load and
+* flatter the margin.
 CADC    out     0       10p
 
 .control

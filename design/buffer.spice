@@ -83,6 +83,7 @@ XMNSB   SINKB   MIRROR  VSS     VSS     sg13_hv_nmos w=30u   l=1u  ng=4
 * output stage, 0.9 mA class A
 * ------------------------------------------------------------------------------
 
+* wide for 0.9 mA at low overdrive, so VOUT reaches 2.8 V at 3.0 V
 XMPO    OUT     STAGE1  VDD     VDD     sg13_hv_pmos w=200u  l=0.5u ng=16
 
 * The sink is cascoded because the gate-drain capacitance of a bare sink
@@ -114,6 +115,7 @@ CWOUT   OUT     VSS     50f
 .subckt buffer VDD VSS IB IN RD RDB OUT
 
 * read leg
+* Small, because it only charges the OTA input, and its injection lands there.
 XMRN    IN      RD      HELD    VSS     sg13_hv_nmos w=2u    l=0.45u
 XMRP    IN      RDB     HELD    VDD     sg13_hv_pmos w=4u    l=0.4u
 

@@ -14,9 +14,11 @@ XOTA     VDD  VSS  VREFA INM  OUT  IB_OTA ctia_ota
 XBANK    DET  OUT  VREF  GAIN GAINB VSS   fb_bank
 
 * offset storage, INM on the top plate
+* 1 pF, so its kT/C is 64 uV and the 29 fF OTA input takes 3% of the signal
 XCAZ     INM  DET  cap_cmim w=25.8u l=25.8u mm_ok=1
 
 * clamp
+* Minimum width keeps its junction on DET small. It only holds DET in auto-zero.
 XSCLP    DET  CLP  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 
 * ------------------------------------------------------------ auto-zero T-switch
@@ -26,10 +28,13 @@ XSCLP    DET  CLP  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 * dummy is 0.9 times the switch, not half.
 XSAZ1    INM  AZ   AZM  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XSAZ2    AZM  AZ   OUT  VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
+* the OUT-side device is wider for a low on-resistance in the unity-gain loop
 XSAZS    AZM  AZB  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XSAZD    INM  AZB  INM  VSS  sg13_hv_nmos w=0.9u l=0.45u ng=1
 
 * ------------------------------------------------------------ reset T-switch and taper
+* Minimum devices keep the island small. A few kohm on at 2.8 V of drive still
+* puts their pole with the island far above the 10 MHz reset loop.
 XSRST1   DET  GRST RSTM VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XSRST2   RSTM GRST OUT  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XSRSTS   RSTM GSH  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
@@ -45,6 +50,7 @@ XMTS     TSK  TBN  VSS  VSS  sg13_hv_nmos w=1u   l=2u    ng=1
 XMTU     GRST RSTB VDD  VDD  sg13_hv_pmos w=2u   l=0.4u  ng=1
 XMTW     GRST RSTB TSK  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XCTAP    GRST VSS  cap_cmim w=7u   l=7u
+* 75 fF, so 1.25 uA slews it by 3 V in about 200 ns
 
 * shunt enable
 * The inverter threshold is set well below the series turn-off, so the middle
@@ -53,6 +59,8 @@ XMSHP    GSH  GRST VDD  VDD  sg13_hv_pmos w=0.5u l=4u    ng=1
 XMSHN    GSH  GRST VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 
 * ------------------------------------------------------------ load capacitor
+* C_rl 2 pF sets the unity-feedback loops near 10 MHz, and the wide gate keeps
+* the switch pole above 30 MHz.
 * C_rl is parked at VREF while it is off, so it returns to OUT without a kick.
 XSRLN    OUT  LOAD  RL  VSS  sg13_hv_nmos w=8u   l=0.45u ng=2
 XSRLP    OUT  LOADB RL  VDD  sg13_hv_pmos w=8u   l=0.4u  ng=2
@@ -60,6 +68,8 @@ XSRLK    RL   LOADB VREF VSS sg13_hv_nmos w=1u   l=0.45u ng=1
 XCRL     RL   VSS  cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------ sample and hold
+* Ch 0.3 pF keeps kT/Ch at 7 e- referred. S_sh is a transmission gate, so the
+* charges of its two devices partly cancel.
 XSSHN    OUT  SMP  HOLD VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XSSHP    OUT  SMPB HOLD VDD  sg13_hv_pmos w=2u   l=0.4u  ng=1
 XCH      HOLD VSS  cap_cmim w=14.1u l=14.1u

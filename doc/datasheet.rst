@@ -138,8 +138,8 @@ sequencer   rtl/sequencer.sv        strobes, Gray-coded integration counter     
 Every figure below is from the schematic with junction areas and estimated
 wire loads. Each was printed by ``signoff run signoff/biaxel.toml`` (the
 sign-off that ``make test`` runs in CI) at the corner of its column. The
-level-shifter row is the slower of VDD 3.0 and 3.6 V at each corner, and the
-bias error is taken over 30 fixed-seed mismatch samples at tt. The results
+level-shifter row is the slower of VDD 3.0 and 3.6 V at each corner. The
+level-shifter and bias rows are the project's own, and the bias error is taken over 30 fixed-seed mismatch samples at tt. The results
 at the four locked corners are listed in the following table.
 
 ==================  ================  =========  =========  =========  =========  ============
@@ -155,6 +155,8 @@ ctia_stability      at least 60 deg   81.9       81.2       82.2       81.3     
 detector_settle     at most 1.0 us    0.50       0.49       0.53       0.49       reset
 noise               at most 250 e-    196        174        213        216        noise
 lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       lvlshift
+bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      bias
+bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       bias
 ==================  ================  =========  =========  =========  =========  ============
 
 function_typ and supply_current are judged at tt alone, and their figures

@@ -42,6 +42,8 @@ The datasheet (`doc/datasheet.rst`) gives every corner.
 | bias_error | within 2 mV, mean and 3 sigma | -0.18 to +0.20 mV | tt, 30 samples | schematic | autozero |
 | noise | at most 250 e- (estimate) | 216 e- | ff_hot | schematic | noise |
 | lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
+| bias_current (project row) | 9.5 to 10.5 uA | 10.09 uA | ff_hot | schematic | bias |
+| bias_compliance (project row, node at 0.7 V) | 9.5 to 10.5 uA | 9.95 uA | ss_hot | schematic | bias |
 | model_agreement | at most 3 % | not built | | | model |
 | logic rows | failures 0, slack 0 or more | not built | | | sequencer |
 
