@@ -213,7 +213,7 @@ folders of the sign-off run (``build/signoff/biaxel/spec/channel/CORNER``).
 CI runs ``.ci/run``, which builds the sequencer's co-simulation library
 (``make build``), runs the pytest tests of the measurements and then
 ``signoff run`` on every configuration in ``signoff/``. In a fresh clone on
-8 cores the sign-off's spec check took 448 s and the whole run about 8
+8 cores the sign-off's spec check took 474 s and the whole run about 8
 minutes. The longest single run is the channel bench, about 5.5 minutes at
 one corner. The sign-off ends in SIGNOFF OPEN, because the rows in section 10
 have no bench yet.
