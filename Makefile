@@ -3,15 +3,16 @@
 # Builds, tests and signs off the Biaxel channel
 # ------------------------------------------------------------------------------
 
-SIGNOFF_CONFIG := signoff/biaxel.toml
 BUILD          := build
 COSIM          := $(BUILD)/sequencer_cosim.so
+LAYOUT         := $(BUILD)/gds/ctia_core.gds
 RTL            := rtl/sequencer_cosim.v rtl/sequencer.sv
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT        := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: build channel test signoff clean
+.PHONY: build layout channel test signoff crossings plots clean
 
-build: $(COSIM)
+build: $(COSIM) layout
 
 # vlnggen names the library after the first .v file, so the wrapper goes first.
 $(COSIM): $(RTL)
@@ -21,8 +22,15 @@ $(COSIM): $(RTL)
 	test -f $(BUILD)/cosim/sequencer_cosim.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 	cp $(BUILD)/cosim/sequencer_cosim.so $@
 
+# Always redrawn, because it takes seconds and a patched copy of the script
+# must never keep an older GDS.
+layout:
+	rm -f $(LAYOUT)
+	$(KLAYOUT) -r layout/ctia_core.py
+	test -s $(LAYOUT)
+
 channel: build
-	signoff sim $(SIGNOFF_CONFIG) channel --corner tt
+	signoff sim signoff/biaxel.toml channel --corner tt
 
 test: build
 	python3 -m pytest -q tests
@@ -30,6 +38,20 @@ test: build
 
 signoff: build
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Outside CI: the shortest benches of each block at the crossings of the
+# ranges, and the channel at the two slow crossings, where SHO's headroom binds.
+CROSSINGS       := signoff/crossings/crossings.toml
+CROSSING_BLOCKS := ss_cold_3v6,ff_hot_3v0,ff_cold_3v6,ss_hot_bcs,tt_bcs,tt_wcs
+
+crossings: build
+	signoff sim $(CROSSINGS) ctia_loop reset buffer_loop buffer_step lvlshift bias \
+		--corner $(CROSSING_BLOCKS) -j 6 --out $(BUILD)/crossings/blocks
+	signoff sim $(CROSSINGS) channel --corner ss_cold_3v6,ss_hot_bcs -j 2 --out $(BUILD)/crossings/channel
+
+plots: build
+	$(KLAYOUT) -r layout/ctia_core_plot.py
+	python3 -m biaxel.plots build/signoff/biaxel/spec/channel/*
 
 clean:
 	rm -rf $(BUILD)

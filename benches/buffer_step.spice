@@ -4,6 +4,8 @@ buffer_step: read leg and buffer settling into the ADC sampling capacitor
 * Buffer settling after a read strobe
 * ------------------------------------------------------------------------------
 
+.include $ROOT/design/follower.spice
+
 * supplies and bias
 VSUP    vdd     0       pwl(0 0 1u {vdd})
 VSUPD   vddd    0       pwl(0 0 1u {vddd})
@@ -11,15 +13,17 @@ VMEAS   vdd     vddb    dc 0
 * The reference ramps with the supply, because 10 uA forced into the unpowered
 * bias chain stops the first time step.
 IREF    vdd     iref    pwl(0 0 1u 10u)
-XBIAS   vdd     0       iref    vdd     vdd     ib      bias
+XBIAS   vdd     0       iref    vdd     ib_sf   ib      bias
 
-* SHO from the follower
-* The follower runs at 10 uA in weak inversion, so its output is modelled as
-* 3.6 kohm from a stepped source. Levels change while the read leg is open.
-VSHO    level   0       pwl(0 1.4 2.7u 1.4 2.701u 2.6 3.7u 2.6 3.701u 1.4
-+                           4.7u 1.4 4.701u 2.3 5.7u 2.3 5.701u 1.1)
-RSHO    level   sho     3.6k
-CSHO    sho     0       100f
+* SHO from the core's own follower
+* HOLD steps by 1.2 V and once to the dark level of OUT, each while the read
+* leg is open, and the follower at 5 uA drives the read leg as in the channel.
+VHOLD   level   0       pwl(0 0.6 2.7u 0.6 2.701u 1.8 3.7u 1.8 3.701u 0.6
++                           4.7u 0.6 4.701u 1.7 5.7u 1.7 5.701u 0.5)
+RHOLD   level   hold    10k
+CHOLD   hold    0       300f
+XSF     vdd     0       ib_sf   hold    sho     follower
+CSHO    sho     0       30f
 
 * read strobe and ADC sampling strobe, every 1 us from 2 us
 * Read stays closed for 500 ns so that each step has a settled final value.

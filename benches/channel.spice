@@ -1,4 +1,4 @@
-Biaxel whole channel, five photocurrents at high gain
+Biaxel whole channel, five photocurrents at high gain, then a gain change and low gain
 * ------------------------------------------------------------------------------
 * channel.spice
 * Whole channel with the sequencer in the loop
@@ -31,14 +31,23 @@ VHIGH high 0 pwl(0 0 1u {vddd})
 * ---------------------------------------------------------------- detector
 * Frames start at 2.05 us and last 12 us (20 reset cycles and NINT = 100). The
 * current moves at cycle 10, while the clamp holds the detector at VREF.
+* Frames 1 to 6 are high gain (power-up, dark, 0.3 to 1.2 nA). GAIN rises in the
+* middle of the integration of frame 7 (0.6 nA), which must still read as high
+* gain. Frames 8 to 10 are low gain (dark, 1.2 nA and 6 nA).
 CDET  det 0 100f
 RDET  det 0 1e15
 IPH   det 0 pwl(0 0 27.04u 0 27.05u 0.3n 39.04u 0.3n 39.05u 0.6n
-+ 51.04u 0.6n 51.05u 0.9n 63.04u 0.9n 63.05u 1.2n)
++ 51.04u 0.6n 51.05u 0.9n 63.04u 0.9n 63.05u 1.2n 75.04u 1.2n 75.05u 0.6n
++ 87.04u 0.6n 87.05u 0 99.04u 0 99.05u 1.2n 111.04u 1.2n 111.05u 6n)
+
+* ---------------------------------------------------------------- gain pin
+VGAIN gain_source 0 pwl(0 0 81.05u 0 81.051u {vddd})
+RGAIN gain_source gain_pin 1k
+CGAIN gain_pin 0 20f
 
 * ---------------------------------------------------------------- channel
-* GAIN low selects 10 fF. NINT = 100 (bits 6, 5 and 2).
-XCHAN vdd 0 vddd iref vref det clk rstn run low
+* NINT = 100 (bits 6, 5 and 2).
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
 + low low low low low low low low low high high low low high low low
 + vout adc_sample channel
 
@@ -50,25 +59,28 @@ CADC    adc_cap 0 10p
 
 .control
 save v(vout) v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) i(vdd)
-tran 1n 76u 0 10n uic
+tran 1n 124u 0 10n uic
 
 * ---------------------------------------------------------------- readings
-let current = vector(6)
-let current[0] = 0
+let current = vector(11)
 let current[1] = 0
-let current[2] = 0.3e-9
-let current[3] = 0.6e-9
-let current[4] = 0.9e-9
-let current[5] = 1.2e-9
+let current[2] = 0
+let current[3] = 0.3e-9
+let current[4] = 0.6e-9
+let current[5] = 0.9e-9
+let current[6] = 1.2e-9
+let current[7] = 0.6e-9
+let current[8] = 0
+let current[9] = 1.2e-9
+let current[10] = 6e-9
 echo "tint = 10e-6" > readings.txt
 let k = 1
-while k <= 6
+while k <= 10
   let t_sample = -1
   meas tran t_sample when v(adc_sample)=0.5 fall=$&k
   meas tran v_adc find v(adc_cap) at=$&t_sample
   meas tran v_sho find v(xchan.sho) at=$&t_sample
-  let index = k - 1
-  let i_frame = current[index]
+  let i_frame = current[k]
   echo "frame $&k time = $&t_sample current = $&i_frame adc = $&v_adc sho = $&v_sho" >> readings.txt
   let k = k + 1
 end

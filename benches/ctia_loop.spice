@@ -4,6 +4,10 @@ CTIA loop gain in five states
 * Integrator loop gain and phase margin
 * ------------------------------------------------------------------------------
 
+* The bias block is read here too, because the core's own configuration has
+* the core as its only cell.
+.include $ROOT/design/bias.spice
+
 .param s_rst=0 s_az=1 s_clp=1 s_load=1 s_smp=0 s_gain=0 out_level=0
 
 * ------------------------------------------------------------ supplies and bias

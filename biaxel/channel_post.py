@@ -7,11 +7,17 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from biaxel import measure, readings
 
-FRAMES       = 6
-FRAME_PERIOD = 12e-6
-DARK_FRAME   = 1
+FRAMES        = 10
+FRAME_PERIOD  = 12e-6
+HIGH_DARK     = 1
+HIGH_LIT      = slice(2, 6)
+GAIN_CHANGE   = 6
+LOW_DARK      = 7
+LOW_LIT       = slice(8, 10)
 
 
 def main():
@@ -19,18 +25,29 @@ def main():
     data = readings.parse((run_dir / "readings.txt").read_text(), FRAMES, FRAME_PERIOD)
 
     # The first frame after power-up is read but not used.
-    lit = data.current > 0
-    dark_adc = data.adc[DARK_FRAME]
-    if data.current[DARK_FRAME] != 0:
-        raise ValueError("the dark frame is lit")
+    if data.current[HIGH_DARK] != 0 or data.current[LOW_DARK] != 0:
+        raise ValueError("a dark frame is lit")
+    if np.any(data.current[HIGH_LIT] <= 0) or np.any(data.current[LOW_LIT] <= 0):
+        raise ValueError("a lit frame is dark")
+
+    high_currents, high_adc = data.current[HIGH_LIT], data.adc[HIGH_LIT]
+    high_dark = data.adc[HIGH_DARK]
+    low_currents, low_adc = data.current[LOW_LIT], data.adc[LOW_LIT]
 
     figures = {
-        "inl_pct": measure.inl_pct(data.current[lit], data.sho[lit]),
-        "prop_error_pct": measure.prop_error_pct(data.current[lit], data.adc[lit], dark_adc),
-        "gain_uv_per_e": measure.gain_uv_per_e(data.current[lit], data.adc[lit], dark_adc, data.tint),
-        "dark_adc_v": dark_adc,
-        "dark_sho_v": data.sho[DARK_FRAME],
-        "full_adc_v": data.adc[-1],
+        "inl_pct": measure.inl_pct(high_currents, data.sho[HIGH_LIT]),
+        "prop_error_pct": measure.prop_error_pct(high_currents, high_adc, high_dark),
+        "gain_uv_per_e": measure.gain_uv_per_e(high_currents, high_adc, high_dark, data.tint),
+        "gain_change_error_pct": measure.point_error_pct(
+            high_currents, high_adc, high_dark,
+            data.current[GAIN_CHANGE], data.adc[GAIN_CHANGE]),
+        "low_gain_uv_per_e": measure.gain_uv_per_e(
+            low_currents, low_adc, data.adc[LOW_DARK], data.tint, least=2),
+        "dark_adc_v": high_dark,
+        "dark_sho_v": data.sho[HIGH_DARK],
+        "full_adc_v": data.adc[HIGH_LIT][-1],
+        "low_dark_adc_v": data.adc[LOW_DARK],
+        "low_full_adc_v": data.adc[LOW_LIT][-1],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

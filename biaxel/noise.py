@@ -53,11 +53,37 @@ def parse_deck_values(text):
 
 
 DEVICE_SHARE = re.compile(r"^onoise_total_n\.(\S+)\.nsg13_\w*mos$")
-RESET_SWITCH = "xcore.xsrst"
+CORE_INSTANCE = "xcore"
 
 
-def switch_share(text, total, prefix=RESET_SWITCH):
-    """rms share of the devices under prefix in a per-device noise listing."""
+def reset_switch_devices(netlist, cell="ctia_core", net="rstm"):
+    """Instance names, in lower case, of the devices in cell with a terminal on net.
+
+    The middle node of the reset T-switch touches its three devices and nothing
+    else, so they are found by connection, which holds for the schematic and
+    for the renumbered extraction alike.
+    """
+    inside, seen, devices = False, False, set()
+    for line in netlist.splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside, seen = True, True
+        elif fields[0] == ".ends" and inside:
+            inside = False
+        elif inside and fields[0].startswith("x") and net in fields[1:5]:
+            devices.add(fields[0])
+    if not seen:
+        raise ValueError(f"the netlist has no subcircuit {cell}")
+    if not devices:
+        raise ValueError(f"no device of {cell} touches {net}")
+    return devices
+
+
+def switch_share(text, total, devices, instance=CORE_INSTANCE):
+    """rms share of the named devices of instance in a per-device noise listing."""
+    names = {f"{instance}.{device}" for device in devices}
     listed_total = None
     shares = []
     for line in text.splitlines():
@@ -71,14 +97,14 @@ def switch_share(text, total, prefix=RESET_SWITCH):
         if name == "onoise_total":
             listed_total = value
         device = DEVICE_SHARE.match(name)
-        if device and device.group(1).startswith(prefix):
+        if device and device.group(1) in names:
             shares.append(value)
     if listed_total is None:
         raise ValueError("the listing has no onoise_total")
     if not math.isclose(listed_total, total, rel_tol=1e-4):
         raise ValueError(f"the listing's total {listed_total} is not the deck's {total}")
     if not shares:
-        raise ValueError(f"no device under {prefix} in the listing")
+        raise ValueError(f"none of {sorted(names)} in the listing")
     share = math.sqrt(sum(value * value for value in shares))
     if share > total * (1 + 1e-6):
         raise ValueError("the switch share exceeds the total")

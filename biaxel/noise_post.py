@@ -14,8 +14,9 @@ def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     values = noise.parse_deck_values((run_dir / "noise_values.txt").read_text())
+    devices = noise.reset_switch_devices((run_dir / "cells.spice").read_text())
     share = noise.switch_share((run_dir / "reset_contributions.txt").read_text(),
-                               values["vn_reset_det"])
+                               values["vn_reset_det"], devices)
     term_values = noise.terms(values, temp_c, share)
 
     print("noise estimate: .noise plus sampled kT/C, hard reset assumed (taper not credited)")

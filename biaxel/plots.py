@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from biaxel import readings
-from biaxel.channel_post import DARK_FRAME, FRAME_PERIOD, FRAMES
+from biaxel.channel_post import FRAME_PERIOD, FRAMES, HIGH_DARK, HIGH_LIT
 
 
 def transfer_plot(run_dirs, output):
@@ -21,15 +21,14 @@ def transfer_plot(run_dirs, output):
     for run_dir in run_dirs:
         data = readings.parse((run_dir / "readings.txt").read_text(), FRAMES, FRAME_PERIOD)
         corner = run_dir.name
-        lit = data.current > 0
-        current_na = data.current[lit] * 1e9
-        signal = data.adc[lit] - data.adc[DARK_FRAME]
+        current_na = data.current[HIGH_LIT] * 1e9
+        signal = data.adc[HIGH_LIT] - data.adc[HIGH_DARK]
         slope = np.dot(current_na, signal) / np.dot(current_na, current_na)
-        upper.plot(current_na, data.adc[lit], "o-", label=corner)
+        upper.plot(current_na, data.adc[HIGH_LIT], "o-", label=corner)
         lower.plot(current_na, 1e3 * (signal - slope * current_na), "o-", label=corner)
 
     upper.set_ylabel("ADC input (V)")
-    upper.set_title("Channel transfer, high gain, 10 us (schematic)")
+    upper.set_title("Channel transfer, high gain, 10 us (extracted core)")
     upper.grid(True, alpha=0.3)
     upper.legend(fontsize=8)
     lower.set_xlabel("photocurrent (nA)")

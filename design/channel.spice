@@ -20,7 +20,7 @@ XLS_AZ   VDD VSS VDDD az_l   az   azb   lvlshift
 XLS_CLP  VDD VSS VDDD clp_l  clp  clpb  lvlshift
 XLS_LOAD VDD VSS VDDD load_l load loadb lvlshift
 XLS_SMP  VDD VSS VDDD smp_l  smp  smpb  lvlshift
-XLS_GAIN VDD VSS VDDD gain_l gain gainb lvlshift
+XLS_GAIN VDD VSS VDDD gain_l gsel gselb lvlshift
 XLS_RD   VDD VSS VDDD rd_l   rd   rdb   lvlshift
 
 * ---------------------------------------------------------------- analog blocks
@@ -28,7 +28,7 @@ XBIAS VDD VSS IREF ib_ota ib_sf ib_buf bias
 
 * VREFA is its own port of the core so that a bench can break the loop there.
 XCORE VDD VSS VREF VREF DET ib_ota ib_sf rst rstb az azb clp clpb load loadb
-+ smp smpb gain gainb sho out inm hold ctia_core
++ smp smpb gsel gselb sho out inm hold ctia_core
 
 XBUF VDD VSS ib_buf sho rd rdb VOUT buffer
 

@@ -5,6 +5,7 @@
 
 .include ctia_ota.spice
 .include fb_bank.spice
+.include follower.spice
 
 .subckt ctia_core VDD VSS VREF VREFA DET IB_OTA IB_SF RST RSTB AZ AZB CLP CLPB
 + LOAD LOADB SMP SMPB GAIN GAINB SHO OUT INM HOLD
@@ -75,18 +76,6 @@ XSSHP    OUT  SMPB HOLD VDD  sg13_hv_pmos w=2u   l=0.4u  ng=1
 XCH      HOLD VSS  cap_cmim w=14.1u l=14.1u
 
 * ------------------------------------------------------------ source follower
-* 5 uA from the IB_SF master at 1:2. The source is wide for 0.12 V of
-* saturation, and the follower for weak inversion, so SHO stays 0.26 V below
-* VDD with HOLD at 1.93 V at ss_cold.
-XMSFM    IB_SF IB_SF VDD VDD sg13_hv_pmos w=120u l=1u    ng=12
-XMSFS    SHO  IB_SF VDD  VDD sg13_hv_pmos w=60u  l=1u    ng=6
-XMSF     VSS  HOLD SHO  SHO  sg13_hv_pmos w=40u  l=1u    ng=4
-
-* ------------------------------------------------------------ estimated wire loads
-CWDET    DET  VSS  10f
-CWINM    INM  VSS  5f
-CWOUT    OUT  VSS  15f
-CWHOLD   HOLD VSS  5f
-CWGRST   GRST VSS  3f
+XSF      VDD  VSS  IB_SF HOLD SHO follower
 
 .ends ctia_core

@@ -34,11 +34,4 @@ XMPR     PCR  IB   VDD  VDD  sg13_hv_pmos w=12u  l=1u    ng=3
 XMPCL    MIRG VBPC PCL  VDD  sg13_hv_pmos w=24u  l=0.5u  ng=6
 XMPCR    OUT  VBPC PCR  VDD  sg13_hv_pmos w=24u  l=0.5u  ng=6
 
-* ------------------------------------------------------------ estimated wire loads
-CWFL     FL   VSS  5f
-CWFR     FR   VSS  5f
-CWMIRG   MIRG VSS  5f
-CWOUT    OUT  VSS  10f
-CWINM    INM  VSS  3f
-
 .ends ctia_ota

@@ -55,9 +55,4 @@ XC1_38   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
 XSG      X    GAIN  DET  VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSGB     X    GAINB VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
-* ------------------------------------------------------------ estimated wire loads
-CWDET    DET  VSS  3f
-CWX      X    VSS  8f
-CWOUT    OUT  VSS  8f
-
 .ends fb_bank

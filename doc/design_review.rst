@@ -57,10 +57,10 @@ in the following table.
    * - R4
      - A hard reset freezes kT times the whole island plus Cf, not kT Cf.
      - serious
-     - Tapered reset. The noise sum counts the island term until a seeded
-       transient-noise run shows the taper working.
-     - ``noise`` (rows noise and noise_stretch). The transient-noise run is
-       not built yet.
+     - Tapered reset. The noise sum counts the island term, because showing
+       the taper would need time-varying channel noise modelled by hand in a
+       transient run (case T4).
+     - ``noise`` (rows noise and noise_stretch).
    * - R5
      - The OTA noise on DET frozen at reset release was missing from the
        budget, and grows with a large input pair.
@@ -109,7 +109,8 @@ in the following table.
      - minor
      - The circuit faults are C0 at twice its size and the nulling resistor
        shorted.
-     - Planted faults, not built yet.
+     - Fault ``tests/faults/buffer_nulling_short.patch`` (buffer_stability).
+       The C0 fault is not built yet.
    * - M6
      - At 3.6 V every rail-to-rail gate sees more than the 3.3 V VGS rating.
      - minor
@@ -121,7 +122,8 @@ in the following table.
        centroid.
      - minor
      - C0 as two 5 fF halves and C1 as 38 halves.
-     - ``design/fb_bank.spice``; the layout is not built yet.
+     - ``design/fb_bank.spice`` and the drawn bank in ``layout/ctia_core.py``;
+       inl on the extracted core.
    * - M8
      - Every switch at 0.5 V is NMOS only, so nothing cancels its charge.
      - minor
@@ -180,3 +182,118 @@ shortest run that shows it.
      - The shifter is sized for ss, -40 C, 3.6 V and 1.08 V, and that case
        is a row of the project's configuration.
      - ``lvlshift`` at every corner and at 3.6 V.
+
+4 Review of the first landed channel
+====================================
+
+The landed channel was read as netlists and benches, and whole-channel cases
+outside CI were simulated. The cases and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The level-shifted gain strobe was named ``gain`` in
+       ``design/channel.spice``, which SPICE takes as the port GAIN, so the
+       frame-latched gain select was shorted to the pin.
+     - serious
+     - The internal net is ``gsel`` and no internal net shares a name with a
+       port. The channel bench raises GAIN through the pin in the middle of a
+       high-gain integration and then runs low-gain frames.
+     - ``channel``, project rows gain_change and low_gain at every corner.
+   * - T2
+     - ``buffer_step`` drove SHO through 3.6 kohm from a stiff source,
+       while the core's follower ran at 5 uA and only sources its bias
+       current when the read leg shares charge.
+     - moderate
+     - The follower is a subcircuit of its own (``design/follower.spice``),
+       which the core instantiates and the bench drives from a held level.
+       With it the bench read 60.9 ns at ss_hot, so the follower now runs at
+       10 uA (IB_SF is 20 uA).
+     - ``buffer_step`` (row buffer_settle).
+   * - T3
+     - buffer_settle (58.0 of 60 ns at ss_hot) and buffer_stability (62.3 of
+       60 degrees at ff_hot) had thin margins.
+     - moderate
+     - A 1.1 mA output stage, 40 uA bias diodes on NBIAS and CASO, narrower
+       input pairs and Cc of 1.1 pF. The attempts are recorded in
+       ``doc/failures.rst``.
+     - ``buffer_step`` and ``buffer_loop`` at every corner.
+   * - T4
+     - A seeded transient-noise run to credit the tapered reset would need
+       time-varying channel noise modelled by hand.
+     - minor (plan)
+     - The run is dropped from the plan. The noise row keeps the hard-reset
+       estimate, and the 150 electron stretch is left to a correlated double
+       sampling mode.
+     - ``noise`` (unchanged).
+   * - T5
+     - The cascoded NMOS mirror devices of the OTA have more transconductance
+       than the input pair, so they are its largest noise sources.
+     - minor
+     - None now, because the bottom of the OUT range limits their overdrive.
+     - Per-device listing of the ``noise`` bench (reset_contributions.txt).
+
+5 Review of the layout plan
+===========================
+
+The layout plan was read with the kit's rule decks, PCell code and extraction
+coefficients. The cases and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Coupling from DET or INM to OUT adds to Cf, and function_typ has
+       about 2 fF of room.
+     - serious
+     - C0's halves at the ends of the middle row, DET leaves through the
+       dummy ring, no DET or INM wire over OUT's Metal5, C_az between the OTA
+       and the bank. The extraction gives 0.64 fF from DET and 0.04 fF from
+       INM, so 0.69 fF is added to Cf.
+     - function_typ on the extracted core; the noise bench prints the
+       effective Cf (cf_ff).
+   * - L2
+     - Once the core has its layout, a schematic-only C0 fault changes
+       nothing that is simulated.
+     - serious
+     - The C0 fault will patch ``design/fb_bank.spice`` and
+       ``layout/ctia_core.py`` alike and rebuild the layout.
+     - Not built yet; listed as fault_c0_double in ``signoff/pending``.
+   * - L3
+     - The cmim PCell draws TopMetal1 narrower than TM1.a on small units.
+     - minor
+     - Every unit, dummies included, gets a TopMetal1 square of 1.65 um, and
+       the pitch of 3.3 um keeps TM1.b and MIM.e.
+     - DRC of ctia_core.
+   * - L4
+     - A layout fault is only caught where LVS runs on a redrawn GDS.
+     - minor
+     - The layout fault is in ``signoff/ctia_core.toml`` with
+       build = "make layout".
+     - Fault ``tests/faults/layout_pair_gate.patch``.
+   * - L5
+     - The channel run length did not fit the added frames.
+     - minor
+     - The run length follows the frame list (ten frames to 124 us).
+     - ``channel``.
+   * - L6
+     - Devices of the extracted core are renumbered, so a bench cannot read
+       the follower inside it.
+     - minor
+     - ``buffer_step`` instantiates the follower subcircuit. The noise sum
+       finds the reset switch by its middle node, not by name.
+     - ``buffer_step`` and ``noise`` on the extracted core.
+

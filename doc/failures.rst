@@ -98,6 +98,43 @@ between the passive corners. Rz was made longer, the pairs smaller (NMOS 10u,
 PMOS 30u) and Cc 28 um square, which gives 58 ns and 62 degrees at the worst
 corners.
 
+3.5 Follower behind the settling bench
+--------------------------------------
+
+The settling bench drove SHO through 3.6 kohm from a stiff source. With the
+core's own follower in its place, the read leg's charge sharing pulled SHO
+down by 0.47 V on an upward step, and the 5 uA source recharged it at about
+25 V/us, so buffer_settle read 60.9 ns at ss_hot. IB_SF is now 20 uA and the
+follower runs at 10 uA, which gives 55.3 ns with the buffer unchanged.
+
+3.6 Margins of the buffer rows
+------------------------------
+
+Both buffer rows were to get 10% of margin (54 ns, 66 degrees) at every
+corner within the 1.7 mA supply row. The attempts below were run at the
+corners that bind (settling at ss_hot, margin at ff_hot and ss_cold) with
+the follower at 10 uA.
+
+1. Output stage at 1.2 mA, wider output devices: 57.7 ns and 66.0 degrees at
+   ff_hot. The slower edge kept a tail of 1 to 5 mV with a time constant of
+   10 to 17 ns.
+2. Rz from 2.1 to 3.6 kohm and Cc from 1.0 to 1.3 pF with that stage: the
+   tail stayed, so each gain in speed cost margin (52.7 ns with 59.1
+   degrees, 56.8 ns with 65.4 degrees).
+3. The tail came from NBIAS, the gate of the output sink, whose 10 uA diode
+   took about 17 ns to recover the kick of each step. At 40 uA the tail
+   fell to a third: 46.9 ns and 65.0 degrees at ff_hot, but 61.2 degrees at
+   ss_cold, where the wide input pairs raised the unity-gain frequency to
+   80 MHz with both pairs on.
+4. Narrower input pairs (NMOS 7u, PMOS 18u), Cc of 1.1 pF, the output
+   cascode gate CASO also at 40 uA and the output stage back to 1.1 mA.
+   This met both rows: 48.4 ns at ss_hot and 67.5 degrees at ss_cold, the
+   worst corners, at 1.46 mA for the buffer at ss_hot.
+
+The 40 ns stretch was not reached. Variants that settled in 45 ns (Cc of
+0.9 to 1.0 pF) kept only 55 to 59 degrees, so the stretch needs more output
+current than the supply row leaves.
+
 4 Benches
 =========
 
@@ -180,3 +217,67 @@ ngspice still solved an operating point at time zero. With every switch off,
 INM and the plates of C_az float, so Newton failed and the point came from
 ngspice's transient fallback. These benches now start with ``uic`` from the
 unpowered state, which is what a ramp from zero means.
+
+4.11 Reset switch named in the noise sum
+----------------------------------------
+
+The noise sum took the reset switch's share by its instance names
+(``xcore.xsrst``). The extracted core renumbers its devices, so the sum
+found nothing. The three devices are now found by their connection to the
+T-switch's middle node RSTM, which holds for the schematic and the
+extraction alike.
+
+5 Channel wiring
+================
+
+5.1 GAIN pin shorted to the gain strobe
+---------------------------------------
+
+The level shifter of the gain strobe drove a net named ``gain`` in
+``design/channel.spice``, and SPICE names are not case sensitive, so it was
+the port GAIN. The sequencer's frame-latched gain select was shorted to the
+pin. The short stayed hidden because the channel bench held GAIN at 0 V
+through an ideal source for every frame, so the latched select always
+matched the pin and the level shifter drove a net that a source held. The
+net is now ``gsel``, and the bench raises GAIN through 1 kohm in the middle
+of a high-gain integration and then runs low-gain frames.
+
+6 Layout
+========
+
+6.1 TopMetal1 corner at the C_az riser
+--------------------------------------
+
+The INM riser from the auto-zero switch to the top plate of C_az stood 0.42
+um past the plate's left edge, and the corner it made was narrower than the
+1.64 um of TM1.a. The riser now shares the plate's left edge.
+
+6.2 NWell near a ptap inside thick oxide
+----------------------------------------
+
+The OTA's ptap ring sat 0.24 um from the VDD NWell, which is legal outside
+thick oxide, but NW.f1 asks 0.62 um inside it. The ring now stops 0.68 um
+below the well.
+
+6.3 Junction area of the auto-zero dummy
+----------------------------------------
+
+The dummy XSAZD has drain and source on INM, and Magic gave it the whole
+Metal1 area of INM as junction (2.6 um2), about 2 fF that is not there. INM is routed
+on Metal2 in the switch block, which leaves 0.57 um2 of source area.
+
+6.4 OUT dummies beside DET
+--------------------------
+
+The ring dummies carry OUT on both plates, and those beside DET's crossing
+of the ring added about 0.5 fF between DET and OUT. The dummies at the
+crossings and beside them are left out, the places beside the crossings hold
+X screens, and DET to OUT extracts at 0.64 fF, mostly each C0 unit's own
+fringe.
+
+6.5 Well rings on one net
+-------------------------
+
+NBL.b is checked polygon by polygon, so two ntap rings on VDD needed 1.5 um
+between them even where a drawn NWell joined them.
+

@@ -91,6 +91,47 @@ def test_bad_readings_fail(currents, volts):
         measure.prop_error_pct(currents, volts, 1.0)
 
 
+def test_point_error_known_answer():
+    dark = 1.1
+    volts = dark + SLOPE * CURRENTS
+    # 12 mV above the line at 0.6 nA, of a 1.2 V reading at 1.2 nA.
+    point = dark + SLOPE * 0.6e-9 + 12e-3
+    assert measure.point_error_pct(CURRENTS, volts, dark, 0.6e-9, point) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_point_error_sees_a_reading_at_twenty_times_less_gain():
+    dark = 1.1
+    volts = dark + SLOPE * CURRENTS
+    point = dark + SLOPE * 0.6e-9 / 20
+    assert measure.point_error_pct(CURRENTS, volts, dark, 0.6e-9, point) == pytest.approx(47.5, rel=1e-6)
+
+
+def test_point_error_in_either_order_and_sign():
+    dark = 1.1
+    volts = dark + SLOPE * CURRENTS
+    above = measure.point_error_pct(CURRENTS, volts, dark, 0.6e-9, dark + 0.612)
+    below = measure.point_error_pct(CURRENTS[::-1], volts[::-1], dark, 0.6e-9, dark + 0.588)
+    assert above == pytest.approx(below, rel=1e-9)
+
+
+@pytest.mark.parametrize("current, volt", [(np.nan, 1.7), (0.6e-9, np.nan)])
+def test_point_error_bad_reading_fails(current, volt):
+    with pytest.raises(ValueError):
+        measure.point_error_pct(CURRENTS, 1.1 + SLOPE * CURRENTS, 1.1, current, volt)
+
+
+def test_two_frame_gain_known_answer():
+    # Low gain: 0.8 uV per electron from two lit frames.
+    currents = np.array([1.2e-9, 6e-9])
+    slope = 0.8e-6 * 10e-6 / measure.ELECTRON_CHARGE
+    volts = 1.0 + slope * currents
+    assert measure.gain_uv_per_e(currents, volts, 1.0, 10e-6, least=2) == pytest.approx(0.8, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.gain_uv_per_e(currents, volts, 1.0, 10e-6)
+    with pytest.raises(ValueError):
+        measure.gain_uv_per_e(currents[:1], volts[:1], 1.0, 10e-6, least=2)
+
+
 def test_zero_integration_time_fails():
     with pytest.raises(ValueError):
         measure.gain_uv_per_e(CURRENTS, 1 + 1e9 * CURRENTS, 1.0, 0.0)

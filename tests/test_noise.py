@@ -48,15 +48,56 @@ def test_shot_noise_known_answer_and_sign():
 CASES = Path(__file__).parent / "cases"
 
 
+SWITCH = {"xsrst1", "xsrst2"}
+
+
 def test_switch_share_known_answer():
     # Per-device totals of 0.3 and 0.4 mV make 0.5 mV; components are not counted again.
     listing = (CASES / "reset_contributions_good.txt").read_text()
-    assert noise.switch_share(listing, 5.0e-4) == pytest.approx(5.0e-4)
+    assert noise.switch_share(listing, 5.0e-4, SWITCH) == pytest.approx(5.0e-4)
+    assert noise.switch_share(listing, 5.0e-4, {"xsrst2"}) == pytest.approx(4.0e-4)
 
 
 def test_switch_share_in_either_order():
     lines = (CASES / "reset_contributions_good.txt").read_text().splitlines()
-    assert noise.switch_share("\n".join(reversed(lines)), 5.0e-4) == pytest.approx(5.0e-4)
+    assert noise.switch_share("\n".join(reversed(lines)), 5.0e-4, SWITCH) == pytest.approx(5.0e-4)
+
+
+SCHEMATIC_CORE = """.subckt ctia_core VDD VSS VREF DET OUT
++ RST RSTB
+XSRST1   DET  GRST RSTM VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
+XSRST2   RSTM GRST OUT  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
+XSRSTS   RSTM GSH  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
+XMSHN    GSH  GRST VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
+.ends ctia_core
+.subckt other A RSTM
+X1 A RSTM A A sg13_hv_nmos w=1u l=1u
+.ends other
+"""
+
+EXTRACTED_CORE = """* ctia_core, extracted by Magic
+.subckt ctia_core VDD VSS VREF DET OUT
+X97 VREF gsh rstm VSS sg13_hv_nmos w=1u l=0.45u
+X151 rstm grst DET VSS sg13_hv_nmos w=1u l=0.45u
+X160 gsh grst VSS VSS sg13_hv_nmos w=2u l=0.45u
+Cw51 DET rstm 7.746e-17
+.ends ctia_core
+"""
+
+
+def test_reset_switch_found_by_connection():
+    assert noise.reset_switch_devices(SCHEMATIC_CORE) == {"xsrst1", "xsrst2", "xsrsts"}
+    assert noise.reset_switch_devices(EXTRACTED_CORE) == {"x97", "x151"}
+
+
+@pytest.mark.parametrize("netlist", [
+    SCHEMATIC_CORE.replace("ctia_core", "ctia_cell"),
+    SCHEMATIC_CORE.replace("RSTM", "MIDDLE"),
+    "",
+])
+def test_reset_switch_missing_fails(netlist):
+    with pytest.raises(ValueError):
+        noise.reset_switch_devices(netlist)
 
 
 @pytest.mark.parametrize("edit", [
@@ -69,7 +110,7 @@ def test_switch_share_in_either_order():
 def test_switch_share_broken_listing_fails(edit):
     listing = edit((CASES / "reset_contributions_good.txt").read_text())
     with pytest.raises(ValueError):
-        noise.switch_share(listing, 5.0e-4)
+        noise.switch_share(listing, 5.0e-4, SWITCH)
 
 
 def test_terms_and_total():
@@ -109,4 +150,4 @@ def test_broken_values_fail(broken):
 def test_switch_share_stray_line_fails():
     listing = (CASES / "reset_contributions_good.txt").read_text() + "stray line\n"
     with pytest.raises(ValueError):
-        noise.switch_share(listing, 5.0e-4)
+        noise.switch_share(listing, 5.0e-4, SWITCH)

@@ -13,9 +13,9 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_parse_good_case():
-    data = readings.parse((CASES / "readings_good.txt").read_text(), 6, 12e-6)
+    data = readings.parse((CASES / "readings_good.txt").read_text(), 10, 12e-6)
     assert data.tint == 10e-6
-    assert list(data.current) == [0, 0, 0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9]
+    assert list(data.current) == [0, 0, 0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9, 0.6e-9, 0, 1.2e-9, 6e-9]
     assert data.adc[5] == pytest.approx(2.45)
     assert data.sho[1] == pytest.approx(1.28)
 
@@ -29,12 +29,12 @@ def test_parse_good_case():
 ])
 def test_parse_bad_case_fails(name):
     with pytest.raises(ValueError):
-        readings.parse((CASES / name).read_text(), 6, 12e-6)
+        readings.parse((CASES / name).read_text(), 10, 12e-6)
 
 
 def test_parse_empty_fails():
     with pytest.raises(ValueError):
-        readings.parse("", 6, 12e-6)
+        readings.parse("", 10, 12e-6)
 
 
 def test_channel_post_prints_figures(tmp_path, monkeypatch, capsys):
@@ -47,6 +47,11 @@ def test_channel_post_prints_figures(tmp_path, monkeypatch, capsys):
     # Dark 1.30 V and 1.15 V more at 1.2 nA for 10 us: 1.15 / 75 k electrons.
     assert float(printed["gain_uv_per_e"]) == pytest.approx(15.3, rel=0.01)
     assert float(printed["dark_adc_v"]) == pytest.approx(1.30)
+    # Frame 7 reads as frame 4 (0.6 nA): 0.58 V against 0.5773 V on the line
+    # through zero (slope 2.598 / 2.7 V per nA), of 1.15 V at 1.2 nA.
+    assert float(printed["gain_change_error_pct"]) == pytest.approx(0.232, abs=0.002)
+    # Low gain: 0.2996 V above dark at 6 nA for 10 us is 0.8 uV per electron.
+    assert float(printed["low_gain_uv_per_e"]) == pytest.approx(0.80, rel=0.01)
 
 
 def test_channel_post_fails_on_garbled_readings(tmp_path, monkeypatch):
