@@ -31,21 +31,27 @@ narrows the noise sampled at reset release.
 A SystemVerilog sequencer makes every strobe from a 10 MHz clock. Its outputs
 reach the channel through kit buffer cells at VDDD and seven level shifters.
 
+The integrator core ctia_core (the OTA, the feedback bank, C_az, the switches,
+the taper driver, C_rl, the hold capacitor and the follower) is drawn from the
+kit's PCells by ``layout/ctia_core.py``, and every channel testbench simulates
+its extraction. The buffer, the bias block and the level shifters are
+simulated from their schematics.
+
 2 Operating conditions
 ======================
 
 The channel is specified over the following conditions.
 
-========================  ==========================  =======
-Parameter                 Range                       Unit
-========================  ==========================  =======
-VDD                       3.0 to 3.6                  V
-VDDD                      1.08 to 1.32                V
-Temperature               -40 to 85                   C
-IREF (into the pin)       10                          uA
-VREF                      0.50                        V
+========================  ================================  =======
+Parameter                 Range                             Unit
+========================  ================================  =======
+VDD                       3.0 to 3.6                        V
+VDDD                      1.08 to 1.32                      V
+Temperature               -40 to 85                         C
+IREF (into the pin)       10                                uA
+VREF                      0.50                              V
 Detector                  100 fF in parallel with 1e15 ohm
-========================  ==========================  =======
+========================  ================================  =======
 
 At VDD above 3.3 V the gates of the rail-to-rail buffer and of the level
 shifters see more than the kit's 3.3 V VGS rating. The supply range requires
@@ -67,7 +73,7 @@ DET             input      at VREF             detector node; photocurrent leave
 CLK             input      1.2 V, 10 MHz       sequencer clock
 RSTN            input      1.2 V               sequencer reset, active low
 RUN             input      1.2 V               frames repeat while high
-GAIN            input      1.2 V               0 selects 10 fF, 1 selects 200 fF
+GAIN            input      1.2 V               0 selects 10 fF, 1 selects 200 fF, latched per frame
 NINT[15:0]      input      1.2 V               integration time in clock cycles
 VOUT            output     0.9 to 2.8 V        buffer output to the ADC sampling capacitor
 ADC_SAMPLE      output     1.2 V               the ADC samples VOUT on its falling edge
@@ -118,111 +124,250 @@ phase after RSTN or RUN rises.
 ========
 
 The channel is made of the following blocks. Currents are at 3.3 V and the
-typical corner, from the schematic.
+typical corner, from the testbenches named in section 11.
 
-==========  ======================  ==============================================================  ===========
-Block       File                    Contents                                                        Current
-==========  ======================  ==============================================================  ===========
-ctia_ota    design/ctia_ota.spice   folded cascode, PMOS pair 24u/0.45u (180 uS, 29 fF)             62 uA
-fb_bank     design/fb_bank.spice    40 cap_cmim halves of 5 fF, gain switches                       0
-ctia_core   design/ctia_core.spice  OTA, bank, C_az, C_rl, T-switches, taper, hold, follower        16 uA
-buffer      design/buffer.spice     read leg, complementary folded input, class A output, rppd Rz   1.10 mA
-bias        design/bias.spice       wide-swing cascode mirrors, three 10 uA outputs                 10 uA
-lvlshift    design/lvlshift.spice   thin-oxide input inverter, cross-coupled hv shifter             switching
-sequencer   rtl/sequencer.sv        strobes, Gray-coded integration counter                         VDDD
-==========  ======================  ==============================================================  ===========
+==========  ========================  ==============================================================  ===========
+Block       File                      Contents                                                        Current
+==========  ========================  ==============================================================  ===========
+ctia_ota    design/ctia_ota.spice     folded cascode, PMOS pair 24u/0.45u (180 uS, 29 fF)             62 uA
+fb_bank     design/fb_bank.spice      40 cap_cmim halves of 5 fF, gain switches                       0
+follower    design/follower.spice     PMOS source follower from HOLD to SHO                           10 uA
+ctia_core   design/ctia_core.spice    OTA, bank, C_az, C_rl, T-switches, taper, hold, follower        21 uA
+buffer      design/buffer.spice       read leg, complementary folded input, class A output, rppd Rz   1.42 mA
+bias        design/bias.spice         wide-swing cascode mirrors, outputs of 10, 20 and 10 uA         10 uA
+lvlshift    design/lvlshift.spice     thin-oxide input inverter, cross-coupled hv shifter             switching
+sequencer   rtl/sequencer.sv          strobes, Gray-coded integration counter                         VDDD
+==========  ========================  ==============================================================  ===========
+
+The buffer's output stage runs at 1.1 mA, and its two bias diodes that carry
+the output devices' gates run at 40 uA, so a step does not leave a slow tail
+behind. The follower runs at 10 uA so that it recharges SHO within about
+20 ns after the read leg shares its charge.
 
 6 Performance
 =============
 
-Every figure below is from the schematic with junction areas and estimated
-wire loads. Each was printed by ``signoff run signoff/biaxel.toml`` (the
-sign-off that ``make test`` runs in CI) at the corner of its column. The
-level-shifter row is the slower of VDD 3.0 and 3.6 V at each corner. The
-level-shifter and bias rows are the project's own, and the bias error is taken over 30 fixed-seed mismatch samples at tt. The results
-at the four locked corners are listed in the following table.
+Every figure below was printed by ``signoff run signoff/biaxel.toml``, the
+sign-off that ``make test`` runs in CI, at the corner of its column. The
+source column says which netlist made it. "Extracted core" means that
+ctia_core was simulated from its extracted layout (capacitance only) and the
+buffer, bias block and level shifters from their schematics. "Schematic" rows
+come from testbenches that do not contain the core. The level-shifter row is
+the slower of VDD 3.0 and 3.6 V at each corner. The rows low_gain,
+gain_change, lvlshift_delay, bias_current and bias_compliance are the
+project's own. The results at the four locked corners are listed in the
+following table.
 
-==================  ================  =========  =========  =========  =========  ============
-Row                 Limit             tt         ss_cold    ss_hot     ff_hot     Bench
-==================  ================  =========  =========  =========  =========  ============
-inl                 at most 1 %       0.048      0.058      0.039      0.055      channel
-function            at most 2 %       0.12       0.14       0.21       0.19       channel
-function_typ        12.8 to 17.6      15.66      17.38      14.28      17.24      channel
-supply_current      at most 1.7 mA    1.19       1.12       1.22       1.25       channel
-buffer_settle       at most 60 ns     46.0       46.1       58.0       45.2       buffer_step
-buffer_stability    at least 60 deg   68.1       63.3       74.4       62.3       buffer_loop
-ctia_stability      at least 60 deg   81.9       81.2       82.2       81.3       ctia_loop
-detector_settle     at most 1.0 us    0.50       0.49       0.53       0.49       reset
-noise               at most 250 e-    196        174        213        216        noise
-lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       lvlshift
-bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      bias
-bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       bias
-==================  ================  =========  =========  =========  =========  ============
+==================  ================  =========  =========  =========  =========  ==============  ============
+Row                 Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
+==================  ================  =========  =========  =========  =========  ==============  ============
+inl                 at most 1 %       0.020      0.022      0.017      0.019      extracted core  channel
+function            at most 2 %       0.099      0.101      0.224      0.190      extracted core  channel
+function_typ        12.8 to 17.6      14.64      16.15      13.43      16.00      extracted core  channel
+supply_current      at most 1.7 mA    1.52       1.48       1.52       1.55       extracted core  channel
+low_gain            0.58 to 0.98      0.685      0.750      0.627      0.739      extracted core  channel
+gain_change         at most 2 %       0.23       0.24       0.27       0.23       extracted core  channel
+buffer_settle       at most 60 ns     38.1       39.0       48.4       35.6       schematic       buffer_step
+buffer_stability    at least 60 deg   73.2       67.5       79.9       68.1       schematic       buffer_loop
+ctia_stability      at least 60 deg   81.7       81.0       82.0       81.1       extracted core  ctia_loop
+detector_settle     at most 1.0 us    0.50       0.49       0.54       0.52       extracted core  reset
+noise               at most 250 e-    200        178        218        221        extracted core  noise
+lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       schematic       lvlshift
+bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      schematic       bias
+bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       schematic       bias
+==================  ================  =========  =========  =========  =========  ==============  ============
 
-function_typ and supply_current are judged at tt alone, and their figures
-at the other corners are given for information. The dark level at the ADC
-input is 1.15 to 1.39 V and the 1.2 nA level 2.31 to 2.69 V over the
-corners. Bias error after auto-zero, over 30 mismatch samples at tt, lies
-between -0.18 and +0.20 mV as mean minus and plus three sigma, against 2 mV.
-Before auto-zero the same samples give -12.0 to +11.8 mV.
+function_typ and supply_current are judged at tt alone, and their figures at
+the other corners are given for information. The conversion gains are at
+the ADC input in uV per electron. The low-gain window is the high-gain window
+divided by the bank's ratio of 20 and widened by the MIM's 0.9 and 1.1 at the
+bcs and wcs corners. The low-gain figure sits about 12% below 0.8 because the
+extracted bank has 28 fF between X and OUT, which adds to C1. The dark level
+at the ADC input is 1.18 to 1.41 V and the 1.2 nA level 2.29 to 2.62 V over
+the corners.
 
-The stretch rows are missed. The noise is 174 to 216 e- against 150 e-,
-because the sum still counts the hard-reset island term (section 7). Buffer
-settling is 45 to 58 ns against 40 ns, as the plan expected at 1.1 mA.
+ctia_core's own configuration, ``signoff run signoff/ctia_core.toml``, judges
+DRC, LVS and ctia_stability on the drawn core alone and ends in SIGNOFF PASS.
+Its ctia_stability figures equal the ones above (81.0 to 82.0 degrees).
+
+The bias error is taken over 30 fixed-seed mismatch samples at the tt corner,
+as mean minus and plus three sigma. The rows that the specification states on
+extracted transistors are listed beside their schematic figures in the
+following table. The schematic figures were printed by
+``signoff sim signoff/biaxel.toml BENCH --schematic``.
+
+==================  ================  ==============================  ==============================
+Row                 Limit             Extracted core                  Schematic
+==================  ================  ==============================  ==============================
+inl                 at most 1 %       0.017 to 0.022                  0.034 to 0.055
+detector_settle     at most 1.0 us    0.49 to 0.54                    0.46 to 0.50
+bias_error          within 2 mV       -0.36 to +0.02 mV               -0.15 to +0.24 mV
+bias_error_raw      reported          -9.05 to +9.57 mV               -11.96 to +11.83 mV
+==================  ================  ==============================  ==============================
+
+The stretch rows are missed. The noise is 178 to 221 e- against 150 e-,
+because the sum counts the hard-reset island term (section 7). Buffer
+settling is 35.6 to 48.4 ns against 40 ns. Faster buffers tried on the
+schematic settled in 45 ns but kept only 55 to 59 degrees of margin, so the
+stretch needs more output current than the supply row leaves.
 
 7 Noise
 =======
 
 The noise figure is an estimate from .noise plus sampled kT/C, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient. ``benches/noise.spice`` runs .noise in each state and
-``biaxel/noise_post.py`` adds the terms. The figures are from the same
-sign-off run. The reset-switch term is kT times the
-island plus Cf, as for a hard reset, because no transient-noise run shows the
-taper acting yet. The reset switch's own share of the DET noise in reset is
+transient. ``benches/noise.spice`` runs .noise in each state on the extracted
+core and ``biaxel/noise_post.py`` adds the terms. The reset-switch term is kT
+times the island plus Cf, as for a hard reset. Showing the tapered reset
+acting would need time-varying channel noise modelled by hand, so the taper
+is not credited. The reset switch's own share of the DET noise in reset is
 taken out of the OTA term, since the switch term counts it. The terms in
-electrons rms at each corner are listed in the following table.
+electrons rms at each corner, from the same sign-off run, are listed in the
+following table.
 
 ======================================  =====  =======  ======  ======
 Term                                    tt     ss_cold  ss_hot  ff_hot
 ======================================  =====  =======  ======  ======
-reset switch, kT (island + Cf)          160    140      175     174
-OTA on DET at reset release             100    91       107     113
-OTA and sample switch at HOLD           50     44       55      54
-auto-zero sample on C_az                9      7        11      9
-follower, read leg and buffer           18     15       21      19
+reset switch, kT (island + Cf)          164    144      179     178
+OTA on DET at reset release             101    93       108     115
+OTA and sample switch at HOLD           52     46       57      56
+auto-zero sample on C_az                9      8        12      10
+follower, read leg and buffer           21     18       23      21
 leakage shot noise                      0.4    0.4      0.8     0.8
-total, root sum of squares              196    174      213     216
+total, root sum of squares              200    178      218     221
 ======================================  =====  =======  ======  ======
 
-The island plus Cf is 157 to 158 fF and Cf is 9.1 to 11.0 fF over the
-corners, both measured by the bench.
+The island plus Cf is 164 to 166 fF over the corners. The effective Cf that
+the bench reads on the extracted core is 10.71 fF at tt (9.77 to 11.65 fF
+over the corners with the MIM's corner factors), against the 10.0 fF drawn
+for C0, because the wiring couples DET and INM to OUT.
 
-8 Plots
-=======
+8 Layout
+========
+
+ctia_core is drawn by ``layout/ctia_core.py`` (``make layout`` writes
+``build/gds/ctia_core.gds``). It is about 174 by 83 um (14,280 um2). The OTA
+sits on the left with its input pair interdigitated on one diffusion (dummy,
+P P M M M M P P, dummy) in a well of its own on TAIL, and its NMOS mirror
+interdigitated in two rows with end dummies, inside a ptap ring. C_az lies
+between the OTA and the bank, below the switch block, so INM runs from the
+pair's gates to its top plate in a few microns. The switch block holds the
+T-switches, the clamp and the gain switches in their own ptap ring, with the
+taper driver and its 75 fF cmim above a VSS line. The bank is a 10 by 7
+array of 5 fF units at a 3.3 um pitch, with C0's halves at the two ends of
+the middle row and DET leaving through the dummy ring, and every unit's
+TopMetal1 widened to 1.65 um. C_rl, Ch, S_rl, S_sh and the follower sit on
+the right. Strobes rise on Metal3 to the top edge, under a Metal4 VDD rail,
+and a Metal4 VSS rail runs along the bottom edge.
+
+The extracted wiring capacitance of the nets that matter, against the
+estimates that the schematic carried before the core was drawn, is listed in
+the following table. Each figure is the sum of every wiring capacitance on
+the net in ``build/extracted/ctia_core.spice`` from
+``signoff extract signoff/ctia_core.toml``.
+
+=======  ==========  ==========  ===========================================
+Net      Estimate    Extracted   Note
+=======  ==========  ==========  ===========================================
+DET      13 fF       30.3 fF     2.6 fF of it is to INM across C_az's edge
+INM      8 fF        12.3 fF
+OUT      33 fF       59.5 fF     includes 27.9 fF to X in the bank
+HOLD     5 fF        17.8 fF     6.5 fF of it is to SHO, which the follower bootstraps
+=======  ==========  ==========  ===========================================
+
+Coupling from DET or INM to OUT adds to Cf. The extraction gives 0.64 fF
+from DET to OUT, most of it the fringe of the C0 units themselves, and
+0.043 fF from INM to OUT, so 0.69 fF is added against a budget of 1 fF.
+``doc/plots/ctia_core_layout.png``, made by ``layout/ctia_core_plot.py``
+(``make plots``), shows the drawn core.
+
+9 Crossings
+===========
+
+Before the corners count as closed, the shortest testbenches of each block
+ran at the crossings that the locked corners leave out, with ``make
+crossings`` (outside CI). The crossings are defined in
+``signoff/crossings/crossings.toml``, and every figure below comes from that
+run, with the core extracted and the other blocks from their schematics.
+The results are listed in the following table.
+
+The crossings are ss_cold_3v6 (ss, -40 C, 3.6 V, VDDD 1.08 V), ff_hot_3v0
+(ff, 85 C, 3.0 V), ff_cold_3v6 (ff, -40 C, 3.6 V), ss_hot_bcs (ss, 85 C,
+3.0 V, bcs passives), tt_bcs and tt_wcs (tt with bcs or wcs passives). The
+level-shifter row runs at VDD 3.0 and 3.6 V at every crossing, and the worse
+is given.
+
+==================  ================  ===========  ==========  ===========  ==========  ======  ======
+Row                 Limit             ss_cold_3v6  ff_hot_3v0  ff_cold_3v6  ss_hot_bcs  tt_bcs  tt_wcs
+==================  ================  ===========  ==========  ===========  ==========  ======  ======
+ctia_stability      at least 60 deg   81.2         80.8        81.0         80.8        81.0    82.3
+detector_settle     at most 1.0 us    0.49         0.53        0.47         0.55        0.51    0.50
+buffer_settle       at most 60 ns     34.7         39.5        31.0         44.6        38.1    43.9
+buffer_stability    at least 60 deg   66.3         67.5        66.6         68.9        68.2    76.2
+lvlshift_delay      at most 10 ns     1.70         1.46        1.05         2.30        1.51    1.51
+bias_current        9.5 to 10.5 uA    10.04        10.06       10.07        10.05       10.06   10.04
+bias_compliance     9.5 to 10.5 uA    9.98         9.96        9.98         9.95        9.96    9.97
+==================  ================  ===========  ==========  ===========  ==========  ======  ======
+
+The block testbenches were run by ``signoff sim
+signoff/crossings/crossings.toml ctia_loop reset buffer_loop buffer_step
+lvlshift bias --corner CROSSINGS``. The channel testbench ran at the two slow
+crossings, where the top of SHO's range binds, with ``signoff sim
+signoff/crossings/crossings.toml channel --corner ss_cold_3v6,ss_hot_bcs``.
+Its results are listed in the following table.
+
+==================  ================  ===========  ==========
+Row                 Limit             ss_cold_3v6  ss_hot_bcs
+==================  ================  ===========  ==========
+inl                 at most 1 %       0.031        0.023
+function            at most 2 %       0.078        0.217
+function_typ        12.8 to 17.6      16.06        16.08
+low_gain            0.58 to 0.98      0.750        0.742
+gain_change         at most 2 %       0.31         0.25
+==================  ================  ===========  ==========
+
+The 1.2 nA level at the ADC input reaches 2.61 V at ss_cold_3v6 and SHO stays
+inside the follower's range, so the top of the signal range holds at both
+slow crossings. function_typ is judged at tt alone and is given for
+information.
+
+No block stopped working and no row was missed at a crossing.
+
+10 Plots
+========
 
 ``doc/plots/channel_transfer.png`` shows the ADC input against photocurrent
 at the four corners, and below it the readings less the dark reading against
-a line through zero, which is the measure of the function row. It
-is generated by ``python3 -m biaxel.plots`` from the four channel run
-folders of the sign-off run (``build/signoff/biaxel/spec/channel/CORNER``).
+a line through zero, which is the measure of the function row. It is made by
+``python3 -m biaxel.plots`` from the channel run folders of the sign-off run
+(``build/signoff/biaxel/spec/channel/CORNER``).
 
-9 Verification
+11 Verification
 ===============
 
-CI runs ``.ci/run``, which builds the sequencer's co-simulation library
-(``make build``), runs the pytest tests of the measurements and then
-``signoff run`` on every configuration in ``signoff/``. In a fresh clone on
-8 cores the sign-off's spec check took 474 s and the whole run about 8
-minutes. The longest single run is the channel bench, about 5.5 minutes at
-one corner. The sign-off ends in SIGNOFF OPEN, because the rows in section 10
-have no bench yet.
+CI runs ``.ci/run``, which builds the sequencer's co-simulation library and
+the layout (``make build``), runs the pytest tests of the measurements and
+then ``signoff run`` on every configuration in ``signoff/``. On 8 cores the
+sign-off of ctia_core took 14 s and that of the channel 8 min 44 s, in which
+the channel testbench (ten frames to 124 us) takes about 11 minutes of one
+core at each corner.
 
-10 Open items
+Two planted faults are patches in ``tests/faults/``, which the sign-off
+applies to a copy of the project. They are listed in the following table,
+with what the sign-off reported for each.
+
+=================================  ===============================================  ======================================
+Fault                              Slip                                             Caught by
+=================================  ===============================================  ======================================
+buffer_nulling_short.patch         Cc wired to STAGE1, so Rz is shorted             buffer_stability, 45.1 to 52.4 deg
+layout_pair_gate.patch             INM's gate strap also contacts an INP finger     LVS, VREFA and INM shorted
+=================================  ===============================================  ======================================
+
+12 Open items
 =============
 
 Every part that is not built yet, and every row that is not met, stands in
 ``signoff/pending``, which CI prints. At this release the model, the
-sequencer bench, its reset test and flow, the layout of ctia_core and the
-four planted faults are not built, so the rows model_agreement and the five
-logic rows have no bench yet.
+sequencer bench, its reset test and flow, the C0 and logic faults and the
+special channel testbenches are not built, so the rows model_agreement and
+the five logic rows have no testbench yet.

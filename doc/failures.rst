@@ -153,7 +153,7 @@ the rppd and the cascode master did not converge at three of four corners.
 The bias bench takes its operating point from a transient with IREF ramped.
 
 4.3 Floating input in the loop and noise benches
--------------------------------------
+------------------------------------------------
 
 With S_az open, INM is joined to DET only through C_az, so the noise bench
 biases it through a noiseless resistor from OUT in series with a source that

@@ -7,7 +7,8 @@ external AlGaN UV photodiode, built on the sg13_hv devices of IHP SG13G2 for a
 at one instant onto a hold capacitor, and a PMOS source follower and a Miller
 buffer with a rail-to-rail input drive the 10 pF sampling capacitor of the
 on-chip SAR ADC. A SystemVerilog sequencer makes every strobe from a 10 MHz
-clock and a programmable integration count.
+clock and a programmable integration count. The integrator core is drawn from
+the kit's PCells, and every channel testbench simulates its extraction.
 
 ```
  photodiode                 C0 10f
@@ -23,33 +24,38 @@ clock and a programmable integration count.
 
 ## Results
 
-The figures below are from the schematic, each the worst over the four
-locked corners (tt, ss_cold, ss_hot, ff_hot) unless the row names one corner.
-Each was printed by `signoff run signoff/biaxel.toml`, which `make test`
-runs in CI.
-The datasheet (`doc/datasheet.rst`) gives every corner.
+The figures below are each the worst over the four locked corners (tt,
+ss_cold, ss_hot, ff_hot) unless the row names one corner. Each was printed by
+`signoff run signoff/biaxel.toml`, which `make test` runs in CI. "Extracted
+core" means that ctia_core was simulated from its drawn and extracted layout
+and the other blocks from their schematics. The datasheet (`doc/datasheet.rst`)
+gives every corner.
 
 | Row | Limit | Figure | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| inl | at most 1 % | 0.058 % | ss_cold | schematic | channel |
-| function | at most 2 % | 0.21 % | ss_hot | schematic | channel |
-| function_typ | 12.8 to 17.6 uV/e- | 15.66 uV/e- | tt | schematic | channel |
-| supply_current | at most 1.7 mA | 1.19 mA | tt | schematic | channel |
-| buffer_settle | at most 60 ns | 58.0 ns | ss_hot | schematic | buffer_step |
-| buffer_stability | at least 60 deg | 62.3 deg | ff_hot | schematic | buffer_loop |
-| ctia_stability | at least 60 deg | 81.2 deg | ss_cold | schematic | ctia_loop |
-| detector_settle | at most 1.0 us | 0.53 us | ss_hot | schematic | reset |
-| bias_error | within 2 mV, mean and 3 sigma | -0.18 to +0.20 mV | tt, 30 samples | schematic | autozero |
-| noise | at most 250 e- (estimate) | 216 e- | ff_hot | schematic | noise |
+| inl | at most 1 % | 0.022 % | ss_cold | extracted core | channel |
+| function | at most 2 % | 0.22 % | ss_hot | extracted core | channel |
+| function_typ | 12.8 to 17.6 uV/e- | 14.64 uV/e- | tt | extracted core | channel |
+| supply_current | at most 1.7 mA | 1.52 mA | tt | extracted core | channel |
+| low_gain (project row) | 0.58 to 0.98 uV/e- | 0.627 uV/e- | ss_hot | extracted core | channel |
+| gain_change (project row) | at most 2 % | 0.27 % | ss_hot | extracted core | channel |
+| buffer_settle | at most 60 ns | 48.4 ns | ss_hot | schematic | buffer_step |
+| buffer_stability | at least 60 deg | 67.5 deg | ss_cold | schematic | buffer_loop |
+| ctia_stability | at least 60 deg | 81.0 deg | ss_cold | extracted core | ctia_loop |
+| detector_settle | at most 1.0 us | 0.54 us | ss_hot | extracted core | reset |
+| bias_error | within 2 mV, mean and 3 sigma | -0.36 to +0.02 mV | tt, 30 samples | extracted core | autozero |
+| noise | at most 250 e- (estimate) | 221 e- | ff_hot | extracted core | noise |
 | lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
 | bias_current (project row) | 9.5 to 10.5 uA | 10.09 uA | ff_hot | schematic | bias |
 | bias_compliance (project row, node at 0.7 V) | 9.5 to 10.5 uA | 9.95 uA | ss_hot | schematic | bias |
 | model_agreement | at most 3 % | not built | | | model |
 | logic rows | failures 0, slack 0 or more | not built | | | sequencer |
 
-The stretch rows are missed: noise is 216 e- against 150 e-, and buffer
-settling 58.0 ns against 40 ns. Bias error before auto-zero is -12.0 to
-+11.8 mV over the same samples.
+The drawn core has its own configuration, `signoff/ctia_core.toml`, which
+judges DRC, LVS and ctia_stability on the core alone and ends in SIGNOFF
+PASS. The stretch rows are missed: noise is 221 e- against 150 e-, and buffer
+settling 48.4 ns against 40 ns. Bias error before auto-zero is -9.05 to
++9.57 mV over the same samples.
 
 ## Use
 
@@ -57,13 +63,21 @@ Run the whole channel at the typical corner and print its figures:
 
     make channel
 
+Draw the integrator core into `build/gds/ctia_core.gds`:
+
+    make layout
+
 Build everything and pass the tests (pytest and the sign-off of every
 configuration in `signoff/`), as CI does:
 
     make test
 
-The project needs ngspice 45 with XSPICE, Verilator, Python 3 with numpy,
-scipy, pytest and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Run the block testbenches at the corner crossings, outside CI:
+
+    make crossings
+
+The project needs ngspice 45 with XSPICE, Verilator, KLayout, Python 3 with
+numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`, which CI prints.
@@ -73,9 +87,10 @@ failing item stands in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit for each block, and `channel.spice`, which wires them |
+| `layout/` | the KLayout script that draws ctia_core, and its plot |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, one for each bench of the sign-off |
 | `biaxel/` | Python measurements for the channel and noise benches |
-| `tests/` | pytest tests of the measurements, with their cases |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements, with their cases and planted faults |
+| `signoff/` | the configurations, the locked limits, the pending list and the crossings |
 | `doc/` | datasheet, design review, failure notes and plots |
