@@ -21,7 +21,7 @@ XMPM    IB      IB      VDD     VDD     sg13_hv_pmos w=5u    l=1u
 XMPBN   NBIAS   IB      VDD     VDD     sg13_hv_pmos w=20u   l=1u  ng=4
 XMNBN   NBIAS   NBIAS   VSS     VSS     sg13_hv_nmos w=10u   l=1u  ng=2
 
-* cascode and switch gates, 10 uA each
+* cascode and switch gates, 10 uA each but CASO
 * The output cascode gate CASO runs at 40 uA for the same reason as NBIAS,
 * because each output step couples into it through the cascode's overlap.
 XMPBC   CASN    IB      VDD     VDD     sg13_hv_pmos w=5u    l=1u

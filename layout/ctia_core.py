@@ -438,17 +438,16 @@ def side_switch(c, x, y, w, side):
     return device
 
 
-def draw_switches(c, x0, y0):
+def draw_switches(d, x0=0.0, y0=0.0):
+    """Drawn at the origin in its own coordinates, so the top level places it."""
+    if (x0, y0) != (0.0, 0.0):
+        raise ValueError("the switch block is drawn at the origin and placed by place()")
     width, height = 28.0, 20.4
-    x0, y0 = snap(x0), snap(y0)
-    layout = c.layout
-    cell = layout.create_cell("ctia_switches")
-    d = Canvas(layout, cell)
     pins = {}
 
     def pin(net, x1, y1, x2, y2):
         d.rect("metal3", x1, y1, x2, y2)
-        pins.setdefault(net, []).append(("metal3", Box(x0 + x1, y0 + y1, x0 + x2, y0 + y2)))
+        pins.setdefault(net, []).append(("metal3", Box(x1, y1, x2, y2)))
 
     def strobe(net, x, gates, top=height):
         for gate in gates:
@@ -645,11 +644,7 @@ def draw_switches(c, x0, y0):
     d.via(26.1, 10.3, "metal1", "metal5")
     d.rect("metal1", 25.9, 8.5, 26.3, 10.45)
 
-    # drawn at the origin, then moved into the top cell
-    trans = pya.Trans(int(round(x0 / layout.dbu)), int(round(y0 / layout.dbu)))
-    c.cell.insert(pya.CellInstArray(cell.cell_index(), trans)).flatten(1)
-    layout.delete_cell(cell.cell_index())
-    return Box(x0, y0, x0 + width, y0 + height), pins
+    return Box(0.0, 0.0, width, height), pins
 
 
 # ==============================================================================
@@ -1000,17 +995,22 @@ BOTTOM_EDGE = -3.0
 RAIL_WIDTH  = 2.0
 
 
-def mirrored(c, draw, x0, y0):
-    """Draws a region upside down with its outline's lower-left corner at (x0, y0)."""
-    cell = c.layout.create_cell("mirrored")
-    outline, pins = draw(Canvas(c.layout, cell), 0, 0)
+def place(c, draw, x0, y0, mirror=False):
+    """Draws a region at the origin of a scratch cell and places it with its
+    outline's lower-left corner at (x0, y0), upside down if mirror is set."""
+    cell = c.layout.create_cell("region")
+    outline, pins = draw(Canvas(c.layout, cell), 0.0, 0.0)
     height = outline.y2 - outline.y1
-    trans = pya.Trans(pya.Trans.M0, c._dbu(x0), c._dbu(y0 + height))
+    if mirror:
+        trans = pya.Trans(pya.Trans.M0, c._dbu(x0), c._dbu(y0 + height))
+        moved = lambda box: Box(x0 + box.x1, y0 + height - box.y2, x0 + box.x2, y0 + height - box.y1)
+    else:
+        trans = pya.Trans(c._dbu(x0), c._dbu(y0))
+        moved = lambda box: Box(x0 + box.x1, y0 + box.y1, x0 + box.x2, y0 + box.y2)
     c.cell.insert(pya.CellInstArray(cell.cell_index(), trans)).flatten(1)
     c.layout.delete_cell(cell.cell_index())
-    flipped = {net: [(metal, Box(x0 + box.x1, y0 + height - box.y2, x0 + box.x2, y0 + height - box.y1))
-                     for metal, box in shapes] for net, shapes in pins.items()}
-    return Box(x0, y0, x0 + outline.x2 - outline.x1, y0 + height), flipped
+    placed = {net: [(metal, moved(box)) for metal, box in shapes] for net, shapes in pins.items()}
+    return moved(outline), placed
 
 
 def pin(pins, net, index=0):
@@ -1021,10 +1021,14 @@ def draw_core(c):
     # ---------------------------------------------------------------- regions
     # The bank is drawn upside down, so its DET, X and OUT pins meet the
     # switch block's in the same order and OUT crosses neither DET nor X.
+    # C_az's Metal5 starts 2.4 um right of the OTA, which leaves room for INM's
+    # stack. The switch block sits 3 um above C_az for the INM and DET risers,
+    # which puts its OUT pin level with the OTA's. The bank's height brings its
+    # DET pin level with the switch block's.
     ota, ota_pins = draw_ota(c, 0.0, 0.0)
     c_az = c.cmim(51.0, 0.6, 25.8, 25.8)
-    switches, sw_pins = draw_switches(c, 50.4, 30.0)
-    bank, bank_pins = mirrored(c, draw_bank, 80.5, 14.425)
+    switches, sw_pins = place(c, draw_switches, 50.4, 30.0)
+    bank, bank_pins = place(c, draw_bank, 80.5, 14.425, mirror=True)
     output, out_pins = draw_output(c, bank.x2 + 2.0, 0.0)
     right_edge = output.x2
 
