@@ -10,7 +10,7 @@ RTL            := rtl/sequencer_cosim.v rtl/sequencer.sv
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT        := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: build layout channel test signoff crossings plots clean
+.PHONY: build layout channel test signoff crossings plots records long clean
 
 build: $(COSIM) layout
 
@@ -52,6 +52,16 @@ crossings: build
 plots: build
 	$(KLAYOUT) -r layout/ctia_core_plot.py
 	python3 -m biaxel.plots build/signoff/biaxel/spec/channel/*
+
+# Outside CI: the model with the parameters of each corner, for the
+# datasheet's linearity and dynamic-range records.
+records: build
+	signoff sim signoff/biaxel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out $(BUILD)/records
+	python3 -m biaxel.records $(BUILD)/records/spec/model doc/records.rst doc/plots
+
+# Outside CI: a dark and a lit frame of 6.5 ms each, hours of one core a corner.
+long: build
+	signoff sim signoff/long/long_frame.toml long_frame --corner tt,ff_hot -j 2 --out $(BUILD)/long
 
 clean:
 	rm -rf $(BUILD)

@@ -58,7 +58,8 @@ XADC_P  vout adc_switchb adc_cap vdd sg13_hv_pmos w=40u l=0.4u ng=8
 CADC    adc_cap 0 10p
 
 .control
-save v(vout) v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) i(vdd)
+save v(vout) v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) i(vdd) v(det) v(xchan.rst)
+save v(xchan.az) v(xchan.clp) v(xchan.load) v(xchan.smp) v(xchan.rd)
 tran 1n 124u 0 10n uic
 
 * ---------------------------------------------------------------- readings
@@ -89,5 +90,41 @@ end
 meas tran supply_avg avg i(vdd) from=62.05u to=74.05u
 let supply_ma = -1000 * supply_avg
 echo "supply_ma = $&supply_ma"
+
+* ---------------------------------------------------------------- frame 6 for the timing diagram
+* The window is copied to a plot of its own, whose scale is the window's time.
+let first = floor(mean(time lt 61.9u) * length(time))
+let last = floor(mean(time lt 74.4u) * length(time))
+let w_time = time[first,last]
+let w_rst = v(xchan.rst)[first,last]
+let w_az = v(xchan.az)[first,last]
+let w_clp = v(xchan.clp)[first,last]
+let w_load = v(xchan.load)[first,last]
+let w_smp = v(xchan.smp)[first,last]
+let w_rd = v(xchan.rd)[first,last]
+let w_adc_sample = v(adc_sample)[first,last]
+let w_det = v(det)[first,last]
+let w_out = v(xchan.out)[first,last]
+let w_sho = v(xchan.sho)[first,last]
+let w_vout = v(vout)[first,last]
+let w_adc = v(adc_cap)[first,last]
+setplot new
+let w_time = tran1.w_time
+let w_rst = tran1.w_rst
+let w_az = tran1.w_az
+let w_clp = tran1.w_clp
+let w_load = tran1.w_load
+let w_smp = tran1.w_smp
+let w_rd = tran1.w_rd
+let w_adc_sample = tran1.w_adc_sample
+let w_det = tran1.w_det
+let w_out = tran1.w_out
+let w_sho = tran1.w_sho
+let w_vout = tran1.w_vout
+let w_adc = tran1.w_adc
+setscale w_time
+set wr_singlescale
+set wr_vecnames
+wrdata frame_waves.txt w_rst w_az w_clp w_load w_smp w_rd w_adc_sample w_det w_out w_sho w_vout w_adc
 .endc
 .end

@@ -38,13 +38,58 @@ def transfer_plot(run_dirs, output):
     figure.savefig(output, dpi=110)
 
 
+STROBES = (("w_rst", "reset"), ("w_az", "autozero"), ("w_clp", "clamp"), ("w_load", "load"),
+           ("w_smp", "sample"), ("w_rd", "read"), ("w_adc_sample", "ADC_SAMPLE"))
+ANALOG  = (("w_out", "OUT"), ("w_sho", "SHO"), ("w_adc", "ADC input"))
+CYCLE       = 100e-9
+FRAME_START = 62.05e-6
+
+
+def read_waves(path):
+    """Columns of the channel deck's frame window, by name."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 100 or names[0] != "w_time":
+        raise ValueError(f"{path}: not a frame window")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def timing_plot(run_dir, output):
+    waves = read_waves(run_dir / "frame_waves.txt")
+    cycles = (waves["w_time"] - FRAME_START) / CYCLE
+    figure, (digital, analog) = plt.subplots(2, 1, figsize=(6.5, 5.2), sharex=True,
+                                             gridspec_kw={"height_ratios": [3, 2]})
+    for index, (name, label) in enumerate(STROBES):
+        level = waves[name] / max(np.max(waves[name]), 1e-3)
+        offset = len(STROBES) - index - 1
+        digital.plot(cycles, offset * 1.5 + level, linewidth=0.9)
+        digital.text(-3.5, offset * 1.5 + 0.3, label, fontsize=7, ha="right")
+    digital.set_yticks([])
+    digital.set_xlim(-4, 125)
+    digital.set_title(f"One frame at 1.2 nA, high gain, NINT = 100 ({run_dir.name}, extracted core)")
+    for name, label in ANALOG:
+        analog.plot(cycles, waves[name], linewidth=0.9, label=label)
+    analog.set_xlabel("clock cycles from the snapshot of the previous frame")
+    analog.set_ylabel("V")
+    analog.grid(True, alpha=0.3)
+    analog.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("runs", type=Path, nargs="+", help="channel run folders, one a corner")
     parser.add_argument("--output", type=Path, default=Path("doc/plots/channel_transfer.png"))
+    parser.add_argument("--timing", type=Path, default=Path("doc/plots/channel_timing.png"))
     arguments = parser.parse_args()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     transfer_plot(arguments.runs, arguments.output)
+    typical = [run for run in arguments.runs if run.name == "tt"]
+    if not typical:
+        raise SystemExit("the timing diagram needs the tt run")
+    timing_plot(typical[0], arguments.timing)
 
 
 if __name__ == "__main__":

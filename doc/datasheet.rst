@@ -120,11 +120,20 @@ read out, so the last frame reaches the ADC. ADC_SAMPLE pulses only in a
 reset phase that follows an integration, so it stays low in the first reset
 phase after RSTN or RUN rises.
 
+``doc/plots/channel_timing.png`` shows one frame of the channel testbench at
+1.2 nA and high gain (frame 6, tt, extracted core): the level-shifted
+strobes and ADC_SAMPLE above, and OUT, SHO and the ADC input below. OUT
+steps by the reset pedestal (about 48 mV) when the taper ends, ramps through
+integration, and is sampled at cycle 120, after which the ADC input takes
+the held level in the read of the next reset phase. It is made by ``make
+plots`` from ``frame_waves.txt``, which the channel testbench writes in its
+run folder of the sign-off run.
+
 5 Blocks
 ========
 
 The channel is made of the following blocks. Currents are at 3.3 V and the
-typical corner, from the testbenches named in section 11.
+typical corner, from the testbenches named in section 14.
 
 ==========  ========================  ==============================================================  ===========
 Block       File                      Contents                                                        Current
@@ -154,8 +163,9 @@ ctia_core was simulated from its extracted layout (capacitance only) and the
 buffer, bias block and level shifters from their schematics. "Schematic" rows
 come from testbenches that do not contain the core. The level-shifter row is
 the slower of VDD 3.0 and 3.6 V at each corner. The rows low_gain,
-gain_change, lvlshift_delay, bias_current and bias_compliance are the
-project's own. The results at the four locked corners are listed in the
+gain_change, lvlshift_delay, bias_current, bias_compliance and model_gain
+are the project's own, and so are the special cases of section 10. The
+logic rows are in section 9. The results at the four locked corners are listed in the
 following table.
 
 ==================  ================  =========  =========  =========  =========  ==============  ============
@@ -175,6 +185,8 @@ noise               at most 250 e-    200        178        218        221      
 lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       schematic       lvlshift
 bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      schematic       bias
 bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       schematic       bias
+model_agreement     at most 3 %       0.35       0.40       0.32       0.37       extracted core  model
+model_gain          12.8 to 17.6      14.60      16.10      13.41      15.96      model           model
 ==================  ================  =========  =========  =========  =========  ==============  ============
 
 function_typ and supply_current are judged at tt alone, and their figures at
@@ -242,8 +254,186 @@ the bench reads on the extracted core is 10.71 fF at tt (9.77 to 11.65 fF
 over the corners with the MIM's corner factors), against the 10.0 fF drawn
 for C0, because the wiring couples DET and INM to OUT.
 
-8 Layout
-========
+8 Model
+=======
+
+``biaxel/model.py`` is a model of the channel's errors and noise. The
+high-gain conversion gain at the ADC input is
+
+    G = q / Cf x 1 / (1 + 1 / (A0 beta)) x (t_eff / T_int) x A_sh x A_sf x A_buf
+
+where Cf is the effective feedback capacitance, A0 the OTA's large-signal
+gain between the dark and the full-scale level of OUT, beta = k_az Cf /
+C_island the feedback factor (k_az is the share of DET that reaches INM
+through C_az), t_eff the integration time that the signal sees, T_int = NINT
+cycles, and A_sh, A_sf and A_buf the gains of the snapshot, the follower and
+the buffer over the signal range. The dark current is VREF over the 1e15 ohm
+detector shunt plus the node's own leakage. The noise is the sum of
+section 7, with the integration term integrated from 1/(2 pi T_int), and the
+buffer settles by slewing until the error equals the slew rate times the
+loop's time constant, then by that time constant.
+
+The model bench (``python3 -m biaxel.model_bench``, the command bench
+``model`` of ``signoff/biaxel.toml``) takes every parameter from block
+testbenches at the corner it is given, on the extracted core:
+
+======================  ===================================================================
+Parameter               Testbench
+======================  ===================================================================
+Cf, C_island, k_az      .ac in high-gain integration at 100 kHz and 500 MHz
+A0                      DC sweep of OUT against INM, read between the dark and lit levels
+t_eff, A_sh, pedestal   core through one dark and one 1.2 nA frame from the timing table
+A_sf, A_buf             DC sweep of HOLD through the follower, read leg and buffer
+leakage                 operating point of DET in integration, both gains
+slew rate, time const.  1.2 V steps of HOLD read into 10 pF through the ADC switch
+noise terms             .noise in integration, reset, auto-zero and read, both gains
+======================  ===================================================================
+
+It then runs the whole channel through a dark and a 1.2 nA frame at high
+gain (power-up frame discarded) and compares the two gains. The parameters
+and the agreement at each corner, from ``make records`` (the same bench at
+the four corners), are listed in the following table. Every figure is from
+the extracted core, with the other blocks from their schematics.
+
+=============================  ======  =======  ======  ======
+Figure                         tt      ss_cold  ss_hot  ff_hot
+=============================  ======  =======  ======  ======
+Cf (fF)                        10.71   9.77     11.65   9.77
+C_island (fF)                  165.5   164.5    166.1   164.7
+A0                             4710    4447     4695    4901
+beta                           0.0630  0.0577   0.0685  0.0576
+finite-gain error (%)          0.34    0.39     0.31    0.35
+t_eff for 10 us (us)           9.794   9.835    9.800   9.772
+A_sh                           1.0048  1.0053   1.0041  1.0058
+A_sf                           0.9981  0.9979   0.9978  0.9981
+A_buf                          0.9969  0.9987   0.9961  0.9953
+pedestal at OUT (mV)           47.9    51.6     45.2    53.8
+residual DET offset (mV)       -0.17   -0.22    -0.24   -0.10
+DET leakage (fA)               2.9     3.2      -9.9    -10.3
+noise (e-)                     200     178      218     221
+model gain (uV/e-)             14.60   16.10    13.41   15.96
+transistor gain (uV/e-)        14.65   16.16    13.45   16.01
+model_agreement (%)            0.35    0.40     0.32    0.37
+=============================  ======  =======  ======  ======
+
+A negative leakage flows into DET, against the photocurrent, from the
+switch junctions at 85 C. The model's conversion gain is 0.3 to 0.4% below
+the transistors' at every corner, against the 3% of model_agreement. The
+model's gain at tt, 14.60 uV/e-, is also held to the function_typ window by
+the project row model_gain, so that the C0 fault moves a model figure out
+of its window (section 14).
+
+The model's settling estimate is 36.9, 37.9, 79.9 and 27.2 ns at tt,
+ss_cold, ss_hot and ff_hot, against 37.9, 39.1, 48.4 and 35.0 ns measured in
+the same step. At ss_hot the error between 10 and 2 mV decays with 10.7 ns,
+about twice the loop's main time constant, so the single-pole estimate is
+pessimistic there and buffer_settle is judged on the transistors only.
+
+8.1 Records
+-----------
+
+The records come from ``make records`` (outside CI), which runs the model
+bench at the four corners into ``build/records`` and then
+``python3 -m biaxel.records``. The low-gain noise floor uses the same terms
+with the low-gain Cf and island, and the integration spectrum is extended
+below 1 kHz as flicker noise falling as 1/f, because the bench's DC paths
+flatten it there. The generated tables follow.
+
+.. include:: records.rst
+
+``doc/plots/model_linearity.png`` shows SHO less its least-squares line over
+the fine steps, and ``doc/plots/model_dynamic_range.png`` the dynamic range
+against integration time at both gains.
+
+9 Sequencer
+===========
+
+``rtl/sequencer.sv`` is verified three ways, each a command bench of
+``signoff/biaxel.toml`` that no analog corner bears on, judged at tt.
+
+``sequencer_bench`` (``tb/sequencer_bench.sh``) builds ``tb/sequencer_tb.sv``
+with Verilator and runs it. Its checker holds the expected level of every
+output after every clock edge, written from the timing table of section 4,
+and compares all eight outputs 20 ns after each edge. Each frame's GAIN and
+NINT change inside the frame before it. NINT runs through 0, 1, 2, 3, 4, 5,
+6, 10, 100 and 65535 and 60 frames of fixed-seed random values. RUN falls
+during integration and during a reset phase and rises again from park, and
+RSTN is asserted during integration and during a read. The bench also checks
+that exactly one bit of the Gray counter moves on every integration cycle,
+and counts a run with fewer than 1,100,000 checks as a failure. It printed
+failures = 0 over 1,160,632 checks.
+
+``sequencer_reset`` (``tb/sequencer_reset.sh``) runs the RTL in Icarus and
+counts outputs that are X or Z at every clock edge after reset is first
+asserted. It printed unknown_outputs = 0 over more than 500 edges.
+
+``sequencer_flow`` (``flow/run.sh``) runs the stock OpenROAD flow with
+``flow/config.mk`` and ``flow/constraint.sdc`` at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners, a 100 ns clock and a 5% derate,
+then times the routed design in OpenSTA with its extracted parasitics at
+both corners (``flow/slack.tcl``). Yosys reads the RTL through its slang
+front end. The results are listed in the following table.
+
+=======================  ============  ==========  ==========
+Figure                   Limit         slow        fast
+=======================  ============  ==========  ==========
+setup slack (ns)         at least 0    28.83       29.41
+hold slack (ns)          at least 0    0.39        0.12
+route violations         0             0
+=======================  ============  ==========  ==========
+
+The least setup path is the release of RSTN against the recovery check of a
+falling-edge register, half a period away, with 20 ns of input delay. About
+435 cells (55 flip-flops) are routed on a 194 um square die. The flow's
+``make lvs`` fails as installed, so it is not run.
+
+10 Special cases
+================
+
+Four whole-channel testbenches run the cases outside a normal frame
+sequence, each with the sequencer in the loop and the core extracted. The
+first three run in CI at every corner with project rows. Their results from
+``signoff run signoff/biaxel.toml`` are listed in the following table.
+
+===================  =============  ======  =======  ======  ======  ==============
+Row                  Limit          tt      ss_cold  ss_hot  ff_hot  Bench
+===================  =============  ======  =======  ======  ======  ==============
+overload_recovery    at most 2 mV   0.11    0.02     0.10    0.80    overload
+nint_change          at most 1 %    0.00    0.00     0.00    0.00    nint
+nint_clip            at most 1 mV   0.00    0.00     0.00    0.01    nint
+powerup_order        at most 1 %    0.018   0.007    0.006   0.007   powerup
+===================  =============  ======  =======  ======  ======  ==============
+
+``overload`` integrates 10 nA at high gain for one frame, about eight times
+full scale, so OUT and SHO reach the supply (3.3 V at tt). The two dark
+frames that follow read within overload_recovery of the dark frame before
+it, because auto-zero and reset start every frame afresh.
+
+``nint`` lowers NINT from 100 to 50 during an integration at 0.6 nA. That
+frame still integrates 100 cycles (nint_change) and the next one 50. The
+next frame's signal is 1.9 to 2.8% above half of the first one's, because
+both lose the same 183 to 273 ns to the reset taper. NINT of 0 and 1 read
+exactly as NINT of 2 (nint_clip). A frame at NINT of 2 collects only 3 to
+17 ns of effective integration, 91 to 99% less than two hundredths of a
+100-cycle frame, because the tapered reset switch still conducts for most
+of its two cycles. The effective integration time is therefore NINT times
+100 ns less 0.18 to 0.27 us (1.8 to 2.7 cycles), which the model takes as
+t_eff, so readings of short frames must have that offset taken out, and a
+frame of NINT = 2 carries almost no signal. This is recorded in
+``doc/failures.rst``.
+
+``powerup`` raises VDD first and VDDD 1 us later (order 0), and the reverse
+(order 1), then releases RSTN and runs dark and lit frames at 0.6 nA. The
+first lit frame reads within powerup_order of a later one in both orders,
+and the ADC input stays below 5 uV through the first reset phase, because
+ADC_SAMPLE does not pulse for it.
+
+``long_frame`` integrates a dark and a lit frame of 6.5 ms (NINT = 65535)
+and is run outside CI by ``make long``, because it takes hours of one core
+at each corner. Its results are given in section 15.
+
+11 Layout
+=========
 
 ctia_core is drawn by ``layout/ctia_core.py`` (``make layout`` writes
 ``build/gds/ctia_core.gds``). It is about 174 by 83 um (14,280 um2). The OTA
@@ -281,8 +471,8 @@ from DET to OUT, most of it the fringe of the C0 units themselves, and
 ``doc/plots/ctia_core_layout.png``, made by ``layout/ctia_core_plot.py``
 (``make plots``), shows the drawn core.
 
-9 Crossings
-===========
+12 Crossings
+============
 
 Before the corners count as closed, the shortest testbenches of each block
 ran at the crossings that the locked corners leave out, with ``make
@@ -333,41 +523,71 @@ information.
 
 No block stopped working and no row was missed at a crossing.
 
-10 Plots
+13 Plots
 ========
 
-``doc/plots/channel_transfer.png`` shows the ADC input against photocurrent
-at the four corners, and below it the readings less the dark reading against
-a line through zero, which is the measure of the function row. It is made by
-``python3 -m biaxel.plots`` from the channel run folders of the sign-off run
+The plots are made by scripts committed beside them. They are listed in the
+following table.
+
+===========================  ==================================================  ================
+Plot                         Content                                             Made by
+===========================  ==================================================  ================
+``channel_transfer.png``     ADC input against photocurrent at the four corners  ``make plots``
+``channel_timing.png``       strobes, OUT, SHO and the ADC input over one frame  ``make plots``
+``model_linearity.png``      the model's fine-step residual at SHO               ``make records``
+``model_dynamic_range.png``  the model's dynamic range against integration time  ``make records``
+``ctia_core_layout.png``     the drawn core                                      ``make plots``
+===========================  ==================================================  ================
+
+``make plots`` runs ``layout/ctia_core_plot.py`` and ``python3 -m
+biaxel.plots`` on the channel run folders of the last sign-off run
 (``build/signoff/biaxel/spec/channel/CORNER``).
 
-11 Verification
+14 Verification
 ===============
 
 CI runs ``.ci/run``, which builds the sequencer's co-simulation library and
 the layout (``make build``), runs the pytest tests of the measurements and
-then ``signoff run`` on every configuration in ``signoff/``. On 8 cores the
-sign-off of ctia_core took 14 s and that of the channel 8 min 44 s, in which
-the channel testbench (ten frames to 124 us) takes about 11 minutes of one
-core at each corner.
+the model and then ``signoff run`` on every configuration in ``signoff/``.
+``signoff run signoff/biaxel.toml`` ended in SIGNOFF PASS: every row of
+sections 6, 9 and 10 met, and every planted fault caught. It took 35 min on
+8 cores (168 min of CPU), of which the rows took 27 min and the faults
+9 min, while two long_frame runs shared the machine. That is above the
+30 minutes that CI aims at. The channel testbench alone takes about
+11 minutes of one core at each corner.
 
-Two planted faults are patches in ``tests/faults/``, which the sign-off
-applies to a copy of the project. They are listed in the following table,
-with what the sign-off reported for each.
+Four planted faults are patches in ``tests/faults/``, each applied by the
+sign-off to a copy of the project. Each patch's first lines say that it is
+a deliberate test bug. They are listed in the following table, with what
+the sign-off reported for each.
 
-=================================  ===============================================  ======================================
-Fault                              Slip                                             Caught by
-=================================  ===============================================  ======================================
-buffer_nulling_short.patch         Cc wired to STAGE1, so Rz is shorted             buffer_stability, 45.1 to 52.4 deg
-layout_pair_gate.patch             INM's gate strap also contacts an INP finger     LVS, VREFA and INM shorted
-=================================  ===============================================  ======================================
+==================================  ===============================================  ==============================================
+Fault                               Slip                                             Caught by
+==================================  ===============================================  ==============================================
+c0_double.patch                     C0's halves drawn as 10 fF units in              function_typ 7.48 uV/e- and the model's
+                                    ``fb_bank.spice`` and ``ctia_core.py`` alike     model_gain 7.48 uV/e- at tt (12.8 to 17.6)
+buffer_nulling_short.patch          Cc wired to STAGE1, so Rz is shorted             buffer_stability, 45.1 to 52.4 deg
+layout_pair_gate.patch              INM's gate strap also contacts an INP finger     LVS of ``signoff/ctia_core.toml``, VREFA and
+                                                                                     INM shorted
+sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, 160 failed checks
+==================================  ===============================================  ==============================================
 
-12 Open items
+The C0 fault is rebuilt with ``make build``, so the copy's core is drawn and
+extracted again with the doubled C0. It runs twice, once against
+function_typ (the channel testbench) and once against model_gain (the
+model bench), which shows that the model's predicted gain moves with the
+transistors'.
+
+15 Open items
 =============
 
-Every part that is not built yet, and every row that is not met, stands in
-``signoff/pending``, which CI prints. At this release the model, the
-sequencer bench, its reset test and flow, the C0 and logic faults and the
-special channel testbenches are not built, so the rows model_agreement and
-the five logic rows have no testbench yet.
+``signoff/pending`` is empty: every row of the specification is met at
+every locked corner, and nothing is waived. The stretch rows are printed and
+missed, as section 6 gives.
+
+The long_frame testbench (``make long``, outside CI) integrates a dark and
+a lit frame of 6.5 ms. LONG_FRAME_RESULT
+
+A frame of NINT = 2 carries almost no signal, because the tapered reset
+takes 1.8 to 2.7 cycles of it (section 10). No row covers it, and the
+timing table is unchanged in this release.

@@ -86,7 +86,8 @@ in the following table.
      - minor
      - Edge column in the timing table; integration runs from a rising edge
        to a rising edge.
-     - Sequencer bench, not built yet.
+     - ``sequencer_bench``, whose checker follows the timing table by half
+       cycle (row logic_bench).
    * - M2
      - ADC_SAMPLE fell on the edge that opens the read leg.
      - minor
@@ -109,8 +110,8 @@ in the following table.
      - minor
      - The circuit faults are C0 at twice its size and the nulling resistor
        shorted.
-     - Fault ``tests/faults/buffer_nulling_short.patch`` (buffer_stability).
-       The C0 fault is not built yet.
+     - Faults ``tests/faults/buffer_nulling_short.patch`` (buffer_stability)
+       and ``tests/faults/c0_double.patch`` (function_typ and model_gain).
    * - M6
      - At 3.6 V every rail-to-rail gate sees more than the 3.3 V VGS rating.
      - minor
@@ -173,8 +174,8 @@ shortest run that shows it.
      - serious
      - The sequencer reads the last frame out before it parks, and
        ADC_SAMPLE pulses only in a reset phase that follows an integration.
-     - ``rtl/sequencer.sv``; the check in the sequencer bench is not built
-       yet.
+     - ``sequencer_bench`` drops RUN during integration and during a reset
+       phase, and raises it again from park (row logic_bench).
    * - S4
      - The level shifter was never run with slow transistors at 3.6 V and
        VDDD at 1.08 V, where its cross-coupled PMOS is strongest.
@@ -269,9 +270,10 @@ coefficients. The cases and their cover are listed below.
      - Once the core has its layout, a schematic-only C0 fault changes
        nothing that is simulated.
      - serious
-     - The C0 fault will patch ``design/fb_bank.spice`` and
-       ``layout/ctia_core.py`` alike and rebuild the layout.
-     - Not built yet; listed as fault_c0_double in ``signoff/pending``.
+     - The C0 fault patches ``design/fb_bank.spice`` and
+       ``layout/ctia_core.py`` alike and is rebuilt with ``make build``.
+     - Faults c0_double_channel (function_typ) and c0_double_model
+       (model_gain) in ``signoff/biaxel.toml``.
    * - L3
      - The cmim PCell draws TopMetal1 narrower than TM1.a on small units.
      - minor

@@ -281,3 +281,19 @@ fringe.
 NBL.b is checked polygon by polygon, so two ntap rings on VDD needed 1.5 um
 between them even where a drawn NWell joined them.
 
+
+7 Frame timing
+==============
+
+7.1 Shortest frames integrate almost nothing
+--------------------------------------------
+
+The nint testbench (extracted core, four corners) read frames at NINT = 2
+with 3 to 17 ns of effective integration instead of about 200 ns, 91 to 99%
+below two hundredths of a NINT = 100 frame. Integration is counted from the rising
+edge at which reset falls, but the tapered reset switch conducts for 200 to
+270 ns after it, so the loop still holds DET through most of a two-cycle
+frame. NINT of 0 and 1 are still taken as 2 and read exactly as NINT = 2.
+No fix is made in this release, because counting from the end of the taper
+changes the timing table. The datasheet states the effective integration
+time and its offset of 1.8 to 2.7 cycles (section 10).

@@ -1,0 +1,102 @@
+Biaxel whole channel, NINT changed during integration, and NINT of 2, 1 and 0
+* ------------------------------------------------------------------------------
+* nint.spice
+* Integration time changes and the shortest frames
+* ------------------------------------------------------------------------------
+
+.include $ROOT/design/sequencer.spice
+.include $ROOT/design/channel.spice
+
+.model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
+
+* ---------------------------------------------------------------- supplies
+VDD   vdd   0 pwl(0 0 1u {vdd})
+VDDD  vddd  0 pwl(0 0 1u {vddd})
+IREF  vdd   iref dc 10u
+VREF  vref_source 0 0.5
+RREF  vref_source vref 100
+CREF  vref  0 100p
+
+* ---------------------------------------------------------------- logic inputs
+* Cycle 0 of the first frame is the clock edge at 2.05 us, as in the channel bench.
+* CLK drives only the sequencer's input bridge, so the source drives it without
+* the 50 ohm and 20 fF of the channel bench. That 1 ps pole doubles the time
+* steps of a quiet integration.
+VCLK  clk  0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+VRSTN rstn 0 pwl(0 0 1.96u 0 1.961u {vddd})
+VRUN  run  0 pwl(0 0 1u {vddd})
+VLOW  low  0 0
+
+* ---------------------------------------------------------------- NINT pins
+* Frame  Start     NINT pin at cycle 0   Current
+*   1     2.05 us    2                     dark (power-up, not used)
+*   2     4.25 us  100                     dark
+*   3    16.25 us  100                     0.6 nA
+*   4    28.25 us  100, 50 from 35.27 us   0.6 nA
+*   5    40.25 us   50                     0.6 nA
+*   6    47.25 us    2                     6 nA
+*   7    49.45 us    1                     6 nA
+*   8    51.65 us    0                     6 nA
+*   9    53.85 us    2                     dark
+* Every pin moves between clock edges. The move at 35.27 us falls in the middle
+* of frame 4's integration, which must still run for 100 cycles.
+VNINT0 nint0 0 pwl(0 0 48.02u 0 48.021u {vddd} 50.02u {vddd} 50.021u 0)
+VNINT1 nint1 0 pwl(0 0 1u {vddd} 3.02u {vddd} 3.021u 0 35.27u 0 35.271u {vddd}
++ 48.02u {vddd} 48.021u 0 52.02u 0 52.021u {vddd})
+VNINT2 nint2 0 pwl(0 0 3.02u 0 3.021u {vddd} 35.27u {vddd} 35.271u 0)
+VNINT4 nint4 0 pwl(0 0 35.27u 0 35.271u {vddd} 44.02u {vddd} 44.021u 0)
+VNINT5 nint5 0 pwl(0 0 3.02u 0 3.021u {vddd} 44.02u {vddd} 44.021u 0)
+VNINT6 nint6 0 pwl(0 0 3.02u 0 3.021u {vddd} 35.27u {vddd} 35.271u 0)
+
+* ---------------------------------------------------------------- detector
+* The current moves at cycle 10 of a reset phase, while the clamp holds DET.
+* The short frames take ten times the current of the long ones, so that their
+* signal stands well above the dark level.
+CDET  det 0 100f
+RDET  det 0 1e15
+IPH   det 0 pwl(0 0 17.24u 0 17.25u 0.6n 48.24u 0.6n 48.25u 6n 54.84u 6n 54.85u 0)
+
+* ---------------------------------------------------------------- gain pin
+VGAIN gain_source 0 0
+RGAIN gain_source gain_pin 1k
+CGAIN gain_pin 0 20f
+
+* ---------------------------------------------------------------- channel
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
++ low low low low low low low low low nint6 nint5 nint4 low nint2 nint1 nint0
++ vout adc_sample channel
+
+* ---------------------------------------------------------------- ADC input
+XLS_ADC vdd 0 vddd adc_sample adc_switch adc_switchb lvlshift
+XADC_N  vout adc_switch  adc_cap 0   sg13_hv_nmos w=20u l=0.45u ng=4
+XADC_P  vout adc_switchb adc_cap vdd sg13_hv_pmos w=40u l=0.4u ng=8
+CADC    adc_cap 0 10p
+
+.control
+save v(adc_cap) v(xchan.sho) v(adc_sample)
+tran 1n 56.4u 0 10n uic
+
+* ---------------------------------------------------------------- readings
+let current = vector(10)
+let current[1] = 0
+let current[2] = 0
+let current[3] = 0.6e-9
+let current[4] = 0.6e-9
+let current[5] = 0.6e-9
+let current[6] = 6e-9
+let current[7] = 6e-9
+let current[8] = 6e-9
+let current[9] = 0
+echo "tint = 10e-6" > readings.txt
+let k = 1
+while k <= 9
+  let t_sample = -1
+  meas tran t_sample when v(adc_sample)=0.5 fall=$&k
+  meas tran v_adc find v(adc_cap) at=$&t_sample
+  meas tran v_sho find v(xchan.sho) at=$&t_sample
+  let i_frame = current[k]
+  echo "frame $&k time = $&t_sample current = $&i_frame adc = $&v_adc sho = $&v_sho" >> readings.txt
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,88 @@
+Biaxel whole channel, recovery from a frame at 10 nA and high gain
+* ------------------------------------------------------------------------------
+* overload.spice
+* Dark frames before and after an overload
+* ------------------------------------------------------------------------------
+
+.include $ROOT/design/sequencer.spice
+.include $ROOT/design/channel.spice
+
+.model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
+
+* ---------------------------------------------------------------- supplies
+VDD   vdd   0 pwl(0 0 1u {vdd})
+VDDD  vddd  0 pwl(0 0 1u {vddd})
+IREF  vdd   iref dc 10u
+VREF  vref_source 0 0.5
+RREF  vref_source vref 100
+CREF  vref  0 100p
+
+* ---------------------------------------------------------------- logic inputs
+* Cycle 0 of the first frame is the clock edge at 2.05 us, as in the channel bench.
+* CLK drives only the sequencer's input bridge, so the source drives it without
+* the 50 ohm and 20 fF of the channel bench. That 1 ps pole doubles the time
+* steps of a quiet integration.
+VCLK  clk  0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+VRSTN rstn 0 pwl(0 0 1.96u 0 1.961u {vddd})
+VRUN  run  0 pwl(0 0 1u {vddd})
+VLOW  low  0 0
+
+* ---------------------------------------------------------------- NINT pins
+* The power-up frame is read out but not used, so it runs at NINT = 2 to keep
+* the run short. NINT = 100 follows, set between clock edges.
+VNINT_A nint_a 0 pwl(0 0 1u {vddd} 3.02u {vddd} 3.021u 0)
+VNINT_B nint_b 0 pwl(0 0 3.02u 0 3.021u {vddd})
+
+* ---------------------------------------------------------------- detector
+* Frames start at 2.05 us (NINT = 2) and then every 12 us from 4.25 us. The
+* frame from 16.25 us takes 10 nA, over eight times full scale, and the two
+* after it are dark. The current moves at cycle 10, while the clamp holds DET.
+CDET  det 0 100f
+RDET  det 0 1e15
+IPH   det 0 pwl(0 0 17.24u 0 17.25u 10n 29.24u 10n 29.25u 0)
+
+* ---------------------------------------------------------------- gain pin
+VGAIN gain_source 0 0
+RGAIN gain_source gain_pin 1k
+CGAIN gain_pin 0 20f
+
+* ---------------------------------------------------------------- channel
+* NINT = 2 on nint_a (bit 1), then 100 on nint_b (bits 6, 5 and 2).
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
++ low low low low low low low low low nint_b nint_b low low nint_b nint_a low
++ vout adc_sample channel
+
+* ---------------------------------------------------------------- ADC input
+XLS_ADC vdd 0 vddd adc_sample adc_switch adc_switchb lvlshift
+XADC_N  vout adc_switch  adc_cap 0   sg13_hv_nmos w=20u l=0.45u ng=4
+XADC_P  vout adc_switchb adc_cap vdd sg13_hv_pmos w=40u l=0.4u ng=8
+CADC    adc_cap 0 10p
+
+.control
+save v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) v(det)
+tran 1n 52.6u 0 10n uic
+
+* ---------------------------------------------------------------- readings
+let current = vector(6)
+let current[1] = 0
+let current[2] = 0
+let current[3] = 10e-9
+let current[4] = 0
+let current[5] = 0
+echo "tint = 10e-6" > readings.txt
+let k = 1
+while k <= 5
+  let t_sample = -1
+  meas tran t_sample when v(adc_sample)=0.5 fall=$&k
+  meas tran v_adc find v(adc_cap) at=$&t_sample
+  meas tran v_sho find v(xchan.sho) at=$&t_sample
+  let i_frame = current[k]
+  echo "frame $&k time = $&t_sample current = $&i_frame adc = $&v_adc sho = $&v_sho" >> readings.txt
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- overload extremes
+meas tran overload_out_max_v max v(xchan.out) from=18.25u to=28.25u
+meas tran overload_det_min_v min v(det) from=18.25u to=28.25u
+.endc
+.end

@@ -1,0 +1,97 @@
+Biaxel whole channel, supplies raised one after the other, then RSTN
+* ------------------------------------------------------------------------------
+* powerup.spice
+* Supply order at power-up and the first frames
+* ------------------------------------------------------------------------------
+
+.include $ROOT/design/sequencer.spice
+.include $ROOT/design/channel.spice
+
+.model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
+
+* ---------------------------------------------------------------- supply order
+* order = 0 raises VDD from 0 to 1 us and VDDD from 1 to 2 us, order = 1 the
+* reverse. IREF follows VDD, and RUN and NINT follow VDDD. The clock runs from
+* the start.
+.param order = 0
+
+* ---------------------------------------------------------------- supplies
+VDD   vdd   0 pwl(0 0 {order * 1u + 1n} 0 {order * 1u + 1u} {vdd})
+VDDD  vddd  0 pwl(0 0 {1u - order * 1u + 1n} 0 {2u - order * 1u} {vddd})
+IREF  vdd   iref pwl(0 0 {order * 1u + 1n} 0 {order * 1u + 1u} 10u)
+VREF  vref_source 0 0.5
+RREF  vref_source vref 100
+CREF  vref  0 100p
+
+* ---------------------------------------------------------------- logic inputs
+* RSTN rises just before the edge at 3.05 us, which is cycle 0 of the first frame.
+* CLK drives only the sequencer's input bridge, so the source drives it without
+* the 50 ohm and 20 fF of the channel bench. That 1 ps pole doubles the time
+* steps of a quiet integration.
+VCLK  clk  0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+VRSTN rstn 0 pwl(0 0 2.96u 0 2.961u {vddd})
+VRUN  run  0 pwl(0 0 {1u - order * 1u + 1n} 0 {2u - order * 1u} {vddd})
+VLOW  low  0 0
+
+* ---------------------------------------------------------------- NINT pins
+* The power-up frame is read out but not used, so it runs at NINT = 2 to keep
+* the run short. NINT = 100 follows, set between clock edges.
+VNINT_A nint_a 0 pwl(0 0 {1u - order * 1u + 1n} 0 {2u - order * 1u} {vddd} 4.02u {vddd} 4.021u 0)
+VNINT_B nint_b 0 pwl(0 0 4.02u 0 4.021u {vddd})
+
+* ---------------------------------------------------------------- detector
+* Frames start at 3.05 us (NINT = 2) and then every 12 us from 5.25 us: dark,
+* 0.6 nA, dark, 0.6 nA. The current moves at cycle 10, while the clamp holds DET.
+CDET  det 0 100f
+RDET  det 0 1e15
+IPH   det 0 pwl(0 0 18.24u 0 18.25u 0.6n 30.24u 0.6n 30.25u 0 42.24u 0 42.25u 0.6n)
+
+* ---------------------------------------------------------------- gain pin
+VGAIN gain_source 0 0
+RGAIN gain_source gain_pin 1k
+CGAIN gain_pin 0 20f
+
+* ---------------------------------------------------------------- channel
+* NINT = 2 on nint_a (bit 1), then 100 on nint_b (bits 6, 5 and 2).
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
++ low low low low low low low low low nint_b nint_b low low nint_b nint_a low
++ vout adc_sample channel
+
+* ---------------------------------------------------------------- ADC input
+XLS_ADC vdd 0 vddd adc_sample adc_switch adc_switchb lvlshift
+XADC_N  vout adc_switch  adc_cap 0   sg13_hv_nmos w=20u l=0.45u ng=4
+XADC_P  vout adc_switchb adc_cap vdd sg13_hv_pmos w=40u l=0.4u ng=8
+CADC    adc_cap 0 10p
+
+.control
+save v(adc_cap) v(xchan.sho) v(adc_sample)
+tran 1n 53.6u 0 10n uic
+
+* ---------------------------------------------------------------- readings
+let current = vector(6)
+let current[1] = 0
+let current[2] = 0
+let current[3] = 0.6e-9
+let current[4] = 0
+let current[5] = 0.6e-9
+echo "tint = 10e-6" > readings.txt
+let k = 1
+while k <= 5
+  let t_sample = -1
+  meas tran t_sample when v(adc_sample)=0.5 fall=$&k
+  meas tran v_adc find v(adc_cap) at=$&t_sample
+  meas tran v_sho find v(xchan.sho) at=$&t_sample
+  let i_frame = current[k]
+  echo "frame $&k time = $&t_sample current = $&i_frame adc = $&v_adc sho = $&v_sho" >> readings.txt
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- first reset phase
+* ADC_SAMPLE must stay low from RSTN's release to the end of the first
+* integration. Its level while the supplies rise, before RSTN, is logged apart.
+meas tran ramp_adc_max max v(adc_sample) from=0 to=2.96u
+meas tran first_reset_adc_max max v(adc_sample) from=2.96u to=5.25u
+echo "ramp_adc_max = $&ramp_adc_max" >> readings.txt
+echo "first_reset_adc_max = $&first_reset_adc_max" >> readings.txt
+.endc
+.end

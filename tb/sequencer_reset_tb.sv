@@ -1,0 +1,98 @@
+// -----------------------------------------------------------------------------
+// sequencer_reset_tb.sv
+// Unknown-output test of the sequencer after reset
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+    localparam int MIN_EDGES = 500;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        run = 1'b0;
+    logic        gain = 1'b0;
+    logic [15:0] nint = 16'd5;
+    wire  [7:0]  outputs;
+
+    sequencer dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .run        (run),
+        .gain       (gain),
+        .nint       (nint),
+        .reset      (outputs[0]),
+        .autozero   (outputs[1]),
+        .clamp      (outputs[2]),
+        .load       (outputs[3]),
+        .sample     (outputs[4]),
+        .read       (outputs[5]),
+        .gain_sel   (outputs[6]),
+        .adc_sample (outputs[7])
+    );
+
+    always #50 clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Unknown outputs at every edge after the first reset
+    // -------------------------------------------------------------------------
+
+    bit checking = 1'b0;
+    int edges = 0;
+    int unknown_outputs = 0;
+
+    always @(negedge rst_n) checking = 1'b1;
+
+    always @(posedge clk or negedge clk) begin
+        #20;
+        if (checking) begin
+            edges++;
+            for (int i = 0; i < 8; i++) begin
+                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+                    unknown_outputs++;
+                    $display("UNKNOWN %t  output bit %0d seen %b", $realtime, i, outputs[i]);
+                end
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Stimulus
+    // -------------------------------------------------------------------------
+
+    task automatic cycles(int count);
+        repeat (count) @(posedge clk);
+        #30;
+    endtask
+
+    initial begin
+        $timeformat(-9, 1, " ns", 12);
+
+        // Registers are unknown until the first reset
+        #10;
+        rst_n = 1'b0;
+        cycles(4);
+        rst_n = 1'b1;
+        cycles(3);
+
+        // Frames, a RUN toggle, then frames in low gain
+        run = 1'b1;
+        cycles(80);
+        run = 1'b0;
+        cycles(60);
+        gain = 1'b1;
+        nint = 16'd0;
+        run = 1'b1;
+        cycles(120);
+
+        if (edges < MIN_EDGES) begin
+            $display("ERROR only %0d edges checked, %0d needed", edges, MIN_EDGES);
+            $fatal(1);
+        end
+        $display("edges checked: %0d", edges);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

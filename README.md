@@ -48,12 +48,22 @@ gives every corner.
 | lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
 | bias_current (project row) | 9.5 to 10.5 uA | 10.09 uA | ff_hot | schematic | bias |
 | bias_compliance (project row, node at 0.7 V) | 9.5 to 10.5 uA | 9.95 uA | ss_hot | schematic | bias |
-| model_agreement | at most 3 % | not built | | | model |
-| logic rows | failures 0, slack 0 or more | not built | | | sequencer |
+| model_agreement | at most 3 % | 0.40 % | ss_cold | extracted core against the model | model |
+| model_gain (project row) | 12.8 to 17.6 uV/e- | 14.60 uV/e- | tt | model | model |
+| logic_bench | 0 failures | 0 of 1,160,632 checks | tt (RTL) | Verilator | sequencer_bench |
+| logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
+| logic_setup_slack | at least 0 ns | 28.83 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
+| logic_hold_slack | at least 0 ns | 0.12 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
+| logic_route | 0 violations | 0 | | routed | sequencer_flow |
+| overload_recovery (project row) | at most 2 mV | 0.80 mV | ff_hot | extracted core | overload |
+| nint_change (project row) | at most 1 % | 0.00 % | every corner | extracted core | nint |
+| nint_clip (project row) | at most 1 mV | 0.01 mV | ff_hot | extracted core | nint |
+| powerup_order (project row) | at most 1 % | 0.018 % | tt, both orders | extracted core | powerup |
 
-The drawn core has its own configuration, `signoff/ctia_core.toml`, which
-judges DRC, LVS and ctia_stability on the core alone and ends in SIGNOFF
-PASS. The stretch rows are missed: noise is 221 e- against 150 e-, and buffer
+`signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all four
+planted faults caught. The drawn core has its own configuration,
+`signoff/ctia_core.toml`, which judges DRC, LVS and ctia_stability on the
+core alone and ends in SIGNOFF PASS. The stretch rows are missed: noise is 221 e- against 150 e-, and buffer
 settling 48.4 ns against 40 ns. Bias error before auto-zero is -9.05 to
 +9.57 mV over the same samples.
 
@@ -76,7 +86,17 @@ Run the block testbenches at the corner crossings, outside CI:
 
     make crossings
 
-The project needs ngspice 45 with XSPICE, Verilator, KLayout, Python 3 with
+Make the model's records of linearity and dynamic range at the four
+corners (`doc/records.rst` and two plots), outside CI:
+
+    make records
+
+Integrate frames of 6.5 ms at tt and ff_hot, outside CI, which takes hours:
+
+    make long
+
+The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys
+and the OpenROAD flow scripts (`$FLOW_HOME`), KLayout, Python 3 with
 numpy, scipy, pytest and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -90,7 +110,9 @@ failing item stands in `signoff/pending`, which CI prints.
 | `layout/` | the KLayout script that draws ctia_core, and its plot |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, one for each bench of the sign-off |
-| `biaxel/` | Python measurements for the channel and noise benches |
+| `biaxel/` | Python measurements, the model and its bench, and the records |
+| `tb/` | the sequencer's Verilator testbench and Icarus reset test |
+| `flow/` | the sequencer's OpenROAD flow settings, constraints and script |
 | `tests/` | pytest tests of the measurements, with their cases and planted faults |
-| `signoff/` | the configurations, the locked limits, the pending list and the crossings |
+| `signoff/` | the configurations, the locked limits, the pending list, the crossings and the long frame |
 | `doc/` | datasheet, design review, failure notes and plots |
