@@ -67,6 +67,13 @@ def effective_time(delta_out, delta_slope):
     return delta_out / delta_slope
 
 
+def ramp_current(cf, slope):
+    """Current that a ramp of OUT stands for, charge on Cf per second."""
+    if cf <= 0:
+        raise ValueError("Cf must be positive")
+    return cf * slope
+
+
 def dark_current(v_det, leakage, shunt=SHUNT_OHM):
     """Current leaving DET with no light: detector shunt and the node's own leakage."""
     return v_det / shunt + leakage

@@ -129,7 +129,6 @@ def noise_state(work, values, netlist_text):
         "cf": values["cf"],
         "c_island": values["c_island"],
         "k_az": values["k_az"],
-        "leakage": values["leakage"],
         "vn_reset_ota": math.sqrt(max(values["vn_reset_det"] ** 2 - share ** 2, 0.0)),
         "vn_az_inm": values["vn_az_inm"],
         "vn_read_vout": values["vn_read_vout"],
@@ -187,7 +186,10 @@ def main():
     sho_dark = float(np.interp(dark["hold_sample"], hold_sweep, sho_sweep))
     sho_lit = float(np.interp(lit["hold_sample"], hold_sweep, sho_sweep))
     a_buffer = model.secant_gain(sho_sweep, vout_sweep, sho_dark, sho_lit)
-    i_dark = model.dark_current(VREF_V, high["leakage"])
+    # The dark ramp holds the leakage of DET and INM alike, since charge that
+    # leaves INM is made up through C_az and Cf.
+    leakage = model.ramp_current(cf, dark["slope"]) - VREF_V / model.SHUNT_OHM
+    i_dark = model.dark_current(VREF_V, leakage)
 
     # prediction against the transistors
     model_gain = model.conversion_gain_uv_per_e(cf, a0, beta, t_eff, T_INT, a_sample, a_follower, a_buffer)
@@ -200,7 +202,7 @@ def main():
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp_c, "t_int": T_INT,
         "beta": beta, "a0": a0, "t_eff": t_eff, "a_sample": a_sample,
-        "a_follower": a_follower, "a_buffer": a_buffer, "i_dark": i_dark,
+        "a_follower": a_follower, "a_buffer": a_buffer, "leakage": leakage, "i_dark": i_dark,
         "out_dark": dark["out_sample"], "hold_dark": dark["hold_sample"],
         "ota_out": ota_out.tolist(), "ota_inm": ota_inm.tolist(),
         "hold_sweep": hold_sweep.tolist(), "sho_sweep": sho_sweep.tolist(),
@@ -221,7 +223,7 @@ def main():
         "buffer_gain": a_buffer,
         "pedestal_mv": 1e3 * (dark["out_early"] - dark["out_reset"]),
         "offset_mv": 1e3 * dark["offset"],
-        "leakage_fa": high["leakage"] * 1e15,
+        "leakage_fa": leakage * 1e15,
         "dark_current_fa": i_dark * 1e15,
         "noise_e": model.total_noise(terms),
         "slew_v_per_us": min(edge["slew_rate"] for edge in edges) * 1e-6,

@@ -27,18 +27,9 @@ VRD    rd    0 {{vdd*s_rd}}
 VRDB   rdb   0 {{vdd*(1-s_rd)}}
 """
 
-# ---------------------------------------------------------------- integrator
-# One run for each gain. The DC paths are those of the noise bench: with S_az
-# open, C_az is the only link from DET to INM, so noiseless 1 Gohm paths set
-# OUT at INM plus v_set and hold DET at VREF. The detector shunt is left out,
-# because the model adds it by its own equation.
-INTEGRATOR = """Biaxel model, integrator at one gain
-.include "{header}"
-.include "{netlist}"
-
-.param s_rst=0 s_az=0 s_clp=0 s_load={gain} s_smp=1 s_rd=1 s_gain={gain}
-.param v_set=0.5 a_det=1 a_hold=0
-
+# ---------------------------------------------------------------- static channel
+# Supplies, strobes, core and buffer with the read leg closed into 10 pF.
+STATIC_CHANNEL = """
 VDD   vdd  0 {{vdd}}
 VREF  vref 0 0.5
 IREF  vdd  iref dc 10u
@@ -48,7 +39,21 @@ XCORE vdd 0 vref vref det ib_ota ib_sf rst rstb az azb clp clpb load loadb
 + smp smpb gain gainb sho out inm hold ctia_core
 XBUF  vdd 0 ib_buf sho rd rdb vout buffer
 CADC  vout 0 10p
+"""
 
+# ---------------------------------------------------------------- integrator
+# One run for each gain. The DC paths are those of the noise bench: with S_az
+# open, C_az is the only link from DET to INM, so noiseless 1 Gohm paths set
+# OUT at INM plus v_set and hold DET at VREF. They carry the leakage of DET
+# and INM, so the dark current is taken from the core's dark ramp instead.
+INTEGRATOR = """Biaxel model, integrator at one gain
+.include "{header}"
+.include "{netlist}"
+
+.param s_rst=0 s_az=0 s_clp=0 s_load={gain} s_smp=1 s_rd=1 s_gain={gain}
+.param v_set=0.5 a_det=1 a_hold=0
+
+""" + STATIC_CHANNEL + """
 CDET  det  0 100f
 IDET  det  0 dc 0 ac {{a_det}}
 IHOLD hold 0 dc 0 ac {{a_hold}}
@@ -67,11 +72,9 @@ set numdgt=12
 
 * integration
 op
-let leakage = (v(det) - v(vref)) / 1e9
-echo "leakage = $&leakage" > values.txt
 ac lin 1 100k 100k
 let cf = imag(1 / v(out)) / (2 * pi * 1e5)
-echo "cf = $&cf" >> values.txt
+echo "cf = $&cf" > values.txt
 ac lin 1 500meg 500meg
 let c_island = imag(-1 / v(det)) / (2 * pi * 500e6)
 let k_az = mag(v(inm) / v(det))
@@ -210,16 +213,7 @@ READOUT_DC = """Biaxel model, follower and buffer transfer
 
 .param s_rst=0 s_az=1 s_clp=1 s_load=1 s_smp=0 s_rd=1 s_gain=0
 
-VDD   vdd  0 {{vdd}}
-VREF  vref 0 0.5
-IREF  vdd  iref dc 10u
-""" + STATIC_STROBES + STATIC_READ + """
-XBIAS vdd 0 iref ib_ota ib_sf ib_buf bias
-XCORE vdd 0 vref vref det ib_ota ib_sf rst rstb az azb clp clpb load loadb
-+ smp smpb gain gainb sho out inm hold ctia_core
-XBUF  vdd 0 ib_buf sho rd rdb vout buffer
-CADC  vout 0 10p
-CDET  det  0 100f
+""" + STATIC_CHANNEL + """CDET  det  0 100f
 VH    hold 0 dc 0.6
 
 .control

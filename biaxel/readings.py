@@ -22,7 +22,7 @@ class Readings:
     sho: np.ndarray
 
 
-def _number(text, line):
+def number(text, line):
     try:
         value = float(text)
     except ValueError:
@@ -42,7 +42,7 @@ def parse(text, frames, frame_period):
             continue
         match = TINT_LINE.match(line)
         if match:
-            tint = _number(match.group(1), line)
+            tint = number(match.group(1), line)
             continue
         match = FRAME_LINE.match(line)
         if not match:
@@ -50,7 +50,7 @@ def parse(text, frames, frame_period):
         index = int(match.group(1))
         if index in rows:
             raise ValueError(f"frame {index} is read twice")
-        rows[index] = [_number(value, line) for value in match.groups()[1:]]
+        rows[index] = [number(value, line) for value in match.groups()[1:]]
     if tint is None or tint <= 0:
         raise ValueError("integration time is missing")
     if sorted(rows) != list(range(1, frames + 1)):

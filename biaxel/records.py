@@ -17,7 +17,6 @@ GAINS       = ("high", "low")
 FULL_AMPS   = 1.2e-9
 STEPS       = 121
 SPAN_V      = 1.2
-VREF_V      = 0.5
 COMMAND     = "make records"
 
 
@@ -69,7 +68,7 @@ def range_point(params, gain, time):
     """Full scale over the noise floor, and the dark charge's share of full scale."""
     state = params["states"][gain]
     full_scale_e = SPAN_V / (1e-6 * gain_uv_per_e(params, gain, time))
-    dark = model.dark_current(VREF_V, state["leakage"])
+    dark = params["i_dark"]
     noise_e = model.total_noise(model.noise_terms(state, params["temp_c"], time, dark))
     dark_e = dark * time / model.ELECTRON_CHARGE
     return {

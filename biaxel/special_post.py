@@ -39,16 +39,6 @@ class Frames:
     extras: dict
 
 
-def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"not a number in line: {line!r}") from None
-    if not np.isfinite(value):
-        raise ValueError(f"value is not finite in line: {line!r}")
-    return value
-
-
 def reading_times(start, cycles):
     """Instants at which ADC_SAMPLE falls for each frame, at cycle 2 of the next."""
     ends = start + CYCLE * np.cumsum(cycles)
@@ -65,19 +55,19 @@ def parse(text, start, cycles, extras=()):
             continue
         match = readings.TINT_LINE.match(line)
         if match:
-            tint = _number(match.group(1), line)
+            tint = readings.number(match.group(1), line)
             continue
         match = readings.FRAME_LINE.match(line)
         if match:
             index = int(match.group(1))
             if index in rows:
                 raise ValueError(f"frame {index} is read twice")
-            rows[index] = [_number(value, line) for value in match.groups()[1:]]
+            rows[index] = [readings.number(value, line) for value in match.groups()[1:]]
             continue
         name, _, value = line.partition(" = ")
         if name not in extras or name in values:
             raise ValueError(f"unreadable line: {line!r}")
-        values[name] = _number(value, line)
+        values[name] = readings.number(value, line)
 
     if tint is None or tint <= 0:
         raise ValueError("integration time is missing")

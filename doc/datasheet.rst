@@ -252,7 +252,10 @@ total, root sum of squares              200    178      218     221
 The island plus Cf is 164 to 166 fF over the corners. The effective Cf that
 the bench reads on the extracted core is 10.71 fF at tt (9.77 to 11.65 fF
 over the corners with the MIM's corner factors), against the 10.0 fF drawn
-for C0, because the wiring couples DET and INM to OUT.
+for C0, because the wiring couples DET and INM to OUT. The leakage term takes
+the current of DET at its operating point, which misses the leakage at INM
+(section 8). The 27 fA that the model finds at 85 C would make it 1.3 e-,
+which leaves the total unchanged.
 
 8 Model
 =======
@@ -268,9 +271,10 @@ C_island the feedback factor (k_az is the share of DET that reaches INM
 through C_az), t_eff the integration time that the signal sees, T_int = NINT
 cycles, and A_sh, A_sf and A_buf the gains of the snapshot, the follower and
 the buffer over the signal range. The dark current is VREF over the 1e15 ohm
-detector shunt plus the node's own leakage. The noise is the sum of
-section 7, with the integration term integrated from 1/(2 pi T_int), and the
-buffer settles by slewing until the error equals the slew rate times the
+detector shunt plus the leakage of DET and INM, which the integrator sees
+alike, because charge that leaves INM is made up through C_az and Cf. The
+noise is the sum of section 7, with the integration term integrated from
+1/(2 pi T_int), and the buffer settles by slewing until the error equals the slew rate times the
 loop's time constant, then by that time constant.
 
 The model bench (``python3 -m biaxel.model_bench``, the command bench
@@ -284,7 +288,7 @@ Cf, C_island, k_az      .ac in high-gain integration at 100 kHz and 500 MHz
 A0                      DC sweep of OUT against INM, read between the dark and lit levels
 t_eff, A_sh, pedestal   core through one dark and one 1.2 nA frame from the timing table
 A_sf, A_buf             DC sweep of HOLD through the follower, read leg and buffer
-leakage                 operating point of DET in integration, both gains
+dark current            slope of OUT in the core's dark frame, times Cf
 slew rate, time const.  1.2 V steps of HOLD read into 10 pF through the ADC switch
 noise terms             .noise in integration, reset, auto-zero and read, both gains
 ======================  ===================================================================
@@ -309,15 +313,21 @@ A_sf                           0.9981  0.9979   0.9978  0.9981
 A_buf                          0.9969  0.9987   0.9961  0.9953
 pedestal at OUT (mV)           47.9    51.6     45.2    53.8
 residual DET offset (mV)       -0.17   -0.22    -0.24   -0.10
-DET leakage (fA)               2.9     3.2      -9.9    -10.3
+node leakage (fA)              5.1     -2.8     26.5    26.2
 noise (e-)                     200     178      218     221
 model gain (uV/e-)             14.60   16.10    13.41   15.96
 transistor gain (uV/e-)        14.65   16.16    13.45   16.01
 model_agreement (%)            0.35    0.40     0.32    0.37
 =============================  ======  =======  ======  ======
 
-A negative leakage flows into DET, against the photocurrent, from the
-switch junctions at 85 C. The model's conversion gain is 0.3 to 0.4% below
+The node leakage is the dark ramp's current less the 0.5 fA of the shunt.
+Over the ramp's 7.5 us it is resolved to a few fA, so the small negative
+figure at ss_cold stands for no measurable leakage. The long_frame run of
+section 15 integrated a dark frame of several milliseconds and found
+3.7 fA at tt and 25 fA at ff_hot, against 5.6 and 26.7 fA from the model.
+An operating point of DET alone, with INM and DET held by 1 Gohm paths,
+gave 3.4 and -9.8 fA, because it misses the leakage at INM, so the model
+does not use it. The model's conversion gain is 0.3 to 0.4% below
 the transistors' at every corner, against the 3% of model_agreement. The
 model's gain at tt, 14.60 uV/e-, is also held to the function_typ window by
 the project row model_gain, so that the C0 fault moves a model figure out
@@ -585,8 +595,24 @@ transistors'.
 every locked corner, and nothing is waived. The stretch rows are printed and
 missed, as section 6 gives.
 
-The long_frame testbench (``make long``, outside CI) integrates a dark and
-a lit frame of 6.5 ms. LONG_FRAME_RESULT
+The long_frame testbench (``make long``, outside CI) integrates a dark
+frame and then a 1 pA frame of 6.5 ms each at high gain, with the core
+extracted. One core simulates about 0.5 ms in 11 minutes at tt and in
+16 minutes at ff_hot, so the two frames take 5 to 7 hours at each corner.
+The deck ran by ``signoff sim`` at tt and ff_hot and was stopped before
+either run reached its readout. It logs SHO every 500 us, and SHO tracks
+OUT while sample is high, so the logs give the following:
+
+- At tt the dark frame drifted by 1.91 mV from 1.0 to 6.5 ms, which is
+  3.7 fA with Cf at 10.71 fF. SHO then rose by 46.7 mV from 7.0 to 7.5 ms
+  in the 1 pA frame, which is 1.00 pA with the same Cf and the follower's
+  gain of 0.998.
+- At ff_hot the dark frame drifted by 8.9 mV from 1.0 to 4.5 ms, which is
+  25 fA with Cf at 9.77 fF. A whole dark frame of 6.5 ms would take about
+  16 mV, 1.4% of the 1.2 V span, in the photocurrent's direction.
+
+The readings of the whole frames, and the gain over 6.5 ms, are not
+measured.
 
 A frame of NINT = 2 carries almost no signal, because the tapered reset
 takes 1.8 to 2.7 cycles of it (section 10). No row covers it, and the

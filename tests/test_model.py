@@ -67,6 +67,13 @@ def test_effective_time():
         model.effective_time(-1.1, 1.1e5)
 
 
+def test_ramp_current_keeps_its_sign():
+    assert model.ramp_current(10e-15, 2.5) == pytest.approx(25e-15)
+    assert model.ramp_current(10e-15, -0.5) == pytest.approx(-5e-15)
+    with pytest.raises(ValueError):
+        model.ramp_current(0, 2.5)
+
+
 def test_dark_current_adds_shunt_and_leakage():
     assert model.dark_current(0.5, 2e-15) == pytest.approx(2.5e-15)
     assert model.dark_current(0.5, 2e-15, shunt=1e14) == pytest.approx(7e-15)

@@ -15,7 +15,7 @@ Q = model.ELECTRON_CHARGE
 
 
 def ideal_state(cf):
-    return {"cf": cf, "c_island": 160e-15 + cf, "k_az": 1.0, "leakage": 0.0,
+    return {"cf": cf, "c_island": 160e-15 + cf, "k_az": 1.0,
             "vn_reset_ota": 0.0, "vn_az_inm": 0.0, "vn_read_vout": 0.0, "read_gain": 1.0,
             "freq": [1e3, 1e9], "hold_density": [0.0, 0.0]}
 
@@ -28,7 +28,7 @@ def parameters(buffer_curve=None):
     sho = hold + 0.7
     vout = sho if buffer_curve is None else buffer_curve(sho)
     return {"t_int": 10e-6, "t_eff": 10e-6, "a0": 1e12, "a_sample": 1.0, "a_follower": 1.0,
-            "a_buffer": 1.0, "temp_c": 26.85, "out_dark": 0.5, "hold_dark": 0.5,
+            "a_buffer": 1.0, "temp_c": 26.85, "i_dark": 0.0, "out_dark": 0.5, "hold_dark": 0.5,
             "ota_out": out.tolist(), "ota_inm": [0.5] * out.size, "hold_sweep": hold.tolist(),
             "sho_sweep": sho.tolist(), "vout_sweep": vout.tolist(),
             "states": {"high": ideal_state(10e-15), "low": ideal_state(200e-15)},
@@ -66,12 +66,12 @@ def test_range_point_known_answer_and_gains():
 
 def test_dark_share_grows_with_time_and_keeps_its_sign():
     params = parameters()
-    params["states"]["high"]["leakage"] = 1e-15
+    params["i_dark"] = 1e-15
     short = records.range_point(params, "high", 10e-6)["dark_share_pct"]
     long = records.range_point(params, "high", 1e-3)["dark_share_pct"]
     assert long == pytest.approx(100 * short, rel=1e-3)
     assert short > 0
-    params["states"]["high"]["leakage"] = -2e-15
+    params["i_dark"] = -2e-15
     assert records.range_point(params, "high", 10e-6)["dark_share_pct"] < 0
 
 
