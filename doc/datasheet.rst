@@ -274,8 +274,8 @@ the buffer over the signal range. The dark current is VREF over the 1e15 ohm
 detector shunt plus the leakage of DET and INM, which the integrator sees
 alike, because charge that leaves INM is made up through C_az and Cf. The
 noise is the sum of section 7, with the integration term integrated from
-1/(2 pi T_int), and the buffer settles by slewing until the error equals the slew rate times the
-loop's time constant, then by that time constant.
+1/(2 pi T_int), and the buffer settles by slewing until the error equals
+the slew rate times the loop's time constant, then by that time constant.
 
 The model bench (``python3 -m biaxel.model_bench``, the command bench
 ``model`` of ``signoff/biaxel.toml``) takes every parameter from block
