@@ -323,8 +323,8 @@ model_agreement (%)            0.35    0.40     0.32    0.37
 The node leakage is the dark ramp's current less the 0.5 fA of the shunt.
 Over the ramp's 7.5 us it is resolved to a few fA, so the small negative
 figure at ss_cold stands for no measurable leakage. The long_frame run of
-section 15 integrated a dark frame of several milliseconds and found
-3.7 fA at tt and 25 fA at ff_hot, against 5.6 and 26.7 fA from the model.
+section 15 integrated dark frames of several milliseconds and found
+3.75 fA at tt and 25 fA at ff_hot, against 5.6 and 26.7 fA from the model.
 An operating point of DET alone, with INM and DET held by 1 Gohm paths,
 gave 3.4 and -9.8 fA, because it misses the leakage at INM, so the model
 does not use it. The model's conversion gain is 0.3 to 0.4% below
@@ -599,20 +599,23 @@ The long_frame testbench (``make long``, outside CI) integrates a dark
 frame and then a 1 pA frame of 6.5 ms each at high gain, with the core
 extracted. One core simulates about 0.5 ms in 11 minutes at tt and in
 16 minutes at ff_hot, so the two frames take 5 to 7 hours at each corner.
-The deck ran by ``signoff sim`` at tt and ff_hot and was stopped before
-either run reached its readout. It logs SHO every 500 us, and SHO tracks
-OUT while sample is high, so the logs give the following:
+The deck ran by ``signoff sim`` at tt and ff_hot, and both runs were stopped
+before their end, so the post script printed no figures. The tt run read
+the dark frame of NINT = 65535 out, and the deck logs SHO every 500 us,
+which tracks OUT while sample is high. The results are as follows:
 
-- At tt the dark frame drifted by 1.91 mV from 1.0 to 6.5 ms, which is
-  3.7 fA with Cf at 10.71 fF. SHO then rose by 46.7 mV from 7.0 to 7.5 ms
-  in the 1 pA frame, which is 1.00 pA with the same Cf and the follower's
-  gain of 0.998.
-- At ff_hot the dark frame drifted by 8.9 mV from 1.0 to 4.5 ms, which is
-  25 fA with Cf at 9.77 fF. A whole dark frame of 6.5 ms would take about
-  16 mV, 1.4% of the 1.2 V span, in the photocurrent's direction.
+- At tt the dark frame of 6.5 ms read 2.24 mV above the dark frame of
+  NINT = 100 at the ADC input (1.29391 V against 1.29167 V). With the
+  conversion of the 0.6 nA frame of the same run, that is 3.75 fA leaving
+  DET, 0.5 fA of it through the detector's 1e15 ohm. In the 1 pA frame SHO
+  then rose by 46.7 mV from 7.0 to 7.5 ms, which is 1.00 pA with Cf at
+  10.71 fF and the follower's gain of 0.998.
+- At ff_hot SHO drifted by 8.9 mV from 1.0 to 4.5 ms of the dark frame,
+  which is 25 fA with Cf at 9.77 fF. A whole dark frame of 6.5 ms would take
+  about 16 mV, 1.4% of the 1.2 V span, in the photocurrent's direction.
+  This is above the 20 fA that the design review expected at ff and 85 C.
 
-The readings of the whole frames, and the gain over 6.5 ms, are not
-measured.
+The reading of the 1 pA frames, and the gain over 6.5 ms, are not measured.
 
 A frame of NINT = 2 carries almost no signal, because the tapered reset
 takes 1.8 to 2.7 cycles of it (section 10). No row covers it, and the
