@@ -8,7 +8,11 @@ COSIM          := $(BUILD)/sequencer_cosim.so
 LAYOUT         := $(BUILD)/gds/ctia_core.gds
 RTL            := rtl/sequencer_cosim.v rtl/sequencer.sv
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-KLAYOUT        := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under one fixed
+# name in the temporary folder and deletes them after loading, so two KLayout
+# runs at once (fault builds run side by side) must each have their own.
+KLAYOUT_TMP    := $(abspath $(BUILD))/tmp/klayout
+KLAYOUT        := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: build layout channel test signoff crossings plots records long clean
 
@@ -26,6 +30,7 @@ $(COSIM): $(RTL)
 # must never keep an older GDS.
 layout:
 	rm -f $(LAYOUT)
+	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -r layout/ctia_core.py
 	test -s $(LAYOUT)
 
@@ -50,6 +55,7 @@ crossings: build
 	signoff sim $(CROSSINGS) channel --corner ss_cold_3v6,ss_hot_bcs -j 2 --out $(BUILD)/crossings/channel
 
 plots: build
+	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -r layout/ctia_core_plot.py
 	python3 -m biaxel.plots build/signoff/biaxel/spec/channel/*
 

@@ -6,6 +6,7 @@ Biaxel whole channel, five photocurrents at high gain, then a gain change and lo
 
 .include $ROOT/design/sequencer.spice
 .include $ROOT/design/channel.spice
+.include $ROOT/benches/adc_input.spice
 
 .model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
 
@@ -52,10 +53,7 @@ XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
 + vout adc_sample channel
 
 * ---------------------------------------------------------------- ADC input
-XLS_ADC vdd 0 vddd adc_sample adc_switch adc_switchb lvlshift
-XADC_N  vout adc_switch  adc_cap 0   sg13_hv_nmos w=20u l=0.45u ng=4
-XADC_P  vout adc_switchb adc_cap vdd sg13_hv_pmos w=40u l=0.4u ng=8
-CADC    adc_cap 0 10p
+XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 
 .control
 save v(vout) v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) i(vdd) v(det) v(xchan.rst)

@@ -306,6 +306,7 @@ CHANNEL_PAIR = """Biaxel model, whole channel through a dark and a lit frame
 .include "{netlist}"
 .include "{root}/design/sequencer.spice"
 .include "{root}/design/channel.spice"
+.include "{root}/benches/adc_input.spice"
 
 .model sequencer_model d_cosim simulation="{root}/build/sequencer_cosim.so" delay=10p
 
@@ -336,10 +337,7 @@ XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
 + low low low low low low low low low high high low low high low low
 + vout adc_sample channel
 
-XLS_ADC vdd 0 vddd adc_sample adc_switch adc_switchb lvlshift
-XADC_N  vout adc_switch  adc_cap 0   sg13_hv_nmos w=20u l=0.45u ng=4
-XADC_P  vout adc_switchb adc_cap vdd sg13_hv_pmos w=40u l=0.4u ng=8
-CADC    adc_cap 0 10p
+XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 
 .control
 set num_threads=1

@@ -297,3 +297,17 @@ frame. NINT of 0 and 1 are still taken as 2 and read exactly as NINT = 2.
 No fix is made in this release, because counting from the end of the taper
 changes the timing table. The datasheet states the effective integration
 time and its offset of 1.8 to 2.7 cycles (section 10).
+
+
+8 Build
+=======
+
+8.1 Two layout builds at once
+-----------------------------
+
+A CI run failed one fault's build with FileNotFoundError on
+/tmp/via_stack_code_pre.py. The kit's PCell library preprocesses its via
+stack module into that one fixed name under the temporary folder and deletes
+it after loading, and two fault copies drew the core at the same moment. The
+Makefile now gives every KLayout run a temporary folder of its own under
+build/tmp.
