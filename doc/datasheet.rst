@@ -562,7 +562,7 @@ the model and then ``signoff run`` on every configuration in ``signoff/``.
 ``signoff run signoff/biaxel.toml`` ended in SIGNOFF PASS: every row of
 sections 6, 9 and 10 met, and every planted fault caught. The last run of
 ``.ci/run`` in a fresh clone with an empty HOME took 44 min 48 s on 8 cores,
-of which the rows took 31 min and the faults 13 min; an earlier fresh-clone
+of which the rows took 31 min and the faults 13 min. An earlier fresh-clone
 run of the same benches took 28 min 47 s. Both are near or above the
 30 minutes that CI aims at. The channel testbench alone takes about
 11 minutes of one core at each corner.
