@@ -117,14 +117,27 @@ def out_for_charge(charge, cf, c_island, k_az, out, inm, out_start):
 
 # ---------------------------------------------------------------- buffer settling
 
-def settle_time(step, slew_rate, tau, error=SETTLE_ERROR_V, delay=0.0):
-    """Slewing until the error equals slew rate times tau, then one pole."""
-    if step <= 0 or slew_rate <= 0 or tau <= 0 or error <= 0:
-        raise ValueError("step, slew rate, tau and error must be positive")
-    linear_start = min(step, slew_rate * tau)
+def settle_time(step, slew_rate, tau_main, tau_tail, knee, error=SETTLE_ERROR_V, delay=0.0):
+    """Slewing until the error equals slew rate times the main time constant,
+    then the main time constant down to the knee, then the tail's.
+
+    The buffer's last millivolts follow a slower pole and zero pair than its
+    main loop, and the knee is the error at which that tail takes over.
+    """
+    if min(step, slew_rate, tau_main, tau_tail, error, knee) <= 0:
+        raise ValueError("step, slew rate, time constants, knee and error must be positive")
+    linear_start = min(step, slew_rate * tau_main)
     slewing = (step - linear_start) / slew_rate
-    linear = tau * math.log(linear_start / error) if linear_start > error else 0.0
-    return delay + slewing + linear
+    tail_start = min(knee, linear_start)
+    main = tau_main * math.log(linear_start / tail_start)
+    tail = tau_tail * math.log(tail_start / error) if tail_start > error else 0.0
+    return delay + slewing + main + tail
+
+
+def settle_error_pct(model_settle, measured_settle):
+    if model_settle <= 0 or measured_settle <= 0:
+        raise ValueError("settling times must be positive")
+    return 100.0 * (model_settle - measured_settle) / measured_settle
 
 
 # ---------------------------------------------------------------- noise

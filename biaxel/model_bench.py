@@ -3,6 +3,7 @@
 # Model parameters from block decks, checked on one frame pair
 # ------------------------------------------------------------------------------
 
+import argparse
 import json
 import math
 import os
@@ -19,8 +20,11 @@ T_INT      = 10e-6
 LIT_AMPS   = 1.2e-9
 VREF_V     = 0.5
 SPAN_V     = 1.2
-COARSE_V   = 10e-3
-FINE_V     = 2e-3
+MAIN_V       = 0.3
+KNEE_V       = 10e-3
+FINE_V       = 2e-3
+READ_WINDOWS = (2.95e-6, 3.95e-6)
+READ_LENGTH  = 430e-9
 
 # Lines of an ngspice log that make its results worthless.
 LOG_ERROR = re.compile(
@@ -89,33 +93,77 @@ def columns(path, count):
 
 # ---------------------------------------------------------------- buffer edges
 
-EDGE_LINE = re.compile(r"^edge " + " ".join(
-    f"{name} = (\\S+)" for name in ("start", "step", "t10", "t50", "t_coarse", "t_fine", "settle")) + "$")
+def last_above(time, error, level):
+    """Last time at which the error exceeds level."""
+    above = np.nonzero(error > level)[0]
+    if above.size == 0:
+        raise SimulationError(f"the error never exceeds {level} V")
+    return time[above[-1]]
 
 
-def buffer_edges(text):
-    """Slew rate, time constant and delay of each read edge, and its settling."""
+def decay_constant(time, error, high, low):
+    """Time constant of the error's envelope between two levels, a least-squares
+    line through the last times above 30 levels spaced evenly in log."""
+    levels = np.geomspace(high, low, 30)
+    times = [last_above(time, error, level) for level in levels]
+    slope = np.polyfit(np.log(levels), times, 1)[0]
+    if slope >= 0:
+        raise SimulationError(f"the error does not decay between {high} and {low} V")
+    return -slope
+
+
+def step_edges(time, adc, read, windows=READ_WINDOWS):
+    """Slew rate, delay, main and tail time constants and knee of each read
+    edge at the ADC input, its settling and the model's estimate of it."""
+    time, adc, read = (np.asarray(vector, dtype=float) for vector in (time, adc, read))
+    if not (time.ndim == 1 and time.shape == adc.shape == read.shape and time.size > 2):
+        raise SimulationError("the step needs three equal-length vectors")
+    if not (np.all(np.isfinite(adc)) and np.all(np.isfinite(read)) and np.all(np.diff(time) > 0)):
+        raise SimulationError("the step holds a value that is not finite or a time out of order")
+    half = read.max() / 2
     edges = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = EDGE_LINE.match(line.strip())
-        if not match:
-            raise SimulationError(f"unreadable edge line {line!r}")
-        start, step, t10, t50, t_coarse, t_fine, settle = map(float, match.groups())
-        if not (t10 > start and t50 > t10 and t_fine > t_coarse and step > 0):
-            raise SimulationError(f"edge at {start}: crossings out of order")
+    for window in windows:
+        rising = np.nonzero((time[1:] > window) & (read[:-1] < half) & (read[1:] >= half))[0]
+        if rising.size == 0:
+            raise SimulationError(f"no read edge after {window} s")
+        start = time[rising[0] + 1]
+        inside = (time >= start) & (time <= start + READ_LENGTH)
+        if time[-1] < start + READ_LENGTH:
+            raise SimulationError(f"the run ends before the read at {start} s is over")
+        t, v = time[inside] - start, adc[inside]
+        final = np.interp(READ_LENGTH, t, v)
+        step = abs(final - v[0])
+        sense = np.sign(final - v[0])
+        if step < 2 * MAIN_V:
+            raise SimulationError(f"the read at {start} s steps by only {step} V")
+        toward = sense * (v - v[0])
+        t10 = t[np.argmax(toward >= 0.1 * step)]
+        t50 = t[np.argmax(toward >= 0.5 * step)]
         slew_rate = 0.4 * step / (t50 - t10)
-        tau = (t_fine - t_coarse) / math.log(COARSE_V / FINE_V)
-        delay = t10 - start - 0.1 * step / slew_rate
+        delay = t10 - 0.1 * step / slew_rate
+
+        # The knee is the overshoot, the largest error after the first
+        # crossing, or KNEE_V where the edge crosses by less than the tail
+        # window's width.
+        signed = sense * (final - v)
+        error = np.abs(signed)
+        crossed = np.nonzero(signed < 0)[0]
+        overshoot = error[crossed[0]:].max() if crossed.size else 0.0
+        knee = min(overshoot if overshoot > 1.5 * FINE_V else KNEE_V, MAIN_V / 1.5)
+        tau_main = decay_constant(t, error, MAIN_V, 1.5 * knee)
+        tau_tail = decay_constant(t, error, knee, FINE_V)
+        settle = last_above(t, error, model.SETTLE_ERROR_V)
         edges.append({
-            "step": step, "slew_rate": slew_rate, "tau": tau, "delay": delay,
-            "model_settle": model.settle_time(step, slew_rate, tau, delay=max(delay, 0.0)),
-            "settle": settle,
+            "start": start, "step": step, "slew_rate": slew_rate, "delay": delay,
+            "tau_main": tau_main, "tau_tail": tau_tail, "knee": knee, "settle": settle,
+            "model_settle": model.settle_time(step, slew_rate, tau_main, tau_tail, knee,
+                                              delay=max(delay, 0.0)),
         })
-    if len(edges) != 2:
-        raise SimulationError(f"expected two read edges, found {len(edges)}")
     return edges
+
+
+def slowest(edges):
+    return max(edges, key=lambda edge: edge["settle"])
 
 
 # ---------------------------------------------------------------- noise state
@@ -138,17 +186,10 @@ def noise_state(work, values, netlist_text):
     }
 
 
-# ---------------------------------------------------------------- main
+# ---------------------------------------------------------------- model from block decks
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    root = Path.cwd()
-    netlist_text = Path(netlist).read_text()
-    fill = {"header": header, "netlist": netlist, "root": root}
-
+def block_model(folder, fill, netlist_text, temp_c):
+    """Parameters and figures of the model from the block decks alone."""
     # integrator at both gains
     states = {}
     for gain, label in ((0, "high"), (1, "low")):
@@ -169,11 +210,7 @@ def main():
     work, _ = simulate(folder, "readout", model_decks.READOUT_DC.format(**fill))
     _, hold_sweep, sho_sweep, vout_sweep = columns(work / "readout_dc.txt", 4)
     work, _ = simulate(folder, "buffer_step", model_decks.BUFFER_STEP.format(**fill))
-    edges = buffer_edges((work / "edges.txt").read_text())
-
-    # whole channel, one frame pair
-    _, pair = simulate(folder, "channel_pair",
-                       model_decks.CHANNEL_PAIR.format(current=LIT_AMPS, **fill))
+    edges = step_edges(*columns(work / "step_wave.txt", 3))
 
     # parameters
     high = states["high"]
@@ -190,14 +227,9 @@ def main():
     # leaves INM is made up through C_az and Cf.
     leakage = model.ramp_current(cf, dark["slope"]) - VREF_V / model.SHUNT_OHM
     i_dark = model.dark_current(VREF_V, leakage)
-
-    # prediction against the transistors
     model_gain = model.conversion_gain_uv_per_e(cf, a0, beta, t_eff, T_INT, a_sample, a_follower, a_buffer)
-    electrons = LIT_AMPS * T_INT / model.ELECTRON_CHARGE
-    transistor_gain = 1e6 * (pair["adc_lit"] - pair["adc_dark"]) / electrons
-    error = model.gain_error_pct(model_gain, transistor_gain)
     terms = model.noise_terms(high, temp_c, T_INT, i_dark)
-    slowest = max(edges, key=lambda edge: edge["settle"])
+    worst = slowest(edges)
 
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp_c, "t_int": T_INT,
@@ -207,10 +239,8 @@ def main():
         "ota_out": ota_out.tolist(), "ota_inm": ota_inm.tolist(),
         "hold_sweep": hold_sweep.tolist(), "sho_sweep": sho_sweep.tolist(),
         "vout_sweep": vout_sweep.tolist(), "states": states, "edges": edges,
-        "model_gain_uv_per_e": model_gain, "transistor_gain_uv_per_e": transistor_gain,
+        "model_gain_uv_per_e": model_gain,
     }
-    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
-
     figures = {
         "cf_ff": cf * 1e15,
         "island_ff": high["c_island"] * 1e15,
@@ -227,15 +257,51 @@ def main():
         "dark_current_fa": i_dark * 1e15,
         "noise_e": model.total_noise(terms),
         "slew_v_per_us": min(edge["slew_rate"] for edge in edges) * 1e-6,
-        "tau_ns": max(edge["tau"] for edge in edges) * 1e9,
-        "settle_model_ns": slowest["model_settle"] * 1e9,
-        "settle_step_ns": slowest["settle"] * 1e9,
+        "tau_main_ns": max(edge["tau_main"] for edge in edges) * 1e9,
+        "tau_tail_ns": max(edge["tau_tail"] for edge in edges) * 1e9,
+        "knee_mv": worst["knee"] * 1e3,
+        "settle_model_ns": worst["model_settle"] * 1e9,
+        "settle_step_ns": worst["settle"] * 1e9,
+        "settle_error_pct": abs(model.settle_error_pct(worst["model_settle"], worst["settle"])),
         "model_gain_uv_per_e": model_gain,
-        "transistor_gain_uv_per_e": transistor_gain,
-        "gain_error_signed_pct": error,
-        "gain_error_pct": abs(error),
     }
-    print("model: parameters from block decks at this corner; transistors: one dark and one 1.2 nA frame")
+    return parameters, figures
+
+
+# ---------------------------------------------------------------- main
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m biaxel.model_bench")
+    parser.add_argument("--blocks", action="store_true",
+                        help="the model from its block decks alone, without the frame pair")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    root = Path.cwd()
+    fill = {"header": header, "netlist": netlist, "root": root}
+    parameters, figures = block_model(folder, fill, Path(netlist).read_text(), temp_c)
+
+    # whole channel, one frame pair
+    if args.blocks:
+        print("model: parameters from block decks at this corner")
+    else:
+        _, pair = simulate(folder, "channel_pair",
+                           model_decks.CHANNEL_PAIR.format(current=LIT_AMPS, **fill))
+        electrons = LIT_AMPS * T_INT / model.ELECTRON_CHARGE
+        transistor_gain = 1e6 * (pair["adc_lit"] - pair["adc_dark"]) / electrons
+        error = model.gain_error_pct(parameters["model_gain_uv_per_e"], transistor_gain)
+        parameters["transistor_gain_uv_per_e"] = transistor_gain
+        figures |= {
+            "transistor_gain_uv_per_e": transistor_gain,
+            "gain_error_signed_pct": error,
+            "gain_error_pct": abs(error),
+        }
+        print("model: parameters from block decks at this corner; transistors: one dark and one 1.2 nA frame")
+
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -270,29 +270,8 @@ set noaskquit
 set numdgt=12
 save adc rd
 tran 0.1n 4.5u 0 0.1n
-let half = vecmax(v(rd)) / 2
-echo "done = 0" > values.txt
-echo "" > edges.txt
-
-* up step read at 3 us, down step at 4 us
-foreach window 2.95e-6 3.95e-6
-  meas tran start when v(rd)=$&half rise=1 td=$window
-  meas tran initial find v(adc) at=$&start
-  let stop = start + 430e-9
-  meas tran final find v(adc) at=$&stop
-  let step = final - initial
-  let sense = 2 * (step gt 0) - 1
-  let step = abs(step)
-  let level10 = initial + sense * 0.1 * step
-  let level50 = initial + sense * 0.5 * step
-  meas tran t10 when v(adc)=$&level10 cross=1 td=$&start
-  meas tran t50 when v(adc)=$&level50 cross=1 td=$&start
-  let inside = (time ge start) * (time le stop)
-  let t_coarse = vecmax((abs(v(adc) - final) gt 10e-3) * inside * time)
-  let t_fine = vecmax((abs(v(adc) - final) gt 2e-3) * inside * time)
-  let settle = vecmax((abs(v(adc) - final) gt 1e-3) * inside * time) - start
-  echo "edge start = $&start step = $&step t10 = $&t10 t50 = $&t50 t_coarse = $&t_coarse t_fine = $&t_fine settle = $&settle" >> edges.txt
-end
+set wr_singlescale
+wrdata step_wave.txt v(adc) v(rd)
 echo "done = 1" > values.txt
 .endc
 .end
@@ -344,6 +323,11 @@ set num_threads=1
 set noaskquit
 set numdgt=12
 save v(adc_cap) v(adc_sample)
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
+* costs half again as many time points, so the default is restored. reltol
+* of 1e-3 moves no whole-channel figure by a tenth of its margin.
+set xtrtol=7
+option reltol=1e-3
 tran 1n 38.6u 0 10n uic
 echo "current = {current}" > values.txt
 meas tran t_dark when v(adc_sample)=0.5 fall=2

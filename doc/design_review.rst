@@ -299,3 +299,83 @@ coefficients. The cases and their cover are listed below.
        finds the reset switch by its middle node, not by name.
      - ``buffer_step`` and ``noise`` on the extracted core.
 
+
+6 Review of the signed-off channel and of the plan beyond the specification
+===========================================================================
+
+The signed-off channel was read as netlists, layout plot, timing plot,
+datasheet and model, and its CI was run again in a fresh clone. The plan's
+next steps (verification cost, CDS mode, four-channel variant, drawn buffer
+and bias) were then read against the built design without simulation. The
+cases and their cover are listed below. C2, C4 and C5 are cases of the
+four-channel variant and of the drawn buffer, which are not built yet, so
+their cover is the later work that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI took 49 minutes on 8 cores against the specification's 30. Each
+       whole-channel transient took about 19 minutes of one loaded core, and
+       CI ran 24 of them and two C0 faults that reran the channel and the
+       model. A 2-core machine would pass the 120 minutes that CI may take.
+     - serious
+     - The cost was measured first (datasheet section 14). XSPICE lowers
+       ngspice's trtol from 7 to 1 wherever an A device is present, and the
+       clock's corners force short steps at every edge. The whole-channel
+       decks set trtol back to 7 and reltol to 1e-3, and both C0 faults now
+       rerun short benches.
+     - The fresh-clone CI time and the bench CPU table of datasheet
+       section 14.
+   * - V2
+     - The model's buffer settling was 79.9 ns at ss_hot where the
+       transistors settle in 48.4 ns, because the model took slew and one
+       pole while the last millivolts follow a slower pole and zero pair.
+     - moderate
+     - The model takes the slew rate, the main time constant, the overshoot
+       at which the tail takes over and the tail's time constant from its own
+       transistor step.
+     - Project row model_settle (within 10%) at every corner, ``model``.
+   * - C1
+     - A CDS baseline sampled at c = 5 with C_rl still on OUT would carry
+       about 12 mV of the settling pedestal into the CDS difference.
+     - serious (plan)
+     - Load falls at c = 4, the baseline is held at c = 8, and the state
+       with neither Ch nor C_rl on OUT becomes a sixth ctia_loop state.
+     - The CDS mode's rows and the sixth ctia_loop state, built with the
+       mode.
+   * - C2
+     - Four reads in consecutive 100 ns slots leave the ADC no room to
+       track, and a leg would move at the ADC's sampling edge.
+     - serious (plan)
+     - Each read repeats the single channel's, two cycles apart, and sample
+       rises at cycle 9.
+     - Later work: the four-channel variant's settling and crosstalk rows.
+   * - C3
+     - The first cost plan could not reach its own budget, a split channel
+       bench would repeat its power-up and reference frames, and a setting
+       accepted on the channel bench alone could move overload_recovery
+       unseen.
+     - serious (plan)
+     - Benches are merged rather than split, and each setting is accepted
+       on every figure that it touches at all four corners.
+     - As V1, with the figures before and after in datasheet section 14.
+   * - C4
+     - With the buffer drawn as one cell, buffer_loop would still simulate
+       its child's schematic and the nulling fault would go uncaught.
+     - serious (plan)
+     - Leaf cells buffer_ota, read_leg, bias_master and bias_output, each
+       drawn and listed, and the nulling fault patches both views.
+     - Later work: the drawn buffer's configuration and its fault entry.
+   * - C5
+     - The four-channel current budget did not add up and took the buffer
+       at 1.3 mA where the built one draws 1.42 mA.
+     - minor (plan)
+     - The budget is taken from the built blocks, about 1.8 mA.
+     - Later work: the four-channel variant's supply row.

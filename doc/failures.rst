@@ -311,3 +311,41 @@ stack module into that one fixed name under the temporary folder and deletes
 it after loading, and two fault copies drew the core at the same moment. The
 Makefile now gives every KLayout run a temporary folder of its own under
 build/tmp.
+
+
+9 Model
+=======
+
+9.1 Settling from slew and one pole
+-----------------------------------
+
+The model's buffer settling was 79.9 ns at ss_hot where its own transistor
+step settled in 48.4 ns, and 27 to 38 ns elsewhere. The model slewed until
+the error equalled the slew rate times one time constant and then decayed
+with that constant, which was taken between 10 and 2 mV. Below about 20 mV
+the step response does not follow the main loop: the slower edge overshoots
+by 5 to 60 mV and then decays with a tail of 3.6 to 10 ns from a pole and
+zero pair, while the main loop's constant is 2 to 3 ns. The model now takes
+the main time constant above the overshoot, the overshoot itself as the
+knee, and the tail's constant below it, each from least-squares lines
+through the error's last crossings of 30 levels. A first try with both
+constants from two crossings each missed by up to 17%, because the
+overshoot falls inside the main window at ff_hot.
+
+
+10 Simulation time
+==================
+
+10.1 Whole-channel runs over the CI budget
+------------------------------------------
+
+CI took 49 minutes on 8 cores. ngspice's accounting of the channel bench at
+tt found two causes. Any XSPICE device makes ngspice lower trtol from 7 to 1
+for the whole circuit, which added half again as many time points. The
+clock's four corners a cycle are breakpoints, after each of which the step
+restarts at a tenth of the last one, so the clock alone took 60% of the
+time points. The extracted core costs 1.4 times the schematic one for each
+point, and the co-simulation itself 9%. The whole-channel decks now restore
+trtol to 7 and set reltol to 1e-3, which halves their run time. The clock's
+edges are the bench's stimulus and are kept. The figures before and after
+are in the datasheet.

@@ -109,13 +109,25 @@ def test_out_for_charge_ideal_and_finite_gain():
 
 # ---------------------------------------------------------------- settling
 
-def test_settle_time_slewing_then_linear():
-    expected = (1.2 - 0.5) / 100e6 + 5e-9 * math.log(500)
-    assert model.settle_time(1.2, 100e6, 5e-9) == pytest.approx(expected)
-    assert model.settle_time(1.2, 100e6, 5e-9, delay=3e-9) == pytest.approx(expected + 3e-9)
-    assert model.settle_time(0.1, 100e6, 5e-9) == pytest.approx(5e-9 * math.log(100))
+def test_settle_time_slewing_main_and_tail():
+    # 0.5 V left after slewing, 5 ns down to 10 mV, 20 ns from there to 1 mV
+    expected = (1.2 - 0.5) / 100e6 + 5e-9 * math.log(50) + 20e-9 * math.log(10)
+    assert model.settle_time(1.2, 100e6, 5e-9, 20e-9, 10e-3) == pytest.approx(expected)
+    assert model.settle_time(1.2, 100e6, 5e-9, 20e-9, 10e-3, delay=3e-9) == pytest.approx(expected + 3e-9)
+    one_pole = (1.2 - 0.5) / 100e6 + 5e-9 * math.log(500)
+    assert model.settle_time(1.2, 100e6, 5e-9, 5e-9, 10e-3) == pytest.approx(one_pole)
+    assert model.settle_time(0.1, 100e6, 5e-9, 5e-9, 10e-3) == pytest.approx(5e-9 * math.log(100))
     with pytest.raises(ValueError):
-        model.settle_time(1.2, 0, 5e-9)
+        model.settle_time(1.2, 0, 5e-9, 5e-9, 10e-3)
+    with pytest.raises(ValueError):
+        model.settle_time(1.2, 100e6, 5e-9, 5e-9, 0)
+
+
+def test_settle_error_keeps_its_sign():
+    assert model.settle_error_pct(55e-9, 50e-9) == pytest.approx(10.0)
+    assert model.settle_error_pct(45e-9, 50e-9) == pytest.approx(-10.0)
+    with pytest.raises(ValueError):
+        model.settle_error_pct(45e-9, 0)
 
 
 # ---------------------------------------------------------------- noise
@@ -175,34 +187,79 @@ def test_check_log_finds_errors():
         model_bench.check_log("doAnalyses: Timestep too small\n", "deck")
 
 
-def edge_line(start, step, t10, t50, coarse, fine, settle):
-    return (f"edge start = {start} step = {step} t10 = {t10} t50 = {t50} "
-            f"t_coarse = {coarse} t_fine = {fine} settle = {settle}")
+# ---------------------------------------------------------------- read steps
+
+DT = 0.05e-9
 
 
-def test_buffer_edges_known_answer_and_worst():
-    tau = 5e-9
-    # 1.2 V at 100 V/us from 3 us: 10% at 1.2 ns, 50% at 6 ns
-    fast = edge_line(3e-6, 1.2, 3e-6 + 1.2e-9, 3e-6 + 6e-9, 3e-6 + 20e-9,
-                     3e-6 + 20e-9 + tau * math.log(5), 35e-9)
-    slow = edge_line(4e-6, 1.2, 4e-6 + 2.4e-9, 4e-6 + 12e-9, 4e-6 + 30e-9,
-                     4e-6 + 30e-9 + 2 * tau * math.log(5), 60e-9)
-    edges = model_bench.buffer_edges(fast + "\n" + slow + "\n")
-    assert edges[0]["slew_rate"] == pytest.approx(100e6)
-    assert edges[0]["tau"] == pytest.approx(tau)
-    assert edges[0]["delay"] == pytest.approx(0, abs=1e-15)
-    assert edges[1]["slew_rate"] == pytest.approx(50e6)
-    assert edges[1]["tau"] == pytest.approx(2 * tau)
-    reversed_edges = model_bench.buffer_edges(slow + "\n" + fast + "\n")
-    assert max(edge["settle"] for edge in reversed_edges) == pytest.approx(60e-9)
+def read_edge(time, start, level, step, slew_rate, tau_main, tail=0.0, tau_tail=1e-9):
+    """ADC input after a read edge: slewing, then the main pole, less a tail
+    that overshoots by about tail volts."""
+    linear = slew_rate * tau_main
+    t = time - start
+    t_lin = (abs(step) - linear) / slew_rate
+    after = np.maximum(t - t_lin, 0.0)
+    error = np.where(t < t_lin, abs(step) - slew_rate * t,
+                     (linear + tail) * np.exp(-after / tau_main) - tail * np.exp(-after / tau_tail))
+    error = np.where(t < 0, abs(step), error)
+    return level + np.sign(step) * (abs(step) - error)
 
 
-def test_buffer_edges_refuse_missing_and_garbled():
-    good = edge_line(3e-6, 1.2, 3.0012e-6, 3.006e-6, 3.02e-6, 3.028e-6, 35e-9)
+def read_steps(first, second):
+    time = np.arange(0, 4.5e-6, DT)
+    read = np.where(((time >= 3e-6) & (time < 3.5e-6)) | ((time >= 4e-6) & (time < 4.5e-6)), 1.2, 0.0)
+    adc = np.where(time < 4e-6, read_edge(time, 3e-6, 0.6, 1.2, *first),
+                   read_edge(time, 4e-6, 1.8, -1.2, *second))
+    return time, adc, read
+
+
+def one_pole_settle(step, slew_rate, tau):
+    return (step - slew_rate * tau) / slew_rate + tau * math.log(slew_rate * tau / 1e-3)
+
+
+def test_step_edges_one_pole_known_answer():
+    edges = model_bench.step_edges(*read_steps((100e6, 5e-9), (50e6, 10e-9)))
+    for edge, slew_rate, tau in zip(edges, (100e6, 50e6), (5e-9, 10e-9)):
+        assert edge["step"] == pytest.approx(1.2, abs=1e-3)
+        assert edge["slew_rate"] == pytest.approx(slew_rate, rel=0.02)
+        assert edge["tau_main"] == pytest.approx(tau, rel=0.03)
+        assert edge["tau_tail"] == pytest.approx(tau, rel=0.03)
+        assert edge["knee"] == pytest.approx(model_bench.KNEE_V)
+        assert edge["settle"] == pytest.approx(one_pole_settle(1.2, slew_rate, tau), abs=0.2e-9)
+        assert edge["model_settle"] == pytest.approx(edge["settle"], rel=0.02)
+
+
+def overshoot_peak(linear, tail, tau_main, tau_tail):
+    """Largest error after the crossing of linear e^(-t/tau_main) less tail e^(-t/tau_tail)."""
+    first = linear + tail
+    peak = math.log(first * tau_tail / (tail * tau_main)) / (1 / tau_main - 1 / tau_tail)
+    return tail * math.exp(-peak / tau_tail) - first * math.exp(-peak / tau_main)
+
+
+def test_step_edges_overshoot_sets_knee_and_tail():
+    edges = model_bench.step_edges(*read_steps((100e6, 2e-9, 0.1, 8e-9), (100e6, 2e-9)))
+    overshoot = edges[0]
+    assert overshoot["knee"] == pytest.approx(overshoot_peak(0.2, 0.1, 2e-9, 8e-9), rel=0.01)
+    assert overshoot["tau_tail"] == pytest.approx(8e-9, rel=0.1)
+    assert overshoot["tau_main"] < 3e-9
+    assert overshoot["model_settle"] == pytest.approx(overshoot["settle"], rel=0.1)
+    assert overshoot["settle"] > 1.5 * edges[1]["settle"]
+
+
+def test_slowest_edge_in_either_order():
+    fast, slow = (100e6, 5e-9), (50e6, 10e-9)
+    for pair in ((fast, slow), (slow, fast)):
+        edges = model_bench.step_edges(*read_steps(*pair))
+        assert model_bench.slowest(edges)["settle"] == pytest.approx(one_pole_settle(1.2, 50e6, 10e-9), abs=0.2e-9)
+
+
+def test_step_edges_refuse_missing_and_garbled():
+    time, adc, read = read_steps((100e6, 5e-9), (50e6, 10e-9))
     with pytest.raises(model_bench.SimulationError):
-        model_bench.buffer_edges(good + "\n")
+        model_bench.step_edges(time, adc, np.where(time < 4e-6, read, 0.0))
     with pytest.raises(model_bench.SimulationError):
-        model_bench.buffer_edges(good + "\nedge start = 4e-6 step = 1.2 t10 =  t50 =\n")
-    swapped = edge_line(3e-6, 1.2, 3.006e-6, 3.0012e-6, 3.02e-6, 3.028e-6, 35e-9)
+        model_bench.step_edges(time, np.where(time > 3.01e-6, np.nan, adc), read)
     with pytest.raises(model_bench.SimulationError):
-        model_bench.buffer_edges(good + "\n" + swapped + "\n")
+        model_bench.step_edges(time[time < 4.2e-6], adc[time < 4.2e-6], read[time < 4.2e-6])
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.step_edges(time, adc[:-1], read)
