@@ -14,7 +14,7 @@ CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_TMP    := $(abspath $(BUILD))/tmp/klayout
 KLAYOUT        := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: build layout channel test signoff crossings plots records long clean
+.PHONY: build layout channel test signoff cost crossings plots records long clean
 
 build: $(COSIM) layout
 
@@ -43,6 +43,17 @@ test: build
 
 signoff: build
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The CPU time of every run folder of the sign-off, the faults' copies
+# included, polled once a second while the CI tests run.
+COST := $(BUILD)/cost
+
+cost: build
+	mkdir -p $(COST)
+	python3 -m biaxel.cpu_time watch $(COST)/watch.tsv $(CURDIR) /var/tmp & watcher=$$!; \
+	$(MAKE) test; status=$$?; kill $$watcher; \
+	python3 -m biaxel.cpu_time table $(COST)/watch.tsv --corners tt,ss_cold,ss_hot,ff_hot || exit 1; \
+	exit $$status
 
 # Outside CI: the shortest benches of each block at the crossings of the
 # ranges, and the channel at the two slow crossings, where SHO's headroom binds.

@@ -79,23 +79,24 @@ def watch(roots, out, interval):
 # ---------------------------------------------------------------- tables
 
 def read_log(text):
-    """[(cwd, seconds)] of a watch log; a stray line fails."""
-    rows = []
+    """{pid: (folder, seconds)} of a watch log; a stray line fails."""
+    rows = {}
     for line in text.splitlines():
         parts = line.split("\t")
         if len(parts) != 3 or not parts[0].isdigit():
             raise ValueError(f"unreadable watch line: {line!r}")
-        rows.append((parts[2], float(parts[1])))
+        rows[int(parts[0])] = (parts[2], float(parts[1]))
     if not rows:
         raise ValueError("the watch log is empty")
     return rows
 
 
 def by_run(rows):
-    """Seconds summed over (config, fault, bench, corner); other work under
-    the roots (builds, DRC, LVS, extraction) goes under bench 'other'."""
+    """Seconds of (pid, (folder, seconds)) rows summed over (config, fault,
+    bench, run folder); other work under the roots (builds, DRC, LVS,
+    extraction) goes under bench 'other'."""
     totals = defaultdict(float)
-    for cwd, seconds in rows:
+    for _, (cwd, seconds) in rows:
         match = RUN_FOLDER.search(cwd)
         if match:
             key = (match["config"], match["fault"] or "", match["bench"], match["corner"])
@@ -106,10 +107,18 @@ def by_run(rows):
     return dict(totals)
 
 
-def table(totals):
-    """Rows of config, fault, bench, its corners' minutes and its sum, largest first."""
+def corner_of(folder, corners):
+    """The corner that a run folder's name starts with, so that its mismatch
+    samples and swept conditions (tt_sample_3, tt_order_1) add up under it."""
+    found = [corner for corner in corners if folder == corner or folder.startswith(corner + "_")]
+    return max(found, key=len) if found else folder
+
+
+def table(totals, corners=()):
+    """Rows of config, fault, bench, its corners' seconds and its sum, largest first."""
     benches = defaultdict(dict)
-    for (config, fault, bench, corner), seconds in totals.items():
+    for (config, fault, bench, folder), seconds in totals.items():
+        corner = corner_of(folder, corners)
         benches[(config, fault, bench)][corner] = benches[(config, fault, bench)].get(corner, 0.0) + seconds
     rows = [(key, corners, sum(corners.values())) for key, corners in benches.items()]
     return sorted(rows, key=lambda row: -row[2])
@@ -123,14 +132,20 @@ def main(argv=None):
     watching.add_argument("roots", nargs="+")
     watching.add_argument("--interval", type=float, default=1.0)
     tabling = commands.add_parser("table")
-    tabling.add_argument("log", type=Path)
+    tabling.add_argument("logs", type=Path, nargs="+")
+    tabling.add_argument("--corners", default="", help="corner names, with commas between them")
     args = parser.parse_args(argv)
 
     if args.command == "watch":
         watch([os.path.realpath(root) for root in args.roots], args.out, args.interval)
         return 0
 
-    rows = table(by_run(read_log(args.log.read_text())))
+    # A process seen by more than one watch keeps its last reading.
+    latest = {}
+    for log in args.logs:
+        latest |= read_log(log.read_text())
+    corners = [corner for corner in args.corners.split(",") if corner]
+    rows = table(by_run(latest.items()), corners)
     grand = 0.0
     for (config, fault, bench, corners, total) in ((*key, corners, total) for key, corners, total in rows):
         spread = " ".join(f"{corner}={seconds / 60:.1f}" for corner, seconds in sorted(corners.items()))

@@ -16,10 +16,10 @@ import numpy as np
 
 from biaxel import model, model_decks, noise
 
-T_INT      = 10e-6
-LIT_AMPS   = 1.2e-9
-VREF_V     = 0.5
-SPAN_V     = 1.2
+T_INT        = 10e-6
+LIT_AMPS     = 1.2e-9
+VREF_V       = 0.5
+SPAN_V       = 1.2
 MAIN_V       = 0.3
 KNEE_V       = 10e-3
 FINE_V       = 2e-3
@@ -143,8 +143,8 @@ def step_edges(time, adc, read, windows=READ_WINDOWS):
         delay = t10 - 0.1 * step / slew_rate
 
         # The knee is the overshoot, the largest error after the first
-        # crossing, or KNEE_V where the edge crosses by less than the tail
-        # window's width.
+        # crossing, or KNEE_V where the edge overshoots too little to leave
+        # a tail window above FINE_V.
         signed = sense * (final - v)
         error = np.abs(signed)
         crossed = np.nonzero(signed < 0)[0]
@@ -256,9 +256,9 @@ def block_model(folder, fill, netlist_text, temp_c):
         "leakage_fa": leakage * 1e15,
         "dark_current_fa": i_dark * 1e15,
         "noise_e": model.total_noise(terms),
-        "slew_v_per_us": min(edge["slew_rate"] for edge in edges) * 1e-6,
-        "tau_main_ns": max(edge["tau_main"] for edge in edges) * 1e9,
-        "tau_tail_ns": max(edge["tau_tail"] for edge in edges) * 1e9,
+        "slew_v_per_us": worst["slew_rate"] * 1e-6,
+        "tau_main_ns": worst["tau_main"] * 1e9,
+        "tau_tail_ns": worst["tau_tail"] * 1e9,
         "knee_mv": worst["knee"] * 1e3,
         "settle_model_ns": worst["model_settle"] * 1e9,
         "settle_step_ns": worst["settle"] * 1e9,

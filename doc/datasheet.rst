@@ -274,8 +274,12 @@ the buffer over the signal range. The dark current is VREF over the 1e15 ohm
 detector shunt plus the leakage of DET and INM, which the integrator sees
 alike, because charge that leaves INM is made up through C_az and Cf. The
 noise is the sum of section 7, with the integration term integrated from
-1/(2 pi T_int), and the buffer settles by slewing until the error equals
-the slew rate times the loop's time constant, then by that time constant.
+1/(2 pi T_int). The buffer settles by slewing until the error equals the
+slew rate times the main time constant, then with that constant down to a
+knee, then with the tail's constant down to 1 mV. The knee is the overshoot
+after the error first crosses zero, or 10 mV where the edge overshoots by
+less than 3 mV, because the last millivolts follow a slower pole and zero
+pair than the main loop.
 
 The model bench (``python3 -m biaxel.model_bench``, the command bench
 ``model`` of ``signoff/biaxel.toml``) takes every parameter from block
@@ -289,12 +293,16 @@ A0                      DC sweep of OUT against INM, read between the dark and l
 t_eff, A_sh, pedestal   core through one dark and one 1.2 nA frame from the timing table
 A_sf, A_buf             DC sweep of HOLD through the follower, read leg and buffer
 dark current            slope of OUT in the core's dark frame, times Cf
-slew rate, time const.  1.2 V steps of HOLD read into 10 pF through the ADC switch
+slew, time constants    1.2 V steps of HOLD read into 10 pF through the ADC switch
 noise terms             .noise in integration, reset, auto-zero and read, both gains
 ======================  ===================================================================
 
 It then runs the whole channel through a dark and a 1.2 nA frame at high
-gain (power-up frame discarded) and compares the two gains. The parameters
+gain (power-up frame discarded) and compares the two gains. The same
+program with ``--blocks`` is the command bench ``model_blocks``, which runs
+the block testbenches alone and judges the model's own gain at tt
+(model_gain), so that a fault in the bank moves a model figure without a
+whole-channel frame. The parameters
 and the agreement at each corner, from ``make records`` (the same bench at
 the four corners), are listed in the following table. Every figure is from
 the extracted core, with the other blocks from their schematics.
@@ -333,11 +341,25 @@ model's gain at tt, 14.60 uV/e-, is also held to the function_typ window by
 the project row model_gain, so that the C0 fault moves a model figure out
 of its window (section 14).
 
-The model's settling estimate is 36.9, 37.9, 79.9 and 27.2 ns at tt,
-ss_cold, ss_hot and ff_hot, against 37.9, 39.1, 48.4 and 35.0 ns measured in
-the same step. At ss_hot the error between 10 and 2 mV decays with 10.7 ns,
-about twice the loop's main time constant, so the single-pole estimate is
-pessimistic there and buffer_settle is judged on the transistors only.
+The model's settling, taken from the slower edge of its own transistor
+step, is listed in the following table with the main and tail time
+constants and the knee of that edge. The project row model_settle holds it
+within 10% of the step's settling at every corner.
+
+=============================  ======  =======  ======  ======
+Figure                         tt      ss_cold  ss_hot  ff_hot
+=============================  ======  =======  ======  ======
+slew rate (V/us)               68.5    67.6     58.8    73.5
+main time constant (ns)        2.09    2.17     2.98    2.37
+knee (mV)                      23.5    20.7     5.4     59.5
+tail time constant (ns)        4.77    5.06     10.05   3.58
+model settling (ns)            35.67   36.70    45.98   32.33
+transistor step (ns)           37.88   39.12    48.42   34.99
+model_settle (%)               5.8     6.2      5.0     7.6
+=============================  ======  =======  ======  ======
+
+The model reads 5 to 8% fast at every corner. The earlier estimate from
+slew and one pole read 79.9 ns at ss_hot (``doc/failures.rst``).
 
 8.1 Records
 -----------

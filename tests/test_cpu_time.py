@@ -49,7 +49,7 @@ def test_sample_keeps_processes_below_the_root(tmp_path):
 
 
 def test_by_run_sums_a_command_bench_and_parts_faults():
-    rows = [
+    folders = [
         ("/c/build/signoff/biaxel/spec/model/tt/integrator_high", 60.0),
         ("/c/build/signoff/biaxel/spec/model/tt/channel_pair", 300.0),
         ("/c/build/signoff/biaxel/spec/channel/ss_hot", 700.0),
@@ -57,7 +57,7 @@ def test_by_run_sums_a_command_bench_and_parts_faults():
         ("/c/build/signoff/biaxel/faults/c0_double_model/clean-spec/x", 4.0),
         ("/var/tmp/signoff-1/c", 9.0),
     ]
-    totals = cpu_time.by_run(rows)
+    totals = cpu_time.by_run(enumerate(folders))
     assert totals[("biaxel", "", "model", "tt")] == pytest.approx(360.0)
     assert totals[("biaxel", "", "channel", "ss_hot")] == pytest.approx(700.0)
     assert totals[("biaxel", "c0_double_model", "model", "tt")] == pytest.approx(30.0)
@@ -74,17 +74,27 @@ def test_table_puts_the_largest_bench_first_in_either_order():
         assert rows[0][2] == pytest.approx(1100.0)
 
 
+def test_table_adds_samples_and_conditions_under_their_corner():
+    totals = {("biaxel", "", "autozero", "tt_sample_1"): 60.0, ("biaxel", "", "autozero", "tt_sample_2"): 50.0,
+              ("biaxel", "", "powerup", "ss_cold_order_0"): 30.0, ("biaxel", "", "powerup", "ss_cold_order_1"): 20.0,
+              ("biaxel", "", "powerup", "ss_hot_order_0"): 7.0}
+    rows = {row[0][2]: row[1] for row in cpu_time.table(totals, ["tt", "ss_cold", "ss_hot"])}
+    assert rows["autozero"] == {"tt": pytest.approx(110.0)}
+    assert rows["powerup"] == {"ss_cold": pytest.approx(50.0), "ss_hot": pytest.approx(7.0)}
+
+
 @pytest.mark.parametrize("text", ["", "12\tnot-a-number\t/c", "12 3.0 /c", "x\t3.0\t/c"])
 def test_read_log_missing_or_garbled_fails(text):
     with pytest.raises(ValueError):
         cpu_time.read_log(text)
 
 
-def test_table_command_prints_minutes(tmp_path, capsys):
-    log = tmp_path / "watch.tsv"
-    log.write_text("5\t120.00\t/c/build/signoff/biaxel/spec/channel/tt\n"
-                   "6\t60.00\t/c/build/signoff/biaxel/spec/channel/tt/sub\n")
-    assert cpu_time.main(["table", str(log)]) == 0
+def test_table_command_prints_minutes_and_keeps_a_process_once(tmp_path, capsys):
+    first, second = tmp_path / "first.tsv", tmp_path / "second.tsv"
+    first.write_text("5\t30.00\t/c/build/signoff/biaxel/spec/channel/tt\n")
+    second.write_text("5\t120.00\t/c/build/signoff/biaxel/spec/channel/tt\n"
+                      "6\t60.00\t/c/build/signoff/biaxel/spec/channel/tt/sub\n")
+    assert cpu_time.main(["table", str(first), str(second)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split("\t")[:4] == ["biaxel", "-", "channel", "3.0"]
     assert lines[-1].endswith("3.0")

@@ -82,6 +82,11 @@ configuration in `signoff/`), as CI does:
 
     make test
 
+Run the CI tests as `make test` does while recording the CPU time of every
+sign-off run folder, and print it by bench and corner:
+
+    make cost
+
 Run the block testbenches at the corner crossings, outside CI:
 
     make crossings
