@@ -64,11 +64,6 @@ XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 
 .control
 save v(adc_cap) v(xchan.sho) v(adc_sample)
-* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
-* costs half again as many time points, so the default is restored. reltol
-* of 1e-3 moves no whole-channel figure by a tenth of its margin.
-set xtrtol=7
-option reltol=1e-3
 
 let current = vector(6)
 let current[1] = 0

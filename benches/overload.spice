@@ -58,11 +58,9 @@ XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 
 .control
 save v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) v(det)
-* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
-* costs half again as many time points, so the default is restored. reltol
-* of 1e-3 moves no whole-channel figure by a tenth of its margin.
-set xtrtol=7
-option reltol=1e-3
+* The time-step settings of the other whole-channel benches are left out,
+* because either of them moved the first dark reading after the overload by
+* about 1 mV at ff_hot.
 tran 1n 52.6u 0 10n uic
 
 * ---------------------------------------------------------------- readings

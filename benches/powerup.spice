@@ -64,8 +64,9 @@ XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 .control
 save v(adc_cap) v(xchan.sho) v(adc_sample)
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
-* costs half again as many time points, so the default is restored. reltol
-* of 1e-3 moves no whole-channel figure by a tenth of its margin.
+* costs half again as many time points, so the default is restored. With
+* reltol of 1e-3 as well, no figure of this bench moves by a tenth of its
+* margin at any corner.
 set xtrtol=7
 option reltol=1e-3
 tran 1n 53.6u 0 10n uic

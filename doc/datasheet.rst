@@ -163,35 +163,43 @@ ctia_core was simulated from its extracted layout (capacitance only) and the
 buffer, bias block and level shifters from their schematics. "Schematic" rows
 come from testbenches that do not contain the core. The level-shifter row is
 the slower of VDD 3.0 and 3.6 V at each corner. The rows low_gain,
-gain_change, lvlshift_delay, bias_current, bias_compliance and model_gain
-are the project's own, and so are the special cases of section 10. The
+gain_change, lvlshift_delay, bias_current, bias_compliance, feedback_cap,
+model_settle and model_gain are the project's own, and so are the special
+cases of section 10. The
 logic rows are in section 9. The results at the four locked corners are listed in the
 following table.
 
 ==================  ================  =========  =========  =========  =========  ==============  ============
 Row                 Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
 ==================  ================  =========  =========  =========  =========  ==============  ============
-inl                 at most 1 %       0.020      0.022      0.017      0.019      extracted core  channel
-function            at most 2 %       0.099      0.101      0.224      0.190      extracted core  channel
-function_typ        12.8 to 17.6      14.64      16.15      13.43      16.00      extracted core  channel
+inl                 at most 1 %       0.018      0.025      0.017      0.025      extracted core  channel
+function            at most 2 %       0.092      0.119      0.217      0.179      extracted core  channel
+function_typ        12.8 to 17.6      14.64      16.14      13.43      16.00      extracted core  channel
 supply_current      at most 1.7 mA    1.52       1.48       1.52       1.55       extracted core  channel
-low_gain            0.58 to 0.98      0.685      0.750      0.627      0.739      extracted core  channel
-gain_change         at most 2 %       0.23       0.24       0.27       0.23       extracted core  channel
+low_gain            0.58 to 0.98      0.684      0.749      0.627      0.739      extracted core  channel
+gain_change         at most 2 %       0.22       0.22       0.23       0.23       extracted core  channel
 buffer_settle       at most 60 ns     38.1       39.0       48.4       35.6       schematic       buffer_step
 buffer_stability    at least 60 deg   73.2       67.5       79.9       68.1       schematic       buffer_loop
 ctia_stability      at least 60 deg   81.7       81.0       82.0       81.1       extracted core  ctia_loop
 detector_settle     at most 1.0 us    0.50       0.49       0.54       0.52       extracted core  reset
 noise               at most 250 e-    200        178        218        221        extracted core  noise
+feedback_cap        9.0 to 12.0 fF    10.71      9.77       11.65      9.77       extracted core  noise
 lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       schematic       lvlshift
 bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      schematic       bias
 bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       schematic       bias
-model_agreement     at most 3 %       0.35       0.40       0.32       0.37       extracted core  model
-model_gain          12.8 to 17.6      14.60      16.10      13.41      15.96      model           model
+model_agreement     at most 3 %       0.36       0.36       0.31       0.35       extracted core  model
+model_settle        at most 10 %      5.8        6.2        5.0        7.6        model           model
+model_gain          12.8 to 17.6      14.60      16.10      13.41      15.96      model           model_blocks
 ==================  ================  =========  =========  =========  =========  ==============  ============
 
 function_typ and supply_current are judged at tt alone, and their figures at
 the other corners are given for information. The conversion gains are at
-the ADC input in uV per electron. The low-gain window is the high-gain window
+the ADC input in uV per electron. model_gain is judged at tt in the
+model_blocks testbench, and its other corners are from the model testbench.
+feedback_cap is the effective high-gain feedback capacitance that the noise
+testbench reads (section 7). Its window is C0's drawn 10 fF at the MIM's
+0.9 and 1.1 of the bcs and wcs corners, plus the 1 fF that the layout may
+couple from DET and INM to OUT. The low-gain window is the high-gain window
 divided by the bank's ratio of 20 and widened by the MIM's 0.9 and 1.1 at the
 bcs and wcs corners. The low-gain figure sits about 12% below 0.8 because the
 extracted bank has 28 fF between X and OUT, which adds to C1. The dark level
@@ -252,7 +260,8 @@ total, root sum of squares              200    178      218     221
 The island plus Cf is 164 to 166 fF over the corners. The effective Cf that
 the bench reads on the extracted core is 10.71 fF at tt (9.77 to 11.65 fF
 over the corners with the MIM's corner factors), against the 10.0 fF drawn
-for C0, because the wiring couples DET and INM to OUT. The leakage term takes
+for C0, because the wiring couples DET and INM to OUT. The project row
+feedback_cap holds it to 9.0 to 12.0 fF (section 6). The leakage term takes
 the current of DET at its operating point, which misses the leakage at INM
 (section 8). The 27 fA that the model finds at 85 C would make it 1.3 e-,
 which leaves the total unchanged.
@@ -303,9 +312,10 @@ program with ``--blocks`` is the command bench ``model_blocks``, which runs
 the block testbenches alone and judges the model's own gain at tt
 (model_gain), so that a fault in the bank moves a model figure without a
 whole-channel frame. The parameters
-and the agreement at each corner, from ``make records`` (the same bench at
-the four corners), are listed in the following table. Every figure is from
-the extracted core, with the other blocks from their schematics.
+and the agreement at each corner, from the model testbench of
+``signoff run signoff/biaxel.toml`` (``make records`` runs the same
+testbench), are listed in the following table. Every figure is from the
+extracted core, with the other blocks from their schematics.
 
 =============================  ======  =======  ======  ======
 Figure                         tt      ss_cold  ss_hot  ff_hot
@@ -325,7 +335,7 @@ node leakage (fA)              5.1     -2.8     26.5    26.2
 noise (e-)                     200     178      218     221
 model gain (uV/e-)             14.60   16.10    13.41   15.96
 transistor gain (uV/e-)        14.65   16.16    13.45   16.01
-model_agreement (%)            0.35    0.40     0.32    0.37
+model_agreement (%)            0.36    0.36     0.31    0.35
 =============================  ======  =======  ======  ======
 
 The node leakage is the dark ramp's current less the 0.5 fA of the shunt.
@@ -338,8 +348,8 @@ gave 3.4 and -9.8 fA, because it misses the leakage at INM, so the model
 does not use it. The model's conversion gain is 0.3 to 0.4% below
 the transistors' at every corner, against the 3% of model_agreement. The
 model's gain at tt, 14.60 uV/e-, is also held to the function_typ window by
-the project row model_gain, so that the C0 fault moves a model figure out
-of its window (section 14).
+the project row model_gain in the model_blocks testbench, so that the C0
+fault moves a model figure out of its window (section 14).
 
 The model's settling, taken from the slower edge of its own transistor
 step, is listed in the following table with the main and tail time
@@ -349,7 +359,7 @@ within 10% of the step's settling at every corner.
 =============================  ======  =======  ======  ======
 Figure                         tt      ss_cold  ss_hot  ff_hot
 =============================  ======  =======  ======  ======
-slew rate (V/us)               68.5    67.6     58.8    73.5
+slew rate (V/us)               68.5    67.8     59.2    73.3
 main time constant (ns)        2.09    2.17     2.98    2.37
 knee (mV)                      23.5    20.7     5.4     59.5
 tail time constant (ns)        4.77    5.06     10.05   3.58
@@ -431,9 +441,9 @@ first three run in CI at every corner with project rows. Their results from
 Row                  Limit          tt      ss_cold  ss_hot  ff_hot  Bench
 ===================  =============  ======  =======  ======  ======  ==============
 overload_recovery    at most 2 mV   0.11    0.02     0.10    0.80    overload
-nint_change          at most 1 %    0.00    0.00     0.00    0.00    nint
-nint_clip            at most 1 mV   0.00    0.00     0.00    0.01    nint
-powerup_order        at most 1 %    0.018   0.007    0.006   0.007   powerup
+nint_change          at most 1 %    0.005   0.036    0.006   0.003   nint
+nint_clip            at most 1 mV   0.01    0.00     0.01    0.02    nint
+powerup_order        at most 1 %    0.029   0.041    0.010   0.003   powerup
 ===================  =============  ======  =======  ======  ======  ==============
 
 ``overload`` integrates 10 nA at high gain for one frame, about eight times
@@ -582,12 +592,89 @@ CI runs ``.ci/run``, which builds the sequencer's co-simulation library and
 the layout (``make build``), runs the pytest tests of the measurements and
 the model and then ``signoff run`` on every configuration in ``signoff/``.
 ``signoff run signoff/biaxel.toml`` ended in SIGNOFF PASS: every row of
-sections 6, 9 and 10 met, and every planted fault caught. The last run of
-``.ci/run`` in a fresh clone with an empty HOME took 44 min 48 s on 8 cores,
-of which the rows took 31 min and the faults 13 min. An earlier fresh-clone
-run of the same benches took 28 min 47 s. Both are near or above the
-30 minutes that CI aims at. The channel testbench alone takes about
-11 minutes of one core at each corner.
+sections 6, 9 and 10 met, and every planted fault caught.
+
+The sign-off's own table labels every row of ``signoff/biaxel.toml`` "met
+on the schematic", although ctia_core is simulated from its extraction in
+every testbench that contains it: each run's ``cells.spice`` under
+``build/signoff/biaxel/spec/BENCH/CORNER/`` holds the extracted subcircuit,
+which the sign-off writes under ``build/signoff/biaxel/cells/ctia_core/``,
+and the run's last line names only buffer, bias and lvlshift as schematics.
+
+14.1 Simulation time
+--------------------
+
+The cost of the sign-off was measured before anything was changed. The
+channel testbench at tt was run with ngspice's accounting (``rusage all``
+after the transient) in the deck that ``signoff sim signoff/biaxel.toml
+channel --corner tt`` writes, once as signed off and once with
+``--schematic``. In two more variants the co-simulated sequencer and its
+bridges were replaced by PWL sources with the strobe edges of a
+sequencer-only run, and further variants changed one setting each. These
+decks were edited by hand for the measurement and are not kept. Five to six
+runs shared the 8 cores. The results are listed in the following table,
+where the time a point is the CPU time over accepted and rejected points.
+
+=======================================  ========  ========  ==========  =====  ===========
+Variant of the channel testbench at tt   accepted  rejected  iterations  CPU s  ms a point
+=======================================  ========  ========  ==========  =====  ===========
+as signed off (extracted, co-simulated)  98,226    17,440    286,017     436    3.77
+schematic core, co-simulated             98,599    17,662    288,267     311    2.68
+extracted, strobes from PWL sources      63,516    11,984    178,014     271    3.59
+schematic core, PWL sources              64,046    12,114    180,238     191    2.51
+extracted, PWL, clock held low           25,238    4,914     87,332      131    4.35
+co-simulated, trtol restored to 7        63,443    12,018    198,653     296    3.93
+as above, clock edges of 5 ns            63,919    9,650     189,561     296    4.03
+as above with reltol 1e-3                45,759    3,900     127,905     221    4.45
+=======================================  ========  ========  ==========  =====  ===========
+
+Three causes were found. Every whole-channel log holds the line "Reducing
+trtol to 1 for xspice 'A' devices": any XSPICE device lowers ngspice's
+truncation-error factor from 7 to 1 for the whole circuit, which took 1.55
+times the time points. The clock's four corners a cycle are breakpoints,
+after each of which ngspice restarts at a tenth of its previous step, so
+the clock alone made 60% of the time points once trtol was restored (63,516
+against 25,238 with the clock held low). The extracted core, whose fingers
+and dummies are separate devices (2,309 against 1,690 equations), costs 1.4
+times the schematic core for each point, and device evaluation takes 84% of
+the CPU time. The co-simulation itself costs 9%, and its 10 ps bridge delays
+add no time points. Longer clock edges changed nothing, and a minimum
+breakpoint spacing of 2 ns gave the same points.
+
+The channel, nint and powerup testbenches and the model's frame pair
+therefore set ``xtrtol`` to 7 and reltol to 1e-3 before their transient.
+The clock's edges are the testbenches' stimulus, and the extracted core is
+what the rows are judged on, so both are kept. On the overload testbench
+either setting moved overload_recovery at ff_hot from 0.80 mV to 1.6 or
+2.0 mV, and both together to 5.8 mV, against a tenth of its 1.2 mV margin,
+while a tighter reltol of 1e-5 read 0.62 mV. That testbench therefore keeps
+trtol of 1 and reltol of 1e-4 (``doc/failures.rst``). The
+figures that the settings touch, from the sign-off run before them and the
+one after, are listed in the following table, with a tenth of each row's
+margin before the change.
+
+===================  =======  ===============  ===============  ===============  ===============
+Row                  Margin   tt               ss_cold          ss_hot           ff_hot
+                     / 10     before, after    before, after    before, after    before, after
+===================  =======  ===============  ===============  ===============  ===============
+inl (%)              0.098    0.020, 0.018     0.022, 0.025     0.017, 0.017     0.019, 0.025
+function (%)         0.178    0.099, 0.092     0.101, 0.119     0.224, 0.217     0.190, 0.179
+function_typ         0.184    14.639, 14.640
+supply_current (mA)  0.018    1.5175, 1.5175
+low_gain             0.0047   0.6847, 0.6844   0.7497, 0.7495   0.6275, 0.6274   0.7391, 0.7391
+gain_change (%)      0.173    0.229, 0.222     0.237, 0.218     0.269, 0.232     0.232, 0.227
+model_agreement (%)  0.260    0.347, 0.356     0.395, 0.357     0.316, 0.309     0.368, 0.353
+nint_change (%)      0.100    0.000, 0.005     0.000, 0.036     0.000, 0.006     0.000, 0.003
+nint_clip (mV)       0.099    0.00, 0.01       0.00, 0.00       0.00, 0.01       0.01, 0.02
+powerup_order (%)    0.098    0.018, 0.029     0.007, 0.041     0.006, 0.010     0.007, 0.003
+===================  =======  ===============  ===============  ===============  ===============
+
+The margin column is the least over the corners. Every figure moved by less
+than a tenth of its margin. The powerup figure is the worse of the two
+supply orders.
+
+14.2 Planted faults
+-------------------
 
 Four planted faults are patches in ``tests/faults/``, each applied by the
 sign-off to a copy of the project. Each patch's first lines say that it is
@@ -597,8 +684,9 @@ the sign-off reported for each.
 ==================================  ===============================================  ==============================================
 Fault                               Slip                                             Caught by
 ==================================  ===============================================  ==============================================
-c0_double.patch                     C0's halves drawn as 10 fF units in              function_typ 7.48 uV/e- and the model's
-                                    ``fb_bank.spice`` and ``ctia_core.py`` alike     model_gain 7.48 uV/e- at tt (12.8 to 17.6)
+c0_double.patch                     C0's halves drawn as 10 fF units in              feedback_cap 19.03 to 22.87 fF (9.0 to 12.0)
+                                    ``fb_bank.spice`` and ``ctia_core.py`` alike     and the model's model_gain 7.48 uV/e- at tt
+                                                                                     (12.8 to 17.6)
 buffer_nulling_short.patch          Cc wired to STAGE1, so Rz is shorted             buffer_stability, 45.1 to 52.4 deg
 layout_pair_gate.patch              INM's gate strap also contacts an INP finger     LVS of ``signoff/ctia_core.toml``, VREFA and
                                                                                      INM shorted
@@ -606,17 +694,22 @@ sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16    
 ==================================  ===============================================  ==============================================
 
 The C0 fault is rebuilt with ``make build``, so the copy's core is drawn and
-extracted again with the doubled C0. It runs twice, once against
-function_typ (the channel testbench) and once against model_gain (the
-model bench), which shows that the model's predicted gain moves with the
-transistors'.
+extracted again with the doubled C0. It runs twice, both times on short
+testbenches: as c0_double_core against feedback_cap, the effective Cf that
+the noise testbench reads on the extracted core at every corner, and as
+c0_double_model against model_gain, the model's gain from its block
+testbenches alone (model_blocks), which shows that the model's predicted
+gain moves with the transistors'.
 
 15 Open items
 =============
 
-``signoff/pending`` is empty: every row of the specification is met at
-every locked corner, and nothing is waived. The stretch rows are printed and
-missed, as section 6 gives.
+Every row of the specification is met at every locked corner, and nothing
+is waived. The stretch rows are printed and missed, as section 6 gives.
+``signoff/pending``, which CI prints, lists the parts not built yet: the
+four-channel variant of the specification's later work, the correlated
+double sampling mode, and the drawn buffer and bias cells. Review cases C1,
+C2, C4 and C5 (``doc/design_review.rst``) are covered by them.
 
 The long_frame testbench (``make long``, outside CI) integrates a dark
 frame and then a 1 pA frame of 6.5 ms each at high gain, with the core
@@ -639,6 +732,11 @@ which tracks OUT while sample is high. The results are as follows:
   This is above the 20 fA that the design review expected at ff and 85 C.
 
 The reading of the 1 pA frames, and the gain over 6.5 ms, are not measured.
+The time-step settings of section 14.1 do not shorten this testbench,
+because its dark integrations are made almost entirely of clock edges: with
+them the first 0.5 ms at tt took 11.3 minutes of one core, so the two
+frames would still take about 5 hours at each corner. The deck therefore
+keeps its earlier settings, and it was not run to its end.
 
 A frame of NINT = 2 carries almost no signal, because the tapered reset
 takes 1.8 to 2.7 cycles of it (section 10). No row covers it, and the

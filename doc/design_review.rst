@@ -111,7 +111,7 @@ in the following table.
      - The circuit faults are C0 at twice its size and the nulling resistor
        shorted.
      - Faults ``tests/faults/buffer_nulling_short.patch`` (buffer_stability)
-       and ``tests/faults/c0_double.patch`` (function_typ and model_gain).
+       and ``tests/faults/c0_double.patch`` (feedback_cap and model_gain).
    * - M6
      - At 3.6 V every rail-to-rail gate sees more than the 3.3 V VGS rating.
      - minor
@@ -272,8 +272,9 @@ coefficients. The cases and their cover are listed below.
      - serious
      - The C0 fault patches ``design/fb_bank.spice`` and
        ``layout/ctia_core.py`` alike and is rebuilt with ``make build``.
-     - Faults c0_double_channel (function_typ) and c0_double_model
-       (model_gain) in ``signoff/biaxel.toml``.
+     - Faults c0_double_core (feedback_cap, the effective Cf on the
+       extracted core) and c0_double_model (model_gain) in
+       ``signoff/biaxel.toml``.
    * - L3
      - The cmim PCell draws TopMetal1 narrower than TM1.a on small units.
      - minor
@@ -328,9 +329,10 @@ their cover is the later work that builds them.
      - serious
      - The cost was measured first (datasheet section 14). XSPICE lowers
        ngspice's trtol from 7 to 1 wherever an A device is present, and the
-       clock's corners force short steps at every edge. The whole-channel
-       decks set trtol back to 7 and reltol to 1e-3, and both C0 faults now
-       rerun short benches.
+       clock's corners force short steps at every edge. The channel, nint
+       and powerup decks and the model's frame pair set trtol back to 7 and
+       reltol to 1e-3, which moved overload_recovery too far to be kept on
+       the overload deck, and both C0 faults now rerun short benches.
      - The fresh-clone CI time and the bench CPU table of datasheet
        section 14.
    * - V2

@@ -345,7 +345,20 @@ for the whole circuit, which added half again as many time points. The
 clock's four corners a cycle are breakpoints, after each of which the step
 restarts at a tenth of the last one, so the clock alone took 60% of the
 time points. The extracted core costs 1.4 times the schematic one for each
-point, and the co-simulation itself 9%. The whole-channel decks now restore
-trtol to 7 and set reltol to 1e-3, which halves their run time. The clock's
-edges are the bench's stimulus and are kept. The figures before and after
-are in the datasheet.
+point, and the co-simulation itself 9%. The channel, nint and powerup
+decks and the model's frame pair now restore trtol to 7 and set reltol to
+1e-3, which halves their run time. The clock's edges are the bench's
+stimulus and are kept. The figures before and after are in the datasheet.
+
+10.2 Time-step settings on the overload bench
+---------------------------------------------
+
+The first CI run with the settings of 10.1 in every whole-channel deck
+failed overload_recovery at ff_hot with 5.8 mV against 2 mV, and moved it
+from 0.11 to 1.12 mV at tt and from 0.10 to 0.89 mV at ss_hot. The first
+dark frame after the overload reads a step of 2.4 V that the buffer settles
+into the ADC's 10 pF, and its last millivolt moves with the integration
+tolerance. At ff_hot trtol of 7 alone read 1.61 mV and reltol of 1e-3 alone
+1.96 mV, against 0.80 mV with neither and 0.62 mV with reltol of 1e-5.
+The overload deck keeps trtol of 1 and reltol of 1e-4, and every other
+figure stayed within a tenth of its margin.
