@@ -592,7 +592,12 @@ CI runs ``.ci/run``, which builds the sequencer's co-simulation library and
 the layout (``make build``), runs the pytest tests of the measurements and
 the model and then ``signoff run`` on every configuration in ``signoff/``.
 ``signoff run signoff/biaxel.toml`` ended in SIGNOFF PASS: every row of
-sections 6, 9 and 10 met, and every planted fault caught.
+sections 6, 9 and 10 met, and every planted fault caught. The last run of
+``.ci/run`` in a fresh clone with an empty HOME, on 41f0f74, took 14 min
+21 s on 8 cores, of which the rows took 11 min 20 s and the faults 2 min
+31 s. The same sign-off on 6cfd92d, before the changes of section 14.1,
+took 35 min 15 s on 5 cores, and an earlier fresh-clone CI of 6cfd92d took
+49 min 25 s on 8 cores.
 
 The sign-off's own table labels every row of ``signoff/biaxel.toml`` "met
 on the schematic", although ctia_core is simulated from its extraction in
@@ -672,6 +677,49 @@ powerup_order (%)    0.098    0.018, 0.029     0.007, 0.041     0.006, 0.010    
 The margin column is the least over the corners. Every figure moved by less
 than a tenth of its margin. The powerup figure is the worse of the two
 supply orders.
+
+The CPU time of every testbench at every corner, and of every fault, was
+recorded while the sign-off ran, by ``python3 -m biaxel.cpu_time watch`` on
+the clone and on the faults' copies under /var/tmp, and summed by ``python3
+-m biaxel.cpu_time table`` (``make cost`` does both around ``make test``).
+The watch reads each process's CPU time once a second, so processes shorter
+than that are missed. The run before the changes was ``make build`` and
+``signoff run`` of both configurations on 6cfd92d in a fresh clone with
+5 cores (``-j 5``) and 2 to 3 measurement runs beside it. The run after was
+``.ci/run`` on 41f0f74 in a fresh clone with 8 cores and nothing beside it.
+The CPU minutes, before and after, are listed in the following table. The
+other testbenches are noise, ctia_loop in both configurations, bias,
+buffer_loop and sequencer_bench.
+
+================================  ============  ============  ============  ============  ============
+Testbench or fault                tt            ss_cold       ss_hot        ff_hot        all
+================================  ============  ============  ============  ============  ============
+channel                           8.0, 3.8      8.5, 3.7      7.9, 3.6      8.0, 3.7      32.5, 14.8
+model                             5.5, 3.8      5.8, 4.1      5.4, 3.7      5.4, 3.7      22.0, 15.3
+powerup (both orders)             5.1, 2.8      5.9, 2.7      5.6, 2.6      5.1, 2.7      21.7, 10.9
+nint                              3.9, 1.7      3.8, 1.8      3.7, 1.8      3.5, 1.8      15.0, 7.0
+overload                          3.0, 2.7      2.9, 2.7      2.8, 2.5      2.7, 2.5      11.4, 10.4
+autozero (30 samples)             13.1, 11.3                                              13.1, 11.3
+buffer_step                       1.1, 1.1      1.1, 1.1      1.1, 1.1      1.0, 1.1      4.2, 4.4
+reset                             0.8, 0.7      0.7, 0.8      0.7, 0.7      0.7, 0.7      2.9, 2.9
+model_blocks                      -, 2.5                                                  -, 2.5
+lvlshift (both supplies)          0.5, 0.5      0.6, 0.6      0.5, 0.5      0.6, 0.6      2.3, 2.2
+sequencer_flow                    2.3, 2.2                                                2.3, 2.2
+the other testbenches             0.5, 0.4      0.4, 0.4      0.4, 0.3      0.3, 0.3      1.6, 1.4
+fault C0 on the transistors       7.3, 0.1      -, 0.1        -, 0.1        -, 0.1        7.3, 0.5
+fault C0 on the model             4.6, 2.4                                                4.6, 2.4
+other faults                                                                              0.1, 0.1
+builds, DRC, LVS, extraction                                                              0.6, 0.8
+total                                                                                     141.8, 89.2
+================================  ============  ============  ============  ============  ============
+
+Before the changes the C0 faults reran the channel testbench and the whole
+model testbench at tt, and now they rerun the noise testbench at every
+corner and model_blocks at tt. The frame pair now takes 1.3 minutes of each
+model run against 2.9 before, and the block testbenches 2.5 minutes. The
+89 CPU minutes would take about 45 minutes of wall time on 2 cores, and the
+8-core run leaves about 15 of the specification's 30 minutes for the next
+testbenches.
 
 14.2 Planted faults
 -------------------
