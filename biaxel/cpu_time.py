@@ -120,7 +120,7 @@ def table(totals, corners=()):
     for (config, fault, bench, folder), seconds in totals.items():
         corner = corner_of(folder, corners)
         benches[(config, fault, bench)][corner] = benches[(config, fault, bench)].get(corner, 0.0) + seconds
-    rows = [(key, corners, sum(corners.values())) for key, corners in benches.items()]
+    rows = [(key, spread, sum(spread.values())) for key, spread in benches.items()]
     return sorted(rows, key=lambda row: -row[2])
 
 
@@ -146,12 +146,10 @@ def main(argv=None):
         latest |= read_log(log.read_text())
     corners = [corner for corner in args.corners.split(",") if corner]
     rows = table(by_run(latest.items()), corners)
-    grand = 0.0
-    for (config, fault, bench, corners, total) in ((*key, corners, total) for key, corners, total in rows):
-        spread = " ".join(f"{corner}={seconds / 60:.1f}" for corner, seconds in sorted(corners.items()))
-        print(f"{config or '-'}\t{fault or '-'}\t{bench}\t{total / 60:.1f}\t{spread}")
-        grand += total
-    print(f"total\t\t\t{grand / 60:.1f}")
+    for (config, fault, bench), spread, total in rows:
+        minutes = " ".join(f"{corner}={seconds / 60:.1f}" for corner, seconds in sorted(spread.items()))
+        print(f"{config or '-'}\t{fault or '-'}\t{bench}\t{total / 60:.1f}\t{minutes}")
+    print(f"total\t\t\t{sum(row[2] for row in rows) / 60:.1f}")
     return 0
 
 

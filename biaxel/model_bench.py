@@ -20,11 +20,14 @@ T_INT        = 10e-6
 LIT_AMPS     = 1.2e-9
 VREF_V       = 0.5
 SPAN_V       = 1.2
+# Read edges of the buffer-step deck. The main time constant is fitted from
+# a quarter of the 1.2 V step down, and the tail down to 2 mV, an octave
+# above the 1 mV that is judged.
 MAIN_V       = 0.3
 KNEE_V       = 10e-3
 FINE_V       = 2e-3
-READ_WINDOWS = (2.95e-6, 3.95e-6)
-READ_LENGTH  = 430e-9
+READ_WINDOWS = (2.95e-6, 3.95e-6)   # the up and down steps are read at 3 and 4 us
+READ_LENGTH  = 430e-9               # the read leg closes for 500 ns
 
 # Lines of an ngspice log that make its results worthless.
 LOG_ERROR = re.compile(
@@ -127,9 +130,9 @@ def step_edges(time, adc, read, windows=READ_WINDOWS):
         if rising.size == 0:
             raise SimulationError(f"no read edge after {window} s")
         start = time[rising[0] + 1]
-        inside = (time >= start) & (time <= start + READ_LENGTH)
         if time[-1] < start + READ_LENGTH:
             raise SimulationError(f"the run ends before the read at {start} s is over")
+        inside = (time >= start) & (time <= start + READ_LENGTH)
         t, v = time[inside] - start, adc[inside]
         final = np.interp(READ_LENGTH, t, v)
         step = abs(final - v[0])

@@ -64,9 +64,10 @@ gives every corner.
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all four
 planted faults caught. The last CI in a fresh clone, on 41f0f74, took
-14 min 21 s on 8 cores and 89 minutes of CPU time (datasheet section 14). The drawn core has its own configuration,
-`signoff/ctia_core.toml`, which judges DRC, LVS and ctia_stability on the
-core alone and ends in SIGNOFF PASS. The stretch rows are missed: noise is 221 e- against 150 e-, and buffer
+14 min 21 s on 8 cores and 89 minutes of CPU time (datasheet section 14).
+The drawn core has its own configuration, `signoff/ctia_core.toml`, which
+judges DRC, LVS and ctia_stability on the core alone and ends in SIGNOFF
+PASS. The stretch rows are missed: noise is 221 e- against 150 e-, and buffer
 settling 48.4 ns against 40 ns. Bias error before auto-zero is -9.05 to
 +9.57 mV over the same samples.
 
