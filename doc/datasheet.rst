@@ -593,9 +593,10 @@ the layout (``make build``), runs the pytest tests of the measurements and
 the model and then ``signoff run`` on every configuration in ``signoff/``.
 ``signoff run signoff/biaxel.toml`` ended in SIGNOFF PASS: every row of
 sections 6, 9 and 10 met, and every planted fault caught. The last run of
-``.ci/run`` in a fresh clone with an empty HOME, on 41f0f74, took 14 min
-21 s on 8 cores, of which the rows took 11 min 20 s and the faults 2 min
-31 s. The same sign-off on 6cfd92d, before the changes of section 14.1,
+``.ci/run`` in a fresh clone with an empty HOME, on d96743a, took 13 min
+28 s on 8 cores, of which the rows took 10 min 38 s and the faults 2 min
+23 s, and printed the same figures as the run on 41f0f74 (14 min 21 s)
+whose CPU time is given below. The same sign-off on 6cfd92d, before the changes of section 14.1,
 took 35 min 15 s on 5 cores, and an earlier fresh-clone CI of 6cfd92d took
 49 min 25 s on 8 cores.
 
