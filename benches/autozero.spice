@@ -13,8 +13,10 @@ VDDD     vddd   0 pwl(0 0 200n {vddd})
 VREF     vref_s 0 dc 0.5
 RVREF    vref_s vref 100
 IREF     vdd    iref pwl(0 0 200n 10u)
-XBIAS    vdd 0 iref ib_ota ib_sf ib_buf bias
-RBUF     vdd    ib_buf 10k
+XBIAS    0 iref bgate bias_master
+XBOTA    0 iref bgate ib_ota bias_output
+XBSF1    0 iref bgate ib_sf  bias_output
+XBSF2    0 iref bgate ib_sf  bias_output
 
 * ------------------------------------------------------------ strobes at VDDD
 * Auto-zero, clamp and load start high, as the sequencer holds them in its reset.

@@ -4,12 +4,11 @@ buffer_loop: buffer loop gain in unity gain into 10 pF at three input levels
 * Buffer loop gain and phase margin
 * ------------------------------------------------------------------------------
 
-.include $ROOT/design/buffer.spice
-
 * supplies and bias
 VSUP    vdd     0       dc {vdd}
 IREF    vdd     iref    dc 10u
-XBIAS   vdd     0       iref    vdd     vdd     ib      bias
+XBIAS   0       iref    bgate   bias_master
+XBBUF   0       iref    bgate   ib      bias_output
 
 * input level
 * The operating point is solved afresh at each level. Nodesets on the output

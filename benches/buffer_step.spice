@@ -13,7 +13,10 @@ VMEAS   vdd     vddb    dc 0
 * The reference ramps with the supply, because 10 uA forced into the unpowered
 * bias chain stops the first time step.
 IREF    vdd     iref    pwl(0 0 1u 10u)
-XBIAS   vdd     0       iref    vdd     ib_sf   ib      bias
+XBIAS   0       iref    bgate   bias_master
+XBSF1   0       iref    bgate   ib_sf   bias_output
+XBSF2   0       iref    bgate   ib_sf   bias_output
+XBBUF   0       iref    bgate   ib      bias_output
 
 * SHO from the core's own follower
 * HOLD steps by 1.2 V and once to the dark level of OUT, each while the read
@@ -37,8 +40,9 @@ RADC    adcsrc  adcin   1k
 XADCB   adclg   adcin   vddd    0       sg13g2_buf_1
 XADCL   vdd     0       vddd    adclg   sample  sampleb lvlshift
 
-* buffer
-XBUF    vddb    0       ib      sho     rd      rdb     vout    buffer
+* read leg and buffer
+XLEG    vddb    0       sho     held    rd      rdb     read_leg
+XBUF    vddb    0       ib      held    vout    vout    buffer_ota
 
 * ADC sampling switch and capacitor
 XSWN    vout    sample  adc     0       sg13_hv_nmos w=20u l=0.45u ng=2

@@ -6,7 +6,8 @@ CTIA loop gain in five states
 
 * The bias block is read here too, because the core's own configuration has
 * the core as its only cell.
-.include $ROOT/design/bias.spice
+.include $ROOT/design/bias_master.spice
+.include $ROOT/design/bias_output.spice
 
 .param s_rst=0 s_az=1 s_clp=1 s_load=1 s_smp=0 s_gain=0 out_level=0
 
@@ -17,8 +18,10 @@ RVREF    vref_s vref 100
 VREFA    vrefa_s 0 dc 0.5 ac 1
 RVREFA   vrefa_s vrefa 100
 IREF     vdd  iref dc 10u pwl(0 0 200n 10u)
-XBIAS    vdd  0    iref ib_ota ib_sf ib_buf bias
-RBUF     vdd  ib_buf 10k
+XBIAS    0 iref bgate bias_master
+XBOTA    0 iref bgate ib_ota bias_output
+XBSF1    0 iref bgate ib_sf  bias_output
+XBSF2    0 iref bgate ib_sf  bias_output
 
 * ------------------------------------------------------------ strobes, static at VDD swing
 VRST     rst_s   0 dc {s_rst*vdd}

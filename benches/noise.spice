@@ -31,10 +31,15 @@ VGAIN  gain  0 0
 VGAINB gainb 0 {vdd}
 
 * ---------------------------------------------------------------- channel blocks
-XBIAS vdd 0 iref ib_ota ib_sf ib_buf bias
+XBIAS    0 iref bgate bias_master
+XBOTA    0 iref bgate ib_ota bias_output
+XBSF1    0 iref bgate ib_sf  bias_output
+XBSF2    0 iref bgate ib_sf  bias_output
+XBBUF    0 iref bgate ib_buf bias_output
 XCORE vdd 0 vref vref det ib_ota ib_sf rst rstb az azb clp clpb load loadb
 + smp smpb gain gainb sho out inm hold ctia_core
-XBUF  vdd 0 ib_buf sho rd rdb vout buffer
+XLEG  vdd 0 sho held rd rdb read_leg
+XBUF  vdd 0 ib_buf held vout vout buffer_ota
 CADC  vout 0 10p
 
 * ---------------------------------------------------------------- detector and probes

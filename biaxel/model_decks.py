@@ -27,17 +27,27 @@ VRD    rd    0 {{vdd*s_rd}}
 VRDB   rdb   0 {{vdd*(1-s_rd)}}
 """
 
+# ---------------------------------------------------------------- bias
+# The channel's master and outputs, 20 uA for the follower as two outputs.
+BIAS = """
+XBIAS 0 iref bgate bias_master
+XBOTA 0 iref bgate ib_ota bias_output
+XBSF1 0 iref bgate ib_sf  bias_output
+XBSF2 0 iref bgate ib_sf  bias_output
+XBBUF 0 iref bgate ib_buf bias_output
+"""
+
 # ---------------------------------------------------------------- static channel
 # Supplies, strobes, core and buffer with the read leg closed into 10 pF.
 STATIC_CHANNEL = """
 VDD   vdd  0 {{vdd}}
 VREF  vref 0 0.5
 IREF  vdd  iref dc 10u
-""" + STATIC_STROBES + STATIC_READ + """
-XBIAS vdd 0 iref ib_ota ib_sf ib_buf bias
+""" + STATIC_STROBES + STATIC_READ + BIAS + """
 XCORE vdd 0 vref vref det ib_ota ib_sf rst rstb az azb clp clpb load loadb
 + smp smpb gain gainb sho out inm hold ctia_core
-XBUF  vdd 0 ib_buf sho rd rdb vout buffer
+XLEG  vdd 0 sho held rd rdb read_leg
+XBUF  vdd 0 ib_buf held vout vout buffer_ota
 CADC  vout 0 10p
 """
 
@@ -138,8 +148,7 @@ VDDD     vddd   0 pwl(0 0 200n {{vddd}})
 VREF     vref_s 0 dc 0.5
 RVREF    vref_s vref 100
 IREF     vdd    iref pwl(0 0 200n 10u)
-XBIAS    vdd 0 iref ib_ota ib_sf ib_buf bias
-RBUF     vdd    ib_buf 10k
+""" + BIAS + """RBUF     vdd    ib_buf 10k
 
 VAZ      az_s   0 pwl(0 0 200n {{vddd}} {{t0+16*cyc}} {{vddd}} {{t0+16*cyc+edge}} 0)
 VCLP     clp_s  0 pwl(0 0 200n {{vddd}} {{t0+17*cyc}} {{vddd}} {{t0+17*cyc+edge}} 0)
@@ -240,8 +249,7 @@ VDD     vdd     0       pwl(0 0 1u {{vdd}})
 VDDD    vddd    0       pwl(0 0 1u {{vddd}})
 VREF    vref    0       0.5
 IREF    vdd     iref    pwl(0 0 1u 10u)
-XBIAS   vdd 0 iref ib_ota ib_sf ib_buf bias
-""" + STATIC_STROBES + """
+""" + BIAS + STATIC_STROBES + """
 XCORE   vdd 0 vref vref det ib_ota ib_sf rst rstb az azb clp clpb load loadb
 +       smp smpb gain gainb sho out inm hold ctia_core
 CDET    det     0       100f
@@ -259,7 +267,8 @@ RADC    adcsrc  adcin   1k
 XADCB   adclg   adcin   vddd    0       sg13g2_buf_1
 XADCL   vdd     0       vddd    adclg   sample  sampleb lvlshift
 
-XBUF    vdd 0 ib_buf sho rd rdb vout buffer
+XLEG    vdd 0 sho held rd rdb read_leg
+XBUF    vdd 0 ib_buf held vout vout buffer_ota
 XSWN    vout    sample  adc     0       sg13_hv_nmos w=20u l=0.45u ng=2
 XSWP    vout    sampleb adc     vdd     sg13_hv_pmos w=40u l=0.4u  ng=4
 CADC    adc     0       10p

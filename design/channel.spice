@@ -24,13 +24,22 @@ XLS_GAIN VDD VSS VDDD gain_l gsel gselb lvlshift
 XLS_RD   VDD VSS VDDD rd_l   rd   rdb   lvlshift
 
 * ---------------------------------------------------------------- analog blocks
-XBIAS VDD VSS IREF ib_ota ib_sf ib_buf bias
+* bias
+XBIAS    VSS IREF bgate bias_master
+XBOTA    VSS IREF bgate ib_ota bias_output
+* The follower takes 20 uA, so that it recharges SHO at 10 uA after the read
+* leg closes.
+XBSF1    VSS IREF bgate ib_sf  bias_output
+XBSF2    VSS IREF bgate ib_sf  bias_output
+XBBUF    VSS IREF bgate ib_buf bias_output
 
 * VREFA is its own port of the core so that a bench can break the loop there.
 XCORE VDD VSS VREF VREF DET ib_ota ib_sf rst rstb az azb clp clpb load loadb
 + smp smpb gsel gselb sho out inm hold ctia_core
 
-XBUF VDD VSS ib_buf sho rd rdb VOUT buffer
+* read leg and buffer
+XLEG VDD VSS sho held rd rdb read_leg
+XBUF VDD VSS ib_buf held VOUT VOUT buffer_ota
 
 * ---------------------------------------------------------------- estimated wire loads
 CW_SHO  sho  VSS 30f

@@ -1,11 +1,7 @@
 * ------------------------------------------------------------------------------
-* buffer.spice
-* Rail-to-rail Miller buffer into the ADC
+* buffer_ota.spice
+* Rail-to-rail Miller amplifier into the ADC
 * ------------------------------------------------------------------------------
-
-* ==============================================================================
-* Two-stage OTA
-* ==============================================================================
 
 .subckt buffer_ota VDD VSS IB INP INM OUT
 
@@ -117,18 +113,3 @@ CWST1   STAGE1  VSS     10f
 CWOUT   OUT     VSS     50f
 
 .ends buffer_ota
-
-* ==============================================================================
-* Read leg and unity-gain buffer
-* ==============================================================================
-
-.subckt buffer VDD VSS IB IN RD RDB OUT
-
-* read leg
-* Small, because it only charges the OTA input, and its injection lands there.
-XMRN    IN      RD      HELD    VSS     sg13_hv_nmos w=2u    l=0.45u
-XMRP    IN      RDB     HELD    VDD     sg13_hv_pmos w=4u    l=0.4u
-
-XOTA    VDD     VSS     IB      HELD    OUT     OUT     buffer_ota
-
-.ends buffer
