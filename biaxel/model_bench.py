@@ -246,6 +246,7 @@ def block_model(folder, fill, netlist_text, temp_c):
     }
     figures = {
         "cf_ff": cf * 1e15,
+        "cf_low_ff": states["low"]["cf"] * 1e15,
         "island_ff": high["c_island"] * 1e15,
         "open_loop_gain": a0,
         "feedback_factor": beta,

@@ -5,50 +5,53 @@
 
 .subckt fb_bank DET OUT VREF GAIN GAINB VSS
 
-* C0, two 5 fF halves
-* A 1.77 um square is 5.0 fF. DET and X take the top plates, away from the substrate.
-XC0_1    DET  OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC0_2    DET  OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
+* C0, two halves
+* 1.71 um squares of 4.66 fF, because the drawn bank adds about 0.7 fF of DET
+* and INM coupling to OUT. DET and X take the top plates, away from the substrate.
+XC0_1    DET  OUT  cap_cmim w=1.71u l=1.71u mm_ok=1
+XC0_2    DET  OUT  cap_cmim w=1.71u l=1.71u mm_ok=1
 
-* C1, 38 halves of 5 fF
-XC1_1    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_2    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_3    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_4    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_5    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_6    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_7    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_8    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_9    X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_10   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_11   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_12   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_13   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_14   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_15   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_16   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_17   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_18   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_19   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_20   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_21   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_22   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_23   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_24   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_25   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_26   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_27   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_28   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_29   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_30   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_31   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_32   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_33   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_34   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_35   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_36   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_37   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
-XC1_38   X    OUT  cap_cmim w=1.77u l=1.77u mm_ok=1
+* C1, 38 halves
+* 1.63 um squares of 4.25 fF, because the drawn X top metal adds about 29 fF
+* over OUT's Metal5.
+XC1_1    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_2    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_3    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_4    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_5    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_6    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_7    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_8    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_9    X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_10   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_11   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_12   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_13   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_14   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_15   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_16   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_17   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_18   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_19   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_20   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_21   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_22   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_23   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_24   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_25   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_26   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_27   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_28   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_29   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_30   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_31   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_32   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_33   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_34   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_35   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_36   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_37   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
+XC1_38   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
 
 * gain switches
 * NMOS only, because X, DET and VREF all sit at 0.5 V

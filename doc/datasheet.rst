@@ -615,10 +615,13 @@ channel testbench at tt was run with ngspice's accounting (``rusage all``
 after the transient) in the deck that ``signoff sim signoff/biaxel.toml
 channel --corner tt`` writes, once as signed off and once with
 ``--schematic``. In two more variants the co-simulated sequencer and its
-bridges were replaced by PWL sources with the strobe edges of a
-sequencer-only run, and further variants changed one setting each. These
-decks were edited by hand for the measurement and are not kept. Five to six
-runs shared the 8 cores. The results are listed in the following table,
+bridges were replaced by PWL sources that repeat the strobe edges of a run
+of the sequencer alone, and in a third the clock source was also held low.
+The remaining variants add to the signed-off deck the settings that their
+rows name (``set xtrtol=7`` before the transient, clock edges of 5 ns, and
+``option reltol=1e-3``). The variant decks were copies made for
+this measurement and are not kept in the project. Five to six runs shared
+the 8 cores. The results are listed in the following table,
 where the time a point is the CPU time over accepted and rejected points.
 
 =======================================  ========  ========  ==========  =====  ===========

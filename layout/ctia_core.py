@@ -189,13 +189,15 @@ class Canvas:
                          max(x2, gates[-1].cx + 0.16), cy + 0.16)
 
     def cmim(self, x, y, w, l):
-        """cap_cmim with its top plate widened to the 1.64 um TopMetal1 width where needed."""
+        """cap_cmim with its top plate widened to the 1.64 um TopMetal1 width where needed.
+
+        On a unit narrower than that, the top plate overhangs the MIM's edge."""
         device = self.pcell("cmim", x, y, w=f"{w}u", l=f"{l}u")
         mim = device.boxes("mim")[0]
         top = device.boxes("topmetal1")[0]
         if top.x2 - top.x1 < 1.64 or top.y2 - top.y1 < 1.64:
-            inset_x = snap(max((mim.x2 - mim.x1 - 1.645) / 2, 0))
-            inset_y = snap(max((mim.y2 - mim.y1 - 1.645) / 2, 0))
+            inset_x = snap((mim.x2 - mim.x1 - 1.645) / 2)
+            inset_y = snap((mim.y2 - mim.y1 - 1.645) / 2)
             top = self.rect("topmetal1", mim.x1 + inset_x, mim.y1 + inset_y,
                             mim.x2 - inset_x, mim.y2 - inset_y)
         device.top = top
@@ -651,10 +653,17 @@ def draw_switches(d, x0=0.0, y0=0.0):
 # Feedback bank
 # ==============================================================================
 
-# A 1.77 um unit is 5 fF. Its top plate is widened to 1.65 um (0.06 to 1.71 um),
-# so a 3.30 um pitch keeps 1.65 um between top plates (TM1.b) and 1.59 um from
-# a top plate to the next MIM (MIM.e).
+# Every unit is centred in a 1.77 um place, under a 1.65 um top plate (0.06 to
+# 1.71 um of the place), so a 3.30 um pitch keeps 1.65 um between top plates
+# (TM1.b) and 1.59 um from a top plate to the next MIM (MIM.e).
+# The units are drawn smaller than 5 fF by what the extraction adds to them.
+# C0's halves are 1.71 um, because DET's fringe and INM add about 0.7 fF to C0,
+# and C1's units and the dummies 1.63 um, because the X top metal over OUT's
+# Metal5 adds about 29 fF to C1.
 UNIT_SIZE  = 1.77
+C0_SIDE    = 1.71
+C1_SIDE    = 1.63
+C0_PLACES  = ((1, 3), (8, 3))
 UNIT_PITCH = 3.30
 PLATE_LOW  = 0.06
 PLATE_HIGH = 1.71
@@ -688,7 +697,9 @@ def draw_bank(c, x0, y0):
     for column in range(10):
         for row in range(7):
             if (column, row) not in OPEN_RING:
-                c.cmim(x(column), y(row), UNIT_SIZE, UNIT_SIZE)
+                side = C0_SIDE if (column, row) in C0_PLACES else C1_SIDE
+                offset = snap((UNIT_SIZE - side) / 2)
+                c.cmim(x(column) + offset, y(row) + offset, side, side)
 
     # ---------------------------------------------------------------- OUT bottom plates
     # Bands along the rows and the strips between them. The strips above and
