@@ -20,7 +20,7 @@ XBBUF   0       iref    bgate   ib      bias_output
 
 * SHO from the core's own follower
 * HOLD steps by 1.2 V and once to the dark level of OUT, each while the read
-* leg is open, and the follower at 5 uA drives the read leg as in the channel.
+* leg is open, and the follower at 10 uA drives the read leg as in the channel.
 VHOLD   level   0       pwl(0 0.6 2.7u 0.6 2.701u 1.8 3.7u 1.8 3.701u 0.6
 +                           4.7u 0.6 4.701u 1.7 5.7u 1.7 5.701u 0.5)
 RHOLD   level   hold    10k
@@ -48,6 +48,10 @@ XBUF    vddb    0       ib      held    vout    vout    buffer_ota
 XSWN    vout    sample  adc     0       sg13_hv_nmos w=20u l=0.45u ng=2
 XSWP    vout    sampleb adc     vdd     sg13_hv_pmos w=40u l=0.4u  ng=4
 CADC    adc     0       10p
+
+* supply levels for the first reads
+.csparam supply = {vdd}
+.csparam logic  = {vddd}
 
 .control
 save vout adc sho rd i(vmeas) vdd
@@ -83,6 +87,55 @@ echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_dark_ns = $&settle_dark_ns"
 echo "settle_ns = $&settle_ns"
+
+* ------------------------------------------------------------------------------
+* first read after a park
+* ------------------------------------------------------------------------------
+
+* With the leg open, HELD and the ADC capacitor float on femtoamps of leakage.
+* Each run starts from the operating point at full supply, with SHO at the dark
+* level of a parked channel, so both nodes start where their leakage balances.
+* gmin is lowered because at 1e-12 that operating point fails, and its transient
+* fallback leaves both nodes far from rest. The PSP devices ignore gmin.
+option gmin=1e-17
+save held
+
+* supplies up from the start, one read at 100 ns
+alter @vsup[pwl]    = [ 0 $&supply 1 $&supply ]
+alter @vsupd[pwl]   = [ 0 $&logic  1 $&logic  ]
+alter @iref[pwl]    = [ 0 10u      1 10u      ]
+alter @vread[pulse] = [ 0 $&logic 100n 1n 1n 499n 1u ]
+alter @vadc[pulse]  = [ 0 $&logic 100n 1n 1n 459n 1u ]
+
+* full-scale and dark reads, each from rest
+* The loop's vectors live in the const plot, because each tran makes its own.
+setplot const
+let first = vector(2)
+let levels = vector(2)
+let levels[0] = 1.8
+let levels[1] = 0.5
+let count = 0
+dowhile count < 2
+  let level = levels[count]
+  alter @vhold[pwl] = [ 0 0.5 10n 0.5 11n $&level ]
+  tran 0.1n 0.54u 0 0.1n
+  let half = supply/2
+  meas tran first_start when v(rd)=$&half rise=1
+  let stop = first_start + 430e-9
+  meas tran first_final find v(adc) at=$&stop
+  let late = (abs(v(adc) - first_final) gt 1e-3) * (time ge first_start) * (time le stop)
+  let first[count] = (vecmax(late*time) - first_start)*1e9
+  let count = count + 1
+end
+
+let held_rest_v = held[0]
+let settle_first_full_ns = first[0]
+let settle_first_dark_ns = first[1]
+let settle_first_ns = vecmax(first)
+echo "held_rest_v = $&held_rest_v"
+echo "settle_first_full_ns = $&settle_first_full_ns"
+echo "settle_first_dark_ns = $&settle_first_dark_ns"
+echo "settle_first_ns = $&settle_first_ns"
 .endc
 
 .end
