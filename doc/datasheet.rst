@@ -34,8 +34,8 @@ reach the channel through kit buffer cells at VDDD and seven level shifters.
 The integrator core ctia_core (the OTA, the feedback bank, C_az, the switches,
 the taper driver, C_rl, the hold capacitor and the follower) is drawn from the
 kit's PCells by ``layout/ctia_core.py``, and every channel testbench simulates
-its extraction. The buffer, the bias block and the level shifters are
-simulated from their schematics.
+its extraction. The read leg, the buffer, the bias cells and the level
+shifters are simulated from their schematics.
 
 2 Operating conditions
 ======================
@@ -135,18 +135,26 @@ run folder of the sign-off run.
 The channel is made of the following blocks. Currents are at 3.3 V and the
 typical corner, from the testbenches named in section 14.
 
-==========  ========================  ==============================================================  ===========
-Block       File                      Contents                                                        Current
-==========  ========================  ==============================================================  ===========
-ctia_ota    design/ctia_ota.spice     folded cascode, PMOS pair 24u/0.45u (180 uS, 29 fF)             62 uA
-fb_bank     design/fb_bank.spice      40 cap_cmim halves of 5 fF, gain switches                       0
-follower    design/follower.spice     PMOS source follower from HOLD to SHO                           10 uA
-ctia_core   design/ctia_core.spice    OTA, bank, C_az, C_rl, T-switches, taper, hold, follower        21 uA
-buffer      design/buffer.spice       read leg, complementary folded input, class A output, rppd Rz   1.42 mA
-bias        design/bias.spice         wide-swing cascode mirrors, outputs of 10, 20 and 10 uA         10 uA
-lvlshift    design/lvlshift.spice     thin-oxide input inverter, cross-coupled hv shifter             switching
-sequencer   rtl/sequencer.sv          strobes, Gray-coded integration counter                         VDDD
-==========  ========================  ==============================================================  ===========
+============  ========================  ==============================================================  ===========
+Block         File                      Contents                                                        Current
+============  ========================  ==============================================================  ===========
+ctia_ota      design/ctia_ota.spice     folded cascode, PMOS pair 24u/0.45u (180 uS, 29 fF)             62 uA
+fb_bank       design/fb_bank.spice      C0 as 2 and C1 as 38 cap_cmim units, gain switches              0
+follower      design/follower.spice     PMOS source follower from HOLD to SHO                           10 uA
+ctia_core     design/ctia_core.spice    OTA, bank, C_az, C_rl, T-switches, taper, hold, follower        21 uA
+read_leg      design/read_leg.spice     read transmission gate from SHO to the buffer's input           0
+buffer_ota    design/buffer_ota.spice   complementary folded input, class A output, rppd Rz             1.42 mA
+bias_master   design/bias_master.spice  wide-swing cascode master, IREF is the cascode gate             10 uA
+bias_output   design/bias_output.spice  one 10 uA cascoded sink, four in the channel                    0
+lvlshift      design/lvlshift.spice     thin-oxide input inverter, cross-coupled hv shifter             switching
+sequencer     rtl/sequencer.sv          strobes, Gray-coded integration counter                         VDDD
+============  ========================  ==============================================================  ===========
+
+``design/channel.spice`` composes these cells directly, so that the
+four-channel variant can reuse them: one read_leg in front of buffer_ota,
+and bias_master with four bias_output instances, two of which make the
+follower's 20 uA. A bias_output delivers its current to its consumer, whose
+figure holds it.
 
 The buffer's output stage runs at 1.1 mA, and its two bias diodes that carry
 the output devices' gates run at 40 uA, so a step does not leave a slow tail
@@ -160,7 +168,7 @@ Every figure below was printed by ``signoff run signoff/biaxel.toml``, the
 sign-off that ``make test`` runs in CI, at the corner of its column. The
 source column says which netlist made it. "Extracted core" means that
 ctia_core was simulated from its extracted layout (capacitance only) and the
-buffer, bias block and level shifters from their schematics. "Schematic" rows
+read leg, buffer, bias cells and level shifters from their schematics. "Schematic" rows
 come from testbenches that do not contain the core. The level-shifter row is
 the slower of VDD 3.0 and 3.6 V at each corner. The rows low_gain,
 gain_change, lvlshift_delay, bias_current, bias_compliance, feedback_cap,
@@ -172,24 +180,24 @@ following table.
 ==================  ================  =========  =========  =========  =========  ==============  ============
 Row                 Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
 ==================  ================  =========  =========  =========  =========  ==============  ============
-inl                 at most 1 %       0.018      0.025      0.017      0.025      extracted core  channel
-function            at most 2 %       0.092      0.119      0.217      0.179      extracted core  channel
-function_typ        12.8 to 17.6      14.64      16.14      13.43      16.00      extracted core  channel
-supply_current      at most 1.7 mA    1.52       1.48       1.52       1.55       extracted core  channel
-low_gain            0.58 to 0.98      0.684      0.749      0.627      0.739      extracted core  channel
-gain_change         at most 2 %       0.22       0.22       0.23       0.23       extracted core  channel
+inl                 at most 1 %       0.019      0.025      0.017      0.028      extracted core  channel
+function            at most 2 %       0.095      0.118      0.215      0.166      extracted core  channel
+function_typ        12.8 to 17.6      15.55      17.13      14.27      16.98      extracted core  channel
+supply_current      at most 1.7 mA    1.52       1.48       1.53       1.55       extracted core  channel
+low_gain            0.58 to 0.98      0.779      0.851      0.716      0.840      extracted core  channel
+gain_change         at most 2 %       0.22       0.20       0.21       0.21       extracted core  channel
 buffer_settle       at most 60 ns     38.1       39.0       48.4       35.6       schematic       buffer_step
 buffer_stability    at least 60 deg   73.2       67.5       79.9       68.1       schematic       buffer_loop
-ctia_stability      at least 60 deg   81.7       81.0       82.0       81.1       extracted core  ctia_loop
-detector_settle     at most 1.0 us    0.50       0.49       0.54       0.52       extracted core  reset
-noise               at most 250 e-    200        178        218        221        extracted core  noise
-feedback_cap        9.0 to 12.0 fF    10.71      9.77       11.65      9.77       extracted core  noise
+ctia_stability      at least 60 deg   81.7       81.0       81.9       81.0       extracted core  ctia_loop
+detector_settle     at most 1.0 us    0.51       0.49       0.54       0.52       extracted core  reset
+noise               at most 250 e-    200        178        218        220        extracted core  noise
+feedback_cap        9.0 to 12.0 fF    10.09      9.21       10.96      9.21       extracted core  noise
 lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       schematic       lvlshift
 bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      schematic       bias
 bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       schematic       bias
-model_agreement     at most 3 %       0.36       0.36       0.31       0.35       extracted core  model
+model_agreement     at most 3 %       0.38       0.38       0.33       0.38       extracted core  model
 model_settle        at most 10 %      5.8        6.2        5.0        7.6        model           model
-model_gain          12.8 to 17.6      14.60      16.10      13.41      15.96      model           model_blocks
+model_gain          12.8 to 17.6      15.50      17.08      14.25      16.93      model           model_blocks
 ==================  ================  =========  =========  =========  =========  ==============  ============
 
 function_typ and supply_current are judged at tt alone, and their figures at
@@ -201,14 +209,15 @@ testbench reads (section 7). Its window is C0's drawn 10 fF at the MIM's
 0.9 and 1.1 of the bcs and wcs corners, plus the 1 fF that the layout may
 couple from DET and INM to OUT. The low-gain window is the high-gain window
 divided by the bank's ratio of 20 and widened by the MIM's 0.9 and 1.1 at the
-bcs and wcs corners. The low-gain figure sits about 12% below 0.8 because the
-extracted bank has 28 fF between X and OUT, which adds to C1. The dark level
-at the ADC input is 1.18 to 1.41 V and the 1.2 nA level 2.29 to 2.62 V over
-the corners.
+bcs and wcs corners. The ratio of the two gains (function_typ over
+low_gain) is 19.95 at tt and 19.93 to 20.21 over the corners, because the
+bank is drawn smaller by what its extraction adds (section 11). The dark
+level at the ADC input is 1.18 to 1.41 V and the 1.2 nA level 2.35 to
+2.69 V over the corners.
 
 ctia_core's own configuration, ``signoff run signoff/ctia_core.toml``, judges
 DRC, LVS and ctia_stability on the drawn core alone and ends in SIGNOFF PASS.
-Its ctia_stability figures equal the ones above (81.0 to 82.0 degrees).
+Its ctia_stability figures equal the ones above (81.0 to 81.9 degrees).
 
 The bias error is taken over 30 fixed-seed mismatch samples at the tt corner,
 as mean minus and plus three sigma. The rows that the specification states on
@@ -219,11 +228,15 @@ following table. The schematic figures were printed by
 ==================  ================  ==============================  ==============================
 Row                 Limit             Extracted core                  Schematic
 ==================  ================  ==============================  ==============================
-inl                 at most 1 %       0.017 to 0.022                  0.034 to 0.055
-detector_settle     at most 1.0 us    0.49 to 0.54                    0.46 to 0.50
-bias_error          within 2 mV       -0.36 to +0.02 mV               -0.15 to +0.24 mV
-bias_error_raw      reported          -9.05 to +9.57 mV               -11.96 to +11.83 mV
+inl                 at most 1 %       0.017 to 0.028                  0.030 to 0.047 (no ss_cold)
+detector_settle     at most 1.0 us    0.49 to 0.54                    0.47 to 0.50
+bias_error          within 2 mV       -0.35 to -0.02 mV               -0.15 to +0.24 mV
+bias_error_raw      reported          -6.69 to +8.72 mV               -11.96 to +11.83 mV
 ==================  ================  ==============================  ==============================
+
+The schematic channel testbench at ss_cold stopped at 4.18 us with
+"Timestep too small", during the first frame's reset taper, so it gave no
+schematic inl there (``doc/failures.rst``).
 
 The stretch rows are missed. The noise is 178 to 221 e- against 150 e-,
 because the sum counts the hard-reset island term (section 7). Buffer
@@ -248,20 +261,21 @@ following table.
 ======================================  =====  =======  ======  ======
 Term                                    tt     ss_cold  ss_hot  ff_hot
 ======================================  =====  =======  ======  ======
-reset switch, kT (island + Cf)          164    144      179     178
+reset switch, kT (island + Cf)          163    143      179     178
 OTA on DET at reset release             101    93       108     115
-OTA and sample switch at HOLD           52     46       57      56
-auto-zero sample on C_az                9      8        12      10
-follower, read leg and buffer           21     18       23      21
+OTA and sample switch at HOLD           51     45       57      55
+auto-zero sample on C_az                9      7        11      9
+follower, read leg and buffer           19     17       22      20
 leakage shot noise                      0.4    0.4      0.8     0.8
-total, root sum of squares              200    178      218     221
+total, root sum of squares              200    178      218     220
 ======================================  =====  =======  ======  ======
 
 The island plus Cf is 164 to 166 fF over the corners. The effective Cf that
-the bench reads on the extracted core is 10.71 fF at tt (9.77 to 11.65 fF
-over the corners with the MIM's corner factors), against the 10.0 fF drawn
-for C0, because the wiring couples DET and INM to OUT. The project row
-feedback_cap holds it to 9.0 to 12.0 fF (section 6). The leakage term takes
+the bench reads on the extracted core is 10.09 fF at tt (9.21 to 10.96 fF
+over the corners with the MIM's corner factors). C0 is drawn as 9.32 fF, so
+that the wiring's coupling from DET and INM to OUT brings it to 10 fF
+(section 11). The project row feedback_cap holds it to 9.0 to 12.0 fF
+(section 6). The leakage term takes
 the current of DET at its operating point, which misses the leakage at INM
 (section 8). The 27 fA that the model finds at 85 C would make it 1.3 e-,
 which leaves the total unchanged.
@@ -320,34 +334,35 @@ extracted core, with the other blocks from their schematics.
 =============================  ======  =======  ======  ======
 Figure                         tt      ss_cold  ss_hot  ff_hot
 =============================  ======  =======  ======  ======
-Cf (fF)                        10.71   9.77     11.65   9.77
-C_island (fF)                  165.5   164.5    166.1   164.7
-A0                             4710    4447     4695    4901
-beta                           0.0630  0.0577   0.0685  0.0576
-finite-gain error (%)          0.34    0.39     0.31    0.35
-t_eff for 10 us (us)           9.794   9.835    9.800   9.772
-A_sh                           1.0048  1.0053   1.0041  1.0058
-A_sf                           0.9981  0.9979   0.9978  0.9981
-A_buf                          0.9969  0.9987   0.9961  0.9953
-pedestal at OUT (mV)           47.9    51.6     45.2    53.8
-residual DET offset (mV)       -0.17   -0.22    -0.24   -0.10
-node leakage (fA)              5.1     -2.8     26.5    26.2
-noise (e-)                     200     178      218     221
-model gain (uV/e-)             14.60   16.10    13.41   15.96
-transistor gain (uV/e-)        14.65   16.16    13.45   16.01
-model_agreement (%)            0.36    0.36     0.31    0.35
+Cf (fF)                        10.09   9.21     10.96   9.21
+Cf in low gain (fF)            200.9   184.9    217.0   185.0
+C_island (fF)                  164.9   164.0    165.5   164.1
+A0                             4770    4500     4767    4969
+beta                           0.0596  0.0545   0.0647  0.0545
+finite-gain error (%)          0.35    0.41     0.32    0.37
+t_eff for 10 us (us)           9.793   9.834    9.799   9.772
+A_sh                           1.0049  1.0054   1.0041  1.0058
+A_sf                           0.9980  0.9979   0.9978  0.9980
+A_buf                          0.9971  0.9988   0.9963  0.9955
+pedestal at OUT (mV)           50.7    54.6     47.9    56.9
+residual DET offset (mV)       -0.17   -0.22    -0.24   -0.11
+node leakage (fA)              -5.5    -3.0     26.7    23.1
+noise (e-)                     200     178      218     220
+model gain (uV/e-)             15.50   17.08    14.25   16.93
+transistor gain (uV/e-)        15.56   17.14    14.30   16.99
+model_agreement (%)            0.38    0.38     0.33    0.38
 =============================  ======  =======  ======  ======
 
 The node leakage is the dark ramp's current less the 0.5 fA of the shunt.
 Over the ramp's 7.5 us it is resolved to a few fA, so the small negative
-figure at ss_cold stands for no measurable leakage. The long_frame run of
+figures at tt and ss_cold stand for no measurable leakage. The long_frame run of
 section 15 integrated dark frames of several milliseconds and found
 3.75 fA at tt and 25 fA at ff_hot, against 5.6 and 26.7 fA from the model.
 An operating point of DET alone, with INM and DET held by 1 Gohm paths,
 gave 3.4 and -9.8 fA, because it misses the leakage at INM, so the model
 does not use it. The model's conversion gain is 0.3 to 0.4% below
 the transistors' at every corner, against the 3% of model_agreement. The
-model's gain at tt, 14.60 uV/e-, is also held to the function_typ window by
+model's gain at tt, 15.50 uV/e-, is also held to the function_typ window by
 the project row model_gain in the model_blocks testbench, so that the C0
 fault moves a model figure out of its window (section 14).
 
@@ -470,6 +485,37 @@ first lit frame reads within powerup_order of a later one in both orders,
 and the ADC input stays below 5 uV through the first reset phase, because
 ADC_SAMPLE does not pulse for it.
 
+The read leg is open from cycle 2.5 of one reset phase until cycle 1 of the
+next, and the buffer's input node (HELD) then has no DC path. After a park
+or a long frame it rests where the leakage of the leg's junctions balances.
+The PMOS junction to its well at VDD leaks more than the NMOS junction to
+the substrate (85 against 35 fA at ss_hot), so HELD rises until the open
+PMOS carries the difference back to SHO, and it rests 0.14 V below VDD at
+ss_hot and 0.20 V below VDD at ff_hot. The first read after a park is
+therefore a step down, and it is largest to a dark SHO. ``buffer_step``
+finds the resting level from an operating point with the supplies up and
+the leg open, and then closes the leg onto a full-scale and a dark SHO. Its
+figures, from ``signoff sim signoff/biaxel.toml buffer_step`` at each corner
+with the buffer and leg from their schematics, are listed in the following
+table. They are reported and not judged by a row.
+
+==================================  ======  =======  ======  ======
+Figure                              tt      ss_cold  ss_hot  ff_hot
+==================================  ======  =======  ======  ======
+HELD at rest, SHO dark (V)          1.623   1.320    2.860   3.398
+first read to full scale (ns)       28.9    32.6     37.1    35.2
+first read to dark (ns)             28.5    23.2     55.5    48.6
+==================================  ======  =======  ======  ======
+
+Every first read settles to 1 mV within the 60 ns of a read, with 4.5 ns to
+spare at ss_hot. At 27 C and below the leakage is too small to lift HELD far
+from SHO. The operating point with a node floating on femtoamps fails at
+ngspice's default gmin of 1e-12 S and falls back to a transient one, so the
+testbench sets gmin to 1e-17 S for these runs. The PSP devices ignore gmin,
+and long transients from 0.5 V and from VDD end within 0.1 mV of the same
+levels at ss_hot and ff_hot. In the four-channel variant the last leg stays
+closed until the next reset phase, so its HELD never floats.
+
 ``long_frame`` integrates a dark and a lit frame of 6.5 ms (NINT = 65535)
 and is run outside CI by ``make long``, because it takes hours of one core
 at each corner. Its results are given in section 15.
@@ -486,9 +532,10 @@ between the OTA and the bank, below the switch block, so INM runs from the
 pair's gates to its top plate in a few microns. The switch block holds the
 T-switches, the clamp and the gain switches in their own ptap ring, with the
 taper driver and its 75 fF cmim above a VSS line. The bank is a 10 by 7
-array of 5 fF units at a 3.3 um pitch, with C0's halves at the two ends of
-the middle row and DET leaving through the dummy ring, and every unit's
-TopMetal1 widened to 1.65 um. C_rl, Ch, S_rl, S_sh and the follower sit on
+array of units at a 3.3 um pitch, with C0's halves at the two ends of the
+middle row, C1's 38 units between them and a ring of dummies, and DET
+leaving through the ring. Every unit is centred under a TopMetal1 plate of
+1.65 um. C_rl, Ch, S_rl, S_sh and the follower sit on
 the right. Strobes rise on Metal3 to the top edge, under a Metal4 VDD rail,
 and a Metal4 VSS rail runs along the bottom edge.
 
@@ -503,15 +550,49 @@ Net      Estimate    Extracted   Note
 =======  ==========  ==========  ===========================================
 DET      13 fF       30.3 fF     2.6 fF of it is to INM across C_az's edge
 INM      8 fF        12.3 fF
-OUT      33 fF       59.5 fF     includes 27.9 fF to X in the bank
+OUT      33 fF       60.3 fF     includes 28.7 fF to X in the bank
 HOLD     5 fF        17.8 fF     6.5 fF of it is to SHO, which the follower bootstraps
 =======  ==========  ==========  ===========================================
 
-Coupling from DET or INM to OUT adds to Cf. The extraction gives 0.64 fF
+Coupling from DET or INM to OUT adds to Cf. The extraction gives 0.66 fF
 from DET to OUT, most of it the fringe of the C0 units themselves, and
-0.043 fF from INM to OUT, so 0.69 fF is added against a budget of 1 fF.
+0.043 fF from INM to OUT, so 0.71 fF is added against a budget of 1 fF.
 ``doc/plots/ctia_core_layout.png``, made by ``layout/ctia_core_plot.py``
 (``make plots``), shows the drawn core.
+
+11.1 Feedback bank
+------------------
+
+The units are drawn smaller than the capacitors that the gains need,
+because the extraction adds to both. C0's two halves are 1.71 um squares,
+so that the DET and INM coupling brings C0 to 10 fF. C1's 38 units, and the
+dummies, are 1.63 um squares, because X's TopMetal1 runs over OUT's Metal5
+add 28.7 fF to C1. The common centroid and the dummy ring are unchanged. A
+first draw with 5 fF units for both gave 10.71 fF and a gain ratio of 21.4
+at tt (``doc/failures.rst``).
+
+The drawn values are those of the kit's cap_cmim model at the corner's MIM
+setting, from an .ac of the single units. The effective C0 is the Cf that
+the noise testbench reads, and the effective C0 plus C1 is the same .ac
+reading in low-gain integration in the model testbench, so the effective
+C1 is their difference. Every effective figure is from the extracted core
+in ``signoff run signoff/biaxel.toml``. They are listed in the following
+table, in fF.
+
+=================  ======  =======  ======  ======
+Capacitor          tt      ss_cold  ss_hot  ff_hot
+=================  ======  =======  ======  ======
+C0 drawn           9.32    8.44     10.20   8.44
+C0 effective       10.09   9.21     10.96   9.21
+C1 drawn           161.4   146.2    176.5   146.2
+C1 effective       190.9   175.7    206.1   175.7
+gain ratio         19.95   20.13    19.93   20.21
+=================  ======  =======  ======  ======
+
+The gain ratio is function_typ over low_gain from the channel testbench, so
+it also holds the small differences of loop gain and integration time
+between the two gains. At the bcs corners (ss_cold and ff_hot) the
+effective C0 is 0.21 fF above the floor of feedback_cap.
 
 12 Crossings
 ============
@@ -520,7 +601,8 @@ Before the corners count as closed, the shortest testbenches of each block
 ran at the crossings that the locked corners leave out, with ``make
 crossings`` (outside CI). The crossings are defined in
 ``signoff/crossings/crossings.toml``, and every figure below comes from that
-run, with the core extracted and the other blocks from their schematics.
+run on the bank of section 11.1, with the core extracted and the other
+blocks from their schematics.
 The results are listed in the following table.
 
 The crossings are ss_cold_3v6 (ss, -40 C, 3.6 V, VDDD 1.08 V), ff_hot_3v0
@@ -532,9 +614,10 @@ is given.
 ==================  ================  ===========  ==========  ===========  ==========  ======  ======
 Row                 Limit             ss_cold_3v6  ff_hot_3v0  ff_cold_3v6  ss_hot_bcs  tt_bcs  tt_wcs
 ==================  ================  ===========  ==========  ===========  ==========  ======  ======
-ctia_stability      at least 60 deg   81.2         80.8        81.0         80.8        81.0    82.3
-detector_settle     at most 1.0 us    0.49         0.53        0.47         0.55        0.51    0.50
+ctia_stability      at least 60 deg   81.2         80.7        81.0         80.7        81.0    82.3
+detector_settle     at most 1.0 us    0.49         0.54        0.48         0.55        0.51    0.51
 buffer_settle       at most 60 ns     34.7         39.5        31.0         44.6        38.1    43.9
+first read (ns)     reported          30.6         44.1        28.7         49.5        35.8    40.2
 buffer_stability    at least 60 deg   66.3         67.5        66.6         68.9        68.2    76.2
 lvlshift_delay      at most 10 ns     1.70         1.46        1.05         2.30        1.51    1.51
 bias_current        9.5 to 10.5 uA    10.04        10.06       10.07        10.05       10.06   10.04
@@ -551,17 +634,20 @@ Its results are listed in the following table.
 ==================  ================  ===========  ==========
 Row                 Limit             ss_cold_3v6  ss_hot_bcs
 ==================  ================  ===========  ==========
-inl                 at most 1 %       0.031        0.023
-function            at most 2 %       0.078        0.217
-function_typ        12.8 to 17.6      16.06        16.08
-low_gain            0.58 to 0.98      0.750        0.742
-gain_change         at most 2 %       0.31         0.25
+inl                 at most 1 %       0.020        0.026
+function            at most 2 %       0.063        0.213
+function_typ        12.8 to 17.6      17.06        17.06
+low_gain            0.58 to 0.98      0.851        0.843
+gain_change         at most 2 %       0.19         0.21
 ==================  ================  ===========  ==========
 
-The 1.2 nA level at the ADC input reaches 2.61 V at ss_cold_3v6 and SHO stays
-inside the follower's range, so the top of the signal range holds at both
-slow crossings. function_typ is judged at tt alone and is given for
-information.
+The 1.2 nA level at the ADC input reaches 2.69 V at ss_cold_3v6 and 2.57 V
+at ss_hot_bcs, and SHO stays inside the follower's range, so the top of the
+signal range holds at both slow crossings. At the locked ss_cold corner
+(3.0 V, MIM at bcs) SHO carries 1.29 V of signal from 1.41 to 2.69 V,
+0.19 V below the follower's limit of 2.88 V. function_typ is judged at tt
+alone and is given for information. The first read is the slower of the
+first reads of section 10 (reported, not a row).
 
 No block stopped working and no row was missed at a crossing.
 
@@ -605,7 +691,9 @@ on the schematic", although ctia_core is simulated from its extraction in
 every testbench that contains it: each run's ``cells.spice`` under
 ``build/signoff/biaxel/spec/BENCH/CORNER/`` holds the extracted subcircuit,
 which the sign-off writes under ``build/signoff/biaxel/cells/ctia_core/``,
-and the run's last line names only buffer, bias and lvlshift as schematics.
+and the run's last line names only the other cells (lvlshift, bias_master,
+bias_output, read_leg, buffer_ota and the kit's logic buffers) as
+schematics.
 
 14.1 Simulation time
 --------------------
@@ -736,10 +824,11 @@ the sign-off reported for each.
 ==================================  ===============================================  ==============================================
 Fault                               Slip                                             Caught by
 ==================================  ===============================================  ==============================================
-c0_double.patch                     C0's halves drawn as 10 fF units in              feedback_cap 19.03 to 22.87 fF (9.0 to 12.0)
-                                    ``fb_bank.spice`` and ``ctia_core.py`` alike     and the model's model_gain 7.48 uV/e- at tt
+c0_double.patch                     C0's halves drawn at twice their size (2.44 um)  feedback_cap 17.89 to 21.47 fF (9.0 to 12.0)
+                                    in ``fb_bank.spice`` and ``ctia_core.py`` alike  and the model's model_gain 7.96 uV/e- at tt
                                                                                      (12.8 to 17.6)
-buffer_nulling_short.patch          Cc wired to STAGE1, so Rz is shorted             buffer_stability, 45.1 to 52.4 deg
+buffer_nulling_short.patch          Cc wired to STAGE1 in ``buffer_ota.spice``, so   buffer_stability, 45.1 to 52.4 deg
+                                    Rz is shorted
 layout_pair_gate.patch              INM's gate strap also contacts an INP finger     LVS of ``signoff/ctia_core.toml``, VREFA and
                                                                                      INM shorted
 sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, 160 failed checks
@@ -752,6 +841,31 @@ the noise testbench reads on the extracted core at every corner, and as
 c0_double_model against model_gain, the model's gain from its block
 testbenches alone (model_blocks), which shows that the model's predicted
 gain moves with the transistors'.
+
+14.3 Leaf cells
+---------------
+
+The buffer and the bias block were split into the leaf cells of section 5,
+which ``design/channel.spice`` and every testbench compose, and the split
+was judged before the bank of section 11.1 was redrawn. ``signoff run
+signoff/biaxel.toml`` ran in clones of the commit before the split and of
+the split (bc9a6b1), on the same machine. Every figure that both runs gave
+moved by less than a tenth of its row's margin. The buffer, loop, noise,
+level-shifter, bias, logic, overload, nint and powerup figures, and the
+channel's at ss_cold, ss_hot and ff_hot, were equal to the printed digits,
+except powerup_order at ss_hot in VDD-first order (0.0100 to 0.0040%).
+detector_settle moved by at most 1.5 ns, the bias error's 3-sigma bounds
+by at most 1.2 uV, and model_agreement by at most 0.006% at ss_cold, ss_hot
+and ff_hot.
+
+At tt the split's channel testbench and the model's frame pair stopped at
+0.515 us during power-up (``doc/failures.rst``), so that run gave no tt
+figures for them. Both netlists were then run at tt with vntol of 1e-7
+added to the channel and frame-pair decks, with ``signoff sim
+signoff/biaxel.toml channel model --corner tt``, and gave equal channel
+figures (inl 0.0183%, function 0.0928%, function_typ 14.640 uV/e-,
+supply_current 1.5175 mA, low_gain 0.6844 uV/e-, gain_change 0.222%) and
+model_agreement of 0.355 and 0.366%.
 
 15 Open items
 =============
@@ -777,11 +891,13 @@ which tracks OUT while sample is high. The results are as follows:
   conversion of the 0.6 nA frame of the same run, that is 3.75 fA leaving
   DET, 0.5 fA of it through the detector's 1e15 ohm. In the 1 pA frame SHO
   then rose by 46.7 mV from 7.0 to 7.5 ms, which is 1.00 pA with Cf at
-  10.71 fF and the follower's gain of 0.998.
+  10.71 fF, that of the bank before section 11.1, and the follower's gain
+  of 0.998.
 - At ff_hot SHO drifted by 8.9 mV from 1.0 to 4.5 ms of the dark frame,
-  which is 25 fA with Cf at 9.77 fF. A whole dark frame of 6.5 ms would take
-  about 16 mV, 1.4% of the 1.2 V span, in the photocurrent's direction.
-  This is above the 20 fA that the design review expected at ff and 85 C.
+  which is 25 fA with Cf at 9.77 fF, also before section 11.1. A whole
+  dark frame of 6.5 ms would take about 16 mV, 1.4% of the 1.2 V span, in
+  the photocurrent's direction. This is above the 20 fA that the design
+  review expected at ff and 85 C.
 
 The reading of the 1 pA frames, and the gain over 6.5 ms, are not measured.
 The time-step settings of section 14.1 do not shorten this testbench,

@@ -372,12 +372,111 @@ their cover is the later work that builds them.
      - With the buffer drawn as one cell, buffer_loop would still simulate
        its child's schematic and the nulling fault would go uncaught.
      - serious (plan)
-     - Leaf cells buffer_ota, read_leg, bias_master and bias_output, each
-       drawn and listed, and the nulling fault patches both views.
-     - Later work: the drawn buffer's configuration and its fault entry.
+     - Leaf cells buffer_ota, read_leg, bias_master and bias_output, which
+       ``design/channel.spice`` composes directly and every bench names.
+       The nulling fault patches ``design/buffer_ota.spice``.
+     - ``signoff run signoff/biaxel.toml`` before and after the split, with
+       every figure within a tenth of its margin (datasheet section 14.3),
+       and the nulling fault caught on buffer_stability. Drawing the leaves,
+       with their configurations and the fault in both views, is later
+       work.
    * - C5
      - The four-channel current budget did not add up and took the buffer
        at 1.3 mA where the built one draws 1.42 mA.
      - minor (plan)
      - The budget is taken from the built blocks, about 1.8 mA.
      - Later work: the four-channel variant's supply row.
+   * - V3
+     - The bank was drawn at its schematic values, so the extraction added
+       to both gains. The effective Cf was 10.71 fF at tt, and X carried
+       28 fF to OUT that adds to C1, so low gain read 14% under its 200 fF
+       line and the gain ratio was 21.4.
+     - moderate
+     - C0's halves are drawn as 1.71 um and C1's units as 1.63 um squares
+       in ``design/fb_bank.spice`` and ``layout/ctia_core.py`` alike, with
+       the common centroid and the dummy ring kept.
+     - feedback_cap (the noise bench's effective Cf, 10.09 fF at tt),
+       function_typ and low_gain (ratio 19.95 at tt) on the extracted core,
+       and the drawn and effective capacitances of datasheet section 11.
+   * - V4
+     - The extracted core leaks about 26 fA at ff_hot, above the 20 fA that
+       the plan expected, so a 6.5 ms dark frame takes about 1.4% of the
+       span.
+     - minor
+     - None asked. The leakage is at INM and DET, whose extracted junctions
+       are larger than the schematic's defaults.
+     - The model's dark current (``model``) and the long-frame records.
+
+
+7 Review of the four-channel plan
+=================================
+
+The four-channel plan was read against the requirements, the plan and the
+built channel without simulation. The cases and their cover are listed
+below. Except for Q1, whose single-channel part is built, they are cases of
+the four-channel variant, which is not built yet, so their cover is the
+later work that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The buffer's input node floats whenever no leg is closed. After a
+       long frame or a park it could rest far from SHO, and a first read
+       would step further than the 1.2 V that buffer_step judges.
+     - moderate
+     - In the variant the last leg stays closed until the next reset phase.
+       The channel keeps its table, and its resting level is found from an
+       operating point with the leg open. That level lies near VDD rather
+       than near ground, because the leg's PMOS junction to its well
+       leaks more than the NMOS junction, so the worst first read is to a
+       dark SHO.
+     - ``buffer_step`` at every corner: HELD rests at 2.860 V at ss_hot and
+       3.398 V at ff_hot, and the first read settles in at most 55.5 ns
+       (dark, ss_hot). The variant's part is later work (mux_step).
+   * - Q2
+     - Each lit channel drives about 19 times its photocurrent into VREF
+       through C1, so a dark channel moves with VREF's source impedance.
+     - moderate
+     - VREF's source is stated as at most 300 ohm with 100 pF, and the quad
+       bench drives VREF through exactly that.
+     - Later work: the variant's crosstalk row.
+   * - Q3
+     - The variant's benches add about 10 minutes of wall time to CI when
+       the configurations run one after another.
+     - moderate
+     - The configurations run side by side with the longest runs first.
+     - Later work: the fresh-clone CI time with the variant.
+   * - Q4
+     - ADC_CHANNEL changing at the edge where ADC_SAMPLE rises is a race.
+     - minor
+     - ADC_CHANNEL moves at cycle 2.5 + 2k.
+     - Later work: the four-channel sequencer bench.
+   * - Q5
+     - In CDS mode at the NINT floor, Ch rejoins OUT too close to the
+       signal sample.
+     - minor
+     - NINT below 21 is taken as 21 in the variant and below 15 in the
+       channel.
+     - Later work: the CDS rows.
+   * - Q6
+     - A level-shifter row judged only at the locked corners would miss
+       the shifter's weakest case.
+     - minor
+     - The channel's lvlshift row runs at both ends of VDD and loads each
+       output with 0.2 pF, against 0.14 pF for four cores.
+     - lvlshift_delay, which already runs so.
+   * - Q7
+     - A configuration that includes the locked file outside the project
+       cannot be read in a clone with nothing beside it.
+     - minor
+     - The variant's configuration includes the project's copy,
+       ``signoff/quad.limits.toml``, which is already in the project.
+     - The sign-off's lock check.
+

@@ -281,6 +281,19 @@ fringe.
 NBL.b is checked polygon by polygon, so two ntap rings on VDD needed 1.5 um
 between them even where a drawn NWell joined them.
 
+6.6 Bank drawn at its schematic values
+--------------------------------------
+
+The bank was drawn with 5 fF units for both capacitors, so the extraction
+added to both gains. On the extracted core at tt the effective high-gain
+capacitance was 10.71 fF, and X carried 27.9 fF to OUT from its TopMetal1
+runs over OUT's Metal5, so the low-gain capacitance was 229 fF and the gain
+ratio 21.4 rather than 20. C0's halves are now 1.71 um squares and C1's
+units and the dummies 1.63 um squares, each centred in its old place under
+the same top plate, which gives 10.09 fF, a ratio of 19.95 and 28.7 fF from
+X to OUT at tt. The top plate keeps the 1.65 um that TM1.a needs, so on a
+C1 unit it overhangs the MIM by 10 nm on each side.
+
 
 7 Frame timing
 ==============
@@ -362,3 +375,27 @@ tolerance. At ff_hot trtol of 7 alone read 1.61 mV and reltol of 1e-3 alone
 1.96 mV, against 0.80 mV with neither and 0.62 mV with reltol of 1e-5.
 The overload deck keeps trtol of 1 and reltol of 1e-4, and every other
 figure stayed within a tenth of its margin.
+
+10.3 Power-up of the split bias at tt
+-------------------------------------
+
+With the bias block split into bias_master and four bias_output cells (the
+follower's 20 uA as two outputs instead of one double-width sink), the
+channel testbench and the model's frame pair stopped at tt with "Timestep
+too small" at 0.515 us, during the supply ramp, where the seven level
+shifters and the ADC input's shifter resolve together with VDDD near
+0.6 V. ngspice named VREF. The other corners ran, with the same figures as
+before the split. Only the two settings of 10.1 together failed: either one
+alone passed, and so did every small change tried with both (vntol 1e-7,
+chgtol 1e-15 or 1e-16, rshunt 1e15, trtol 5), so the case is an edge of the
+step control rather than a fault of the circuit. With vntol of 1e-7 in both
+netlists the tt figures before and after the split were equal, and the
+redrawn bank (6.6) runs at every corner with the settings of 10.1 as they
+are. The same stop met the channel testbench with the schematic core at
+ss_cold (``--schematic``, outside CI), at 4.18 us during the first reset
+taper, where ngspice named IREF. No strobe or clock edge fell there, and
+again trtol 7 alone, reltol 1e-3 alone, vntol 1e-7, trtol 5 or a 5 ns step
+limit each passed. No setting was changed. ngspice repeats a run exactly,
+so a netlist that passes keeps passing, but a later change to the channel
+can meet the same edge at another point. Its cause inside the solver was
+not found.

@@ -33,34 +33,34 @@ gives every corner.
 
 | Row | Limit | Figure | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| inl | at most 1 % | 0.025 % | ff_hot | extracted core | channel |
+| inl | at most 1 % | 0.028 % | ff_hot | extracted core | channel |
 | function | at most 2 % | 0.22 % | ss_hot | extracted core | channel |
-| function_typ | 12.8 to 17.6 uV/e- | 14.64 uV/e- | tt | extracted core | channel |
+| function_typ | 12.8 to 17.6 uV/e- | 15.55 uV/e- | tt | extracted core | channel |
 | supply_current | at most 1.7 mA | 1.52 mA | tt | extracted core | channel |
-| low_gain (project row) | 0.58 to 0.98 uV/e- | 0.627 uV/e- | ss_hot | extracted core | channel |
-| gain_change (project row) | at most 2 % | 0.23 % | ss_hot | extracted core | channel |
+| low_gain (project row) | 0.58 to 0.98 uV/e- | 0.716 uV/e- | ss_hot | extracted core | channel |
+| gain_change (project row) | at most 2 % | 0.22 % | tt | extracted core | channel |
 | buffer_settle | at most 60 ns | 48.4 ns | ss_hot | schematic | buffer_step |
 | buffer_stability | at least 60 deg | 67.5 deg | ss_cold | schematic | buffer_loop |
 | ctia_stability | at least 60 deg | 81.0 deg | ss_cold | extracted core | ctia_loop |
 | detector_settle | at most 1.0 us | 0.54 us | ss_hot | extracted core | reset |
-| bias_error | within 2 mV, mean and 3 sigma | -0.36 to +0.02 mV | tt, 30 samples | extracted core | autozero |
-| noise | at most 250 e- (estimate) | 221 e- | ff_hot | extracted core | noise |
-| feedback_cap (project row) | 9.0 to 12.0 fF | 11.65 fF | ss_hot | extracted core | noise |
+| bias_error | within 2 mV, mean and 3 sigma | -0.35 to -0.02 mV | tt, 30 samples | extracted core | autozero |
+| noise | at most 250 e- (estimate) | 220 e- | ff_hot | extracted core | noise |
+| feedback_cap (project row) | 9.0 to 12.0 fF | 9.21 fF | ff_hot | extracted core | noise |
 | lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
 | bias_current (project row) | 9.5 to 10.5 uA | 10.09 uA | ff_hot | schematic | bias |
 | bias_compliance (project row, node at 0.7 V) | 9.5 to 10.5 uA | 9.95 uA | ss_hot | schematic | bias |
-| model_agreement | at most 3 % | 0.36 % | ss_cold | extracted core against the model | model |
+| model_agreement | at most 3 % | 0.38 % | ss_cold | extracted core against the model | model |
 | model_settle (project row) | at most 10 % | 7.6 % | ff_hot | model against its own transistor step | model |
-| model_gain (project row) | 12.8 to 17.6 uV/e- | 14.60 uV/e- | tt | model | model_blocks |
+| model_gain (project row) | 12.8 to 17.6 uV/e- | 15.50 uV/e- | tt | model | model_blocks |
 | logic_bench | 0 failures | 0 of 1,160,632 checks | tt (RTL) | Verilator | sequencer_bench |
 | logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
 | logic_setup_slack | at least 0 ns | 28.83 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
 | logic_hold_slack | at least 0 ns | 0.12 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
-| overload_recovery (project row) | at most 2 mV | 0.80 mV | ff_hot | extracted core | overload |
-| nint_change (project row) | at most 1 % | 0.036 % | ss_cold | extracted core | nint |
-| nint_clip (project row) | at most 1 mV | 0.02 mV | ff_hot | extracted core | nint |
-| powerup_order (project row) | at most 1 % | 0.041 % | ss_cold, both orders | extracted core | powerup |
+| overload_recovery (project row) | at most 2 mV | 0.79 mV | ff_hot | extracted core | overload |
+| nint_change (project row) | at most 1 % | 0.033 % | ss_cold | extracted core | nint |
+| nint_clip (project row) | at most 1 mV | 0.01 mV | ss_hot | extracted core | nint |
+| powerup_order (project row) | at most 1 % | 0.034 % | ss_cold, both orders | extracted core | powerup |
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all four
 planted faults caught. The last CI in a fresh clone, on d96743a, took
@@ -68,9 +68,11 @@ planted faults caught. The last CI in a fresh clone, on d96743a, took
 CPU time (datasheet section 14).
 The drawn core has its own configuration, `signoff/ctia_core.toml`, which
 judges DRC, LVS and ctia_stability on the core alone and ends in SIGNOFF
-PASS. The stretch rows are missed: noise is 221 e- against 150 e-, and buffer
-settling 48.4 ns against 40 ns. Bias error before auto-zero is -9.05 to
-+9.57 mV over the same samples.
+PASS. The stretch rows are missed: noise is 220 e- against 150 e-, and buffer
+settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.69 to
++8.72 mV over the same samples. The bank's units are drawn smaller by what
+the extraction adds, so that the effective capacitances are 10.09 and
+200.9 fF at tt and the gain ratio is 19.95 (datasheet section 11.1).
 
 ## Use
 
