@@ -679,12 +679,17 @@ the layout (``make build``), runs the pytest tests of the measurements and
 the model and then ``signoff run`` on every configuration in ``signoff/``.
 ``signoff run signoff/biaxel.toml`` ended in SIGNOFF PASS: every row of
 sections 6, 9 and 10 met, and every planted fault caught. The last run of
-``.ci/run`` in a fresh clone with an empty HOME, on d96743a, took 13 min
-28 s on 8 cores, of which the rows took 10 min 38 s and the faults 2 min
-23 s, and printed the same figures as the run on 41f0f74 (14 min 21 s)
-whose CPU time is given below. The same sign-off on 6cfd92d, before the changes of section 14.1,
-took 35 min 15 s on 5 cores, and an earlier fresh-clone CI of 6cfd92d took
-49 min 25 s on 8 cores.
+``.ci/run`` in a fresh clone with an empty HOME, on 62ea096, took 15 min
+17 s on 8 cores, of which the rows took 12 min 12 s and the faults 2 min
+32 s. ``python3 -m biaxel.cpu_time watch`` recorded 96.4 CPU minutes beside
+it, against the 89.2 of the run on 41f0f74 in the table below. Most of the
+difference is in buffer_step (5.5 against 4.4 minutes), whose first reads
+of section 10 are new, and in the channel (17.8 against 14.8) and powerup
+(12.2 against 10.9) testbenches, which ran on the redrawn bank. The 96.4
+minutes would take about 48 minutes of wall time on 2 cores. The same
+sign-off on 6cfd92d, before the changes of section 14.1, took 35 min 15 s
+on 5 cores, and an earlier fresh-clone CI of 6cfd92d took 49 min 25 s on 8
+cores.
 
 The sign-off's own table labels every row of ``signoff/biaxel.toml`` "met
 on the schematic", although ctia_core is simulated from its extraction in

@@ -63,9 +63,8 @@ gives every corner.
 | powerup_order (project row) | at most 1 % | 0.034 % | ss_cold, both orders | extracted core | powerup |
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all four
-planted faults caught. The last CI in a fresh clone, on d96743a, took
-13 min 28 s on 8 cores, and a run of the same benches took 89 minutes of
-CPU time (datasheet section 14).
+planted faults caught. The last CI in a fresh clone, on 62ea096, took
+15 min 17 s on 8 cores and 96 minutes of CPU time (datasheet section 14).
 The drawn core has its own configuration, `signoff/ctia_core.toml`, which
 judges DRC, LVS and ctia_stability on the core alone and ends in SIGNOFF
 PASS. The stretch rows are missed: noise is 220 e- against 150 e-, and buffer
