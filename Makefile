@@ -4,9 +4,8 @@
 # ------------------------------------------------------------------------------
 
 BUILD          := build
-COSIM          := $(BUILD)/sequencer_cosim.so
+COSIM          := $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_quad_cosim.so
 LAYOUT         := $(BUILD)/gds/ctia_core.gds
-RTL            := rtl/sequencer_cosim.v rtl/sequencer.sv
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The kit's PCell library writes its preprocessed modules under one fixed
 # name in the temporary folder and deletes them after loading, so two KLayout
@@ -18,13 +17,14 @@ KLAYOUT        := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs
 
 build: $(COSIM) layout
 
-# vlnggen names the library after the first .v file, so the wrapper goes first.
-$(COSIM): $(RTL)
-	mkdir -p $(BUILD)/cosim
-	rm -rf $(BUILD)/cosim/*
-	cd $(BUILD)/cosim && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -f $(BUILD)/cosim/sequencer_cosim.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
-	cp $(BUILD)/cosim/sequencer_cosim.so $@
+# vlnggen names the library after the first .v file, so each wrapper goes
+# first, and each library is built in a folder of its own.
+$(BUILD)/%_cosim.so: rtl/%_cosim.v rtl/sequencer.sv
+	mkdir -p $(BUILD)/cosim/$*
+	rm -rf $(BUILD)/cosim/$*/*
+	cd $(BUILD)/cosim/$* && ngspice vlnggen $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(BUILD)/cosim/$*/$*_cosim.so || { cat $(BUILD)/cosim/$*/vlnggen.log; exit 1; }
+	cp $(BUILD)/cosim/$*/$*_cosim.so $@
 
 # Always redrawn, because it takes seconds and a patched copy of the script
 # must never keep an older GDS.

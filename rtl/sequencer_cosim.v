@@ -9,19 +9,20 @@ module sequencer_cosim (
 );
 
     sequencer core (
-        .clk        (din[0]),
-        .rst_n      (din[1]),
-        .run        (din[2]),
-        .gain       (din[3]),
-        .nint       (din[19:4]),
-        .reset      (dout[0]),
-        .autozero   (dout[1]),
-        .clamp      (dout[2]),
-        .load       (dout[3]),
-        .sample     (dout[4]),
-        .read       (dout[5]),
-        .gain_sel   (dout[6]),
-        .adc_sample (dout[7])
+        .clk         (din[0]),
+        .rst_n       (din[1]),
+        .run         (din[2]),
+        .gain        (din[3]),
+        .nint        (din[19:4]),
+        .reset       (dout[0]),
+        .autozero    (dout[1]),
+        .clamp       (dout[2]),
+        .load        (dout[3]),
+        .sample      (dout[4]),
+        .read        (dout[5]),
+        .gain_sel    (dout[6]),
+        .adc_sample  (dout[7]),
+        .adc_channel ()
     );
 
 endmodule

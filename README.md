@@ -119,10 +119,10 @@ failing item stands in `signoff/pending`, which CI prints.
 |---|---|
 | `design/` | one SPICE subcircuit for each block, and `channel.spice`, which wires them |
 | `layout/` | the KLayout script that draws ctia_core, and its plot |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `rtl/` | the sequencer and its d_cosim wrappers for one and four channels |
 | `benches/` | ngspice decks, one for each bench of the sign-off |
 | `biaxel/` | Python measurements, the model and its bench, and the records |
-| `tb/` | the sequencer's Verilator testbench and Icarus reset test |
+| `tb/` | the sequencer's Verilator testbenches for one and four channels, and its Icarus reset test |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints and script |
 | `tests/` | pytest tests of the measurements, with their cases and planted faults |
 | `signoff/` | the configurations, the locked limits, the pending list, the crossings and the long frame |
