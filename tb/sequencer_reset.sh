@@ -5,12 +5,21 @@
 # ------------------------------------------------------------------------------
 set -euo pipefail
 
-work="${SIGNOFF_DIR:-build/tb/sequencer_reset}"
+# ---------------------------------------------------------------- channels
+channels="${1:-1}"
+case "$channels" in
+    1) default_work=build/tb/sequencer_reset ;;
+    4) default_work=build/tb/sequencer_quad_reset ;;
+    *) echo "sequencer_reset: channels must be 1 or 4, not $channels" >&2; exit 1 ;;
+esac
+
+work="${SIGNOFF_DIR:-$default_work}"
 mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 
 # ---------------------------------------------------------------- build
 if ! iverilog -g2012 -o "$work/sequencer_reset.vvp" -s sequencer_reset_tb \
+        -P sequencer_reset_tb.CHANNELS="$channels" \
         tb/sequencer_reset_tb.sv rtl/sequencer.sv > "$work/build.log" 2>&1; then
     cat "$work/build.log" >&2
     echo "sequencer_reset: Icarus compile failed" >&2

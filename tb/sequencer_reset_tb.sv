@@ -5,31 +5,35 @@
 
 `timescale 1ns / 1ps
 
-module sequencer_reset_tb;
+module sequencer_reset_tb #(
+    parameter int CHANNELS = 1
+);
 
     localparam int MIN_EDGES = 500;
+    localparam int OUTPUTS   = CHANNELS + 9;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        run = 1'b0;
-    logic        gain = 1'b0;
-    logic [15:0] nint = 16'd5;
-    wire  [7:0]  outputs;
+    logic                clk = 1'b0;
+    logic                rst_n = 1'b1;
+    logic                run = 1'b0;
+    logic                gain = 1'b0;
+    logic [15:0]         nint = 16'd5;
+    wire  [OUTPUTS-1:0]  outputs;
 
-    sequencer dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .run        (run),
-        .gain       (gain),
-        .nint       (nint),
-        .reset      (outputs[0]),
-        .autozero   (outputs[1]),
-        .clamp      (outputs[2]),
-        .load       (outputs[3]),
-        .sample     (outputs[4]),
-        .read       (outputs[5]),
-        .gain_sel   (outputs[6]),
-        .adc_sample (outputs[7])
+    sequencer #(.CHANNELS(CHANNELS)) dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .run         (run),
+        .gain        (gain),
+        .nint        (nint),
+        .reset       (outputs[0]),
+        .autozero    (outputs[1]),
+        .clamp       (outputs[2]),
+        .load        (outputs[3]),
+        .sample      (outputs[4]),
+        .read        (outputs[CHANNELS+4:5]),
+        .gain_sel    (outputs[CHANNELS+5]),
+        .adc_sample  (outputs[CHANNELS+6]),
+        .adc_channel (outputs[CHANNELS+8:CHANNELS+7])
     );
 
     always #50 clk = ~clk;
@@ -48,7 +52,7 @@ module sequencer_reset_tb;
         #20;
         if (checking) begin
             edges++;
-            for (int i = 0; i < 8; i++) begin
+            for (int i = 0; i < OUTPUTS; i++) begin
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                     unknown_outputs++;
                     $display("UNKNOWN %t  output bit %0d seen %b", $realtime, i, outputs[i]);

@@ -52,21 +52,23 @@ module sequencer_tb;
     logic        gain = 1'b0;
     logic [15:0] nint = 16'd10;
     logic [7:0]  outputs;
+    logic [1:0]  adc_channel;
 
     sequencer dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .run        (run),
-        .gain       (gain),
-        .nint       (nint),
-        .reset      (outputs[0]),
-        .autozero   (outputs[1]),
-        .clamp      (outputs[2]),
-        .load       (outputs[3]),
-        .sample     (outputs[4]),
-        .read       (outputs[5]),
-        .gain_sel   (outputs[6]),
-        .adc_sample (outputs[7])
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .run         (run),
+        .gain        (gain),
+        .nint        (nint),
+        .reset       (outputs[0]),
+        .autozero    (outputs[1]),
+        .clamp       (outputs[2]),
+        .load        (outputs[3]),
+        .sample      (outputs[4]),
+        .read        (outputs[5]),
+        .gain_sel    (outputs[6]),
+        .adc_sample  (outputs[7]),
+        .adc_channel (adc_channel)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
@@ -293,6 +295,10 @@ module sequencer_tb;
             if (state == WAIT && i == GAIN_SEL) continue;
             check_level(output_name(i), expected[i], outputs[i]);
         end
+
+        checks++;
+        if (adc_channel !== 2'd0)
+            fail($sformatf("adc_channel expected 0 seen %b (%s)", adc_channel, where_now()));
 
         // Reads the RTL's internal Gray counter (dut.count), the only internal
         // signal this bench looks at. Exactly one bit must change on every

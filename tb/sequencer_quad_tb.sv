@@ -1,0 +1,712 @@
+// -----------------------------------------------------------------------------
+// sequencer_quad_tb.sv
+// Self-checking testbench of the four-channel sequencer
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer_quad_tb;
+
+    // -------------------------------------------------------------------------
+    // Bench settings
+    // -------------------------------------------------------------------------
+
+    localparam time     HALF_PERIOD   = 50ns;
+    localparam time     CHECK_DELAY   = 20ns;
+    localparam time     POLL_DELAY    = 25ns;
+    localparam time     DRIVE_DELAY   = 30ns;
+    localparam realtime SETTLE_DELAY  = 1ps;
+    localparam time     CHANNEL_HOLD  = 50ns;
+    localparam time     TIME_LIMIT    = 30ms;
+    localparam int      MAX_LISTED    = 500;
+    localparam int      RANDOM_FRAMES = 80;
+    localparam logic [31:0] SEED      = 32'h0A1D_C4A7;
+
+    // The table does not fix the edge at which a frame starts from park. The
+    // checker takes cycle 0 from sample rising at cycle 9 and accepts a start
+    // up to two rising edges after the one at which RUN is first seen high.
+    localparam int      START_LATENCY = 2;
+
+    localparam int      MIN_CHECKS    = 2_000_000;
+
+    // Frame timing, in half cycles from cycle 0
+    localparam int      CHANNELS         = 4;
+    localparam int      LAST_LEG         = CHANNELS - 1;
+    localparam int      POS_AUTOZERO_ON  = 1;
+    localparam int      POS_READ_ON      = 2;
+    localparam int      READ_SPACING     = 4;
+    localparam int      POS_READS_DONE   = POS_READ_ON + CHANNELS * READ_SPACING;
+    localparam int      POS_SAMPLE_ON    = 18;
+    localparam int      POS_AUTOZERO_OFF = 32;
+    localparam int      POS_RESET_ON     = 33;
+    localparam int      POS_CLAMP_OFF    = 34;
+    localparam int      POS_INTEGRATE    = 40;
+    localparam int      POS_LOAD_OFF     = 48;
+    localparam int      NINT_MIN         = 2;
+    localparam int      LOAD_MIN_NINT    = 5;
+
+    localparam int      WAIT_LIMIT       = POS_SAMPLE_ON + 2 * START_LATENCY;
+
+    // -------------------------------------------------------------------------
+    // Device under test
+    // -------------------------------------------------------------------------
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        run = 1'b0;
+    logic        gain = 1'b0;
+    logic [15:0] nint = 16'd10;
+    logic [12:0] outputs;
+
+    sequencer #(.CHANNELS(CHANNELS)) dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .run         (run),
+        .gain        (gain),
+        .nint        (nint),
+        .reset       (outputs[0]),
+        .autozero    (outputs[1]),
+        .clamp       (outputs[2]),
+        .load        (outputs[3]),
+        .sample      (outputs[4]),
+        .read        (outputs[8:5]),
+        .gain_sel    (outputs[9]),
+        .adc_sample  (outputs[10]),
+        .adc_channel (outputs[12:11])
+    );
+
+    always #(HALF_PERIOD) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Output order
+    // -------------------------------------------------------------------------
+
+    localparam int OUTPUTS  = 13;
+    localparam int RESET    = 0;
+    localparam int AUTOZERO = 1;
+    localparam int CLAMP    = 2;
+    localparam int LOAD     = 3;
+    localparam int SAMPLE   = 4;
+    localparam int READ     = 5;
+    localparam int GAIN_SEL = 9;
+    localparam int ADC      = 10;
+    localparam int CHANNEL  = 11;
+
+    localparam logic [12:0] PARK_LEVELS = 13'b00_0_0_1000_0_1110;
+
+    wire [3:0] read        = outputs[8:5];
+    wire       adc_sample  = outputs[ADC];
+    wire [1:0] adc_channel = outputs[12:11];
+
+    function automatic string output_name(int index);
+        case (index)
+            RESET:       return "reset";
+            AUTOZERO:    return "autozero";
+            CLAMP:       return "clamp";
+            LOAD:        return "load";
+            SAMPLE:      return "sample";
+            GAIN_SEL:    return "gain_sel";
+            ADC:         return "adc_sample";
+            CHANNEL:     return "adc_channel[0]";
+            CHANNEL + 1: return "adc_channel[1]";
+            default:     return $sformatf("read[%0d]", index - READ);
+        endcase
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Reference model
+    // -------------------------------------------------------------------------
+
+    typedef enum {HELD, PARK, WAIT, FRAME} state_t;
+
+    state_t      state = HELD;
+    logic [12:0] expected = PARK_LEVELS;
+    bit          checking = 1'b0;
+    longint      edge_index = 0;
+    int          pos = 0;
+    int          frame_index = 0;
+    int          frame_nint = NINT_MIN;
+    bit          frame_gain = 1'b0;
+    bit          frame_read = 1'b0;
+    bit          frame_stop = 1'b0;
+
+    // Inputs seen while waiting for a frame from park
+    longint      wait_first = 0;
+    bit          wait_gain [WAIT_LIMIT + 1];
+    int          wait_nint [WAIT_LIMIT + 1];
+    bit          wait_run  [WAIT_LIMIT + 1];
+    logic        wait_gain_sel [WAIT_LIMIT + 1];
+
+    // Results
+    int          checks = 0;
+    int          failures = 0;
+    logic [15:0] last_count = 16'd0;
+
+    // Coverage
+    int          frames_read = 0;
+    int          leg_reads [CHANNELS];
+    int          load_falls = 0;
+    int          short_frames = 0;
+    int          nint_frames [6];
+    int          long_frames = 0;
+    int          parks = 0;
+    int          starts = 0;
+    int          resets_checked = 0;
+    int          resets_in_read [CHANNELS];
+    int          run_falls_in_read [CHANNELS];
+    int          held_edges = 0;
+    int          samples_checked = 0;
+    int          channel_moves = 0;
+    int          gray_checks = 0;
+
+    function automatic int clip_nint(logic [15:0] value);
+        return (int'(value) < NINT_MIN) ? NINT_MIN : int'(value);
+    endfunction
+
+    function automatic string where_now();
+        case (state)
+            HELD:    return "rstn low";
+            PARK:    return "park";
+            WAIT:    return "waiting for frame start";
+            default: return $sformatf("frame %0d cycle %0d.%0d", frame_index, pos / 2,
+                                      5 * (pos % 2));
+        endcase
+    endfunction
+
+    // Leg being read at the current frame position, or -1
+    function automatic int read_in_progress();
+        if (state != FRAME || !frame_read || pos < POS_READ_ON || pos >= POS_READS_DONE)
+            return -1;
+        return (pos - POS_READ_ON) / READ_SPACING;
+    endfunction
+
+    task automatic fail(string message);
+        failures++;
+        if (failures <= MAX_LISTED)
+            $display("FAIL %t  %s", $realtime, message);
+        else if (failures == MAX_LISTED + 1)
+            $display("FAIL more failures are counted but not listed");
+    endtask
+
+    task automatic check_level(string name, logic want, logic seen);
+        checks++;
+        if (seen !== want)
+            fail($sformatf("%s expected %b seen %b (%s)", name, want, seen, where_now()));
+    endtask
+
+    // The report loop runs on data, so that Verilator does not unroll it
+    task automatic check_outputs(logic [12:0] judged);
+        logic [12:0] wrong = '0;
+        for (int i = 0; i < OUTPUTS; i++)
+            wrong[i] = judged[i] && outputs[i] !== expected[i];
+        checks += $countones(judged);
+        for (int i = 0; wrong != '0; i++) begin
+            if (wrong[i])
+                fail($sformatf("%s expected %b seen %b (%s)", output_name(i), expected[i],
+                               outputs[i], where_now()));
+            wrong[i] = 1'b0;
+        end
+    endtask
+
+    task automatic set_channel(int channel);
+        expected[CHANNEL]     = channel[0];
+        expected[CHANNEL + 1] = channel[1];
+    endtask
+
+    task automatic hold_reference();
+        state    = HELD;
+        expected = PARK_LEVELS;
+    endtask
+
+    task automatic enter_park();
+        logic held = expected[GAIN_SEL];
+        state    = PARK;
+        expected = PARK_LEVELS;
+        expected[GAIN_SEL] = held;
+    endtask
+
+    task automatic start_frame(bit first, bit frame_gain_in, logic [15:0] nint_in, bit run_in);
+        frame_index++;
+        frame_gain = frame_gain_in;
+        frame_nint = clip_nint(nint_in);
+        frame_stop = !run_in;
+        frame_read = !first;
+        if (int'(nint_in) < 6) nint_frames[int'(nint_in)]++;
+        if (!frame_gain && frame_nint < LOAD_MIN_NINT) short_frames++;
+        if (frame_nint == 65535) long_frames++;
+        state = FRAME;
+        pos   = 0;
+        expected[SAMPLE]   = 1'b0;
+        expected[GAIN_SEL] = frame_gain;
+    endtask
+
+    // Leg k closes at cycle 1 + 2k with ADC_SAMPLE, ADC_SAMPLE falls at 2 + 2k,
+    // and at 2.5 + 2k the leg opens and ADC_CHANNEL moves on. The last leg
+    // stays closed, and ADC_CHANNEL returns to 0 instead.
+    task automatic read_events();
+        int leg   = (pos - POS_READ_ON) / READ_SPACING;
+        int phase = (pos - POS_READ_ON) % READ_SPACING;
+
+        case (phase)
+            0: begin
+                expected[READ + leg] = 1'b1;
+                expected[ADC]        = 1'b1;
+                leg_reads[leg]++;
+                if (leg == 0) frames_read++;
+            end
+            2: expected[ADC] = 1'b0;
+            3: begin
+                if (leg < LAST_LEG) begin
+                    expected[READ + leg] = 1'b0;
+                    set_channel(leg + 1);
+                end else begin
+                    set_channel(0);
+                end
+            end
+            default: ;
+        endcase
+    endtask
+
+    task automatic frame_events();
+        if (frame_read && pos >= POS_READ_ON && pos < POS_READS_DONE) begin
+            read_events();
+            return;
+        end
+
+        case (pos)
+            POS_AUTOZERO_ON: begin
+                expected[AUTOZERO] = 1'b1;
+                expected[CLAMP]    = 1'b1;
+                expected[LOAD]     = 1'b1;
+                if (frame_read) expected[READ + LAST_LEG] = 1'b0;
+            end
+            POS_SAMPLE_ON: begin
+                if (frame_stop) begin
+                    enter_park();
+                    parks++;
+                end else begin
+                    expected[SAMPLE] = 1'b1;
+                end
+            end
+            POS_AUTOZERO_OFF: expected[AUTOZERO] = 1'b0;
+            POS_RESET_ON:     expected[RESET] = 1'b1;
+            POS_CLAMP_OFF:    expected[CLAMP] = 1'b0;
+            POS_INTEGRATE:    expected[RESET] = 1'b0;
+            POS_LOAD_OFF: if (!frame_gain && frame_nint >= LOAD_MIN_NINT) begin
+                expected[LOAD] = 1'b0;
+                load_falls++;
+            end
+            default: ;
+        endcase
+    endtask
+
+    // Advance the reference at one clock edge
+    task automatic reference_edge(bit rising);
+        if (!rst_n) begin
+            hold_reference();
+            return;
+        end
+        if (state == HELD) state = PARK;
+
+        case (state)
+            PARK: if (rising && run) begin
+                state      = WAIT;
+                wait_first = edge_index;
+                wait_gain[0] = gain;
+                wait_nint[0] = int'(nint);
+                wait_run[0]  = run;
+            end
+            WAIT: begin
+                int slot = int'(edge_index - wait_first);
+                wait_gain[slot] = gain;
+                wait_nint[slot] = int'(nint);
+                wait_run[slot]  = run;
+            end
+            FRAME: begin
+                pos++;
+                if (pos == POS_INTEGRATE + 2 * frame_nint)
+                    start_frame(1'b0, gain, nint, run);
+                else
+                    frame_events();
+            end
+            default: ;
+        endcase
+    endtask
+
+    // The frame from park shows first as sample rising at cycle 9. Take its
+    // cycle 0 from there, and check gain_sel over the wait afterwards.
+    task automatic synchronise_start();
+        int  slot  = int'(edge_index - wait_first);
+        int  first = slot - POS_SAMPLE_ON;
+        logic held = expected[GAIN_SEL];
+
+        start_frame(1'b1, wait_gain[first], 16'(wait_nint[first]), wait_run[first]);
+        pos = POS_SAMPLE_ON;
+        expected[SAMPLE] = 1'b1;
+        starts++;
+
+        for (int i = 0; i < slot; i++)
+            check_level("gain_sel", (i < first) ? held : frame_gain, wait_gain_sel[i]);
+    endtask
+
+    // Compare every output after one clock edge
+    task automatic check_edge(bit rising);
+        if (state == WAIT) begin
+            int slot = int'(edge_index - wait_first);
+            wait_gain_sel[slot] = outputs[GAIN_SEL];
+            if (rising && slot >= POS_SAMPLE_ON && outputs[SAMPLE] === 1'b1) begin
+                synchronise_start();
+            end else if (slot >= WAIT_LIMIT) begin
+                fail($sformatf("no frame start within %0d cycles after run was seen high",
+                               START_LATENCY));
+                enter_park();
+            end
+        end
+
+        if (state == WAIT)
+            check_outputs(~(13'(1) << GAIN_SEL));
+        else
+            check_outputs('1);
+
+        checks++;
+        if ($countones(read) > 1)
+            fail($sformatf("legs %b closed together (%s)", read, where_now()));
+        if (state != FRAME) held_edges++;
+
+        // Reads the RTL's internal Gray counter (dut.count), the only internal
+        // signal this bench looks at. Exactly one bit must change on every
+        // rising edge inside integration.
+        if (rising) begin
+            if (state == FRAME && pos > POS_INTEGRATE && pos < POS_INTEGRATE + 2 * frame_nint) begin
+                gray_checks++;
+                checks++;
+                if ($countones(dut.count ^ last_count) != 1)
+                    fail($sformatf("count moved from %h to %h (%s)", last_count, dut.count,
+                                   where_now()));
+            end
+            last_count = dut.count;
+        end
+    endtask
+
+    always @(posedge clk or negedge clk) begin
+        automatic bit rising = clk;
+        edge_index++;
+        reference_edge(rising);
+        #(CHECK_DELAY);
+        if (checking) check_edge(rising);
+    end
+
+    always @(negedge rst_n) begin
+        automatic int leg = read_in_progress();
+        if (leg >= 0) resets_in_read[leg]++;
+        hold_reference();
+        checking = 1'b1;
+        #1ns;
+        resets_checked++;
+        check_outputs('1);
+    end
+
+    always @(negedge run) begin
+        automatic int leg = read_in_progress();
+        if (leg >= 0) run_falls_in_read[leg]++;
+    end
+
+    // -------------------------------------------------------------------------
+    // ADC_CHANNEL window
+    // -------------------------------------------------------------------------
+
+    // Each monitor looks again 1 ps after its event, so that an output moving
+    // at the same edge has settled. Moves caused by RSTN are not judged.
+
+    realtime channel_moved = 0;
+    realtime adc_fell = -1ms;
+
+    always @(adc_channel) begin
+        automatic realtime moved = $realtime;
+        channel_moved = moved;
+        #(SETTLE_DELAY);
+        if (checking && rst_n) begin
+            channel_moves++;
+            checks++;
+            if (adc_sample === 1'b1 || moved < adc_fell + CHANNEL_HOLD)
+                fail($sformatf("adc_channel moved to %0d within %0t of an adc_sample pulse (%s)",
+                               adc_channel, CHANNEL_HOLD, where_now()));
+        end
+    end
+
+    always @(posedge adc_sample) begin
+        automatic realtime rose = $realtime;
+        #(SETTLE_DELAY);
+        if (checking && rst_n) begin
+            checks++;
+            if (rose - channel_moved < CHANNEL_HOLD)
+                fail($sformatf("adc_channel moved %0t before adc_sample rose (%s)",
+                               rose - channel_moved, where_now()));
+        end
+    end
+
+    // The ADC samples on the falling edge, when only the named leg may be closed
+    always @(negedge adc_sample) begin
+        adc_fell = $realtime;
+        #(SETTLE_DELAY);
+        if (checking && rst_n) begin
+            samples_checked++;
+            checks++;
+            if (read !== 4'(1) << adc_channel)
+                fail($sformatf("adc_sample fell with adc_channel %0d and legs %b (%s)",
+                               adc_channel, read, where_now()));
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Stimulus helpers
+    // -------------------------------------------------------------------------
+
+    logic [31:0] random_state = SEED;
+
+    function automatic int next_random(int limit);
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 17;
+        random_state ^= random_state << 5;
+        return int'(random_state % 32'(limit));
+    endfunction
+
+    task automatic cycles(int count);
+        repeat (count) @(posedge clk);
+        #(DRIVE_DELAY);
+    endtask
+
+    // Wait for the next rising edge at a frame position, then for the drive time
+    task automatic at_position(int target, int limit = 70000);
+        for (int i = 0; i < limit; i++) begin
+            @(posedge clk);
+            #(POLL_DELAY);
+            if (state == FRAME && pos == target) begin
+                #(DRIVE_DELAY - POLL_DELAY);
+                return;
+            end
+        end
+        fail($sformatf("stimulus did not reach frame position %0d", target));
+    endtask
+
+    task automatic reset_cycle(int target);
+        at_position(2 * target);
+    endtask
+
+    task automatic integration_cycle(int target);
+        at_position(POS_INTEGRATE + 2 * target);
+    endtask
+
+    task automatic next_frame();
+        at_position(0);
+    endtask
+
+    task automatic set_frame(bit frame_gain_in, int nint_in);
+        gain = frame_gain_in;
+        nint = 16'(nint_in);
+    endtask
+
+    task automatic until_park(int limit = 200);
+        for (int i = 0; i < limit; i++) begin
+            @(posedge clk);
+            #(POLL_DELAY);
+            if (state == PARK) begin
+                #(DRIVE_DELAY - POLL_DELAY);
+                return;
+            end
+        end
+        fail("stimulus did not see the channel park");
+    endtask
+
+    // Async reset between edges, 10 ns after a falling edge
+    task automatic pulse_rst_n(int low_cycles, bit run_after);
+        @(negedge clk);
+        #10ns;
+        rst_n = 1'b0;
+        cycles(low_cycles);
+        run   = run_after;
+        rst_n = 1'b1;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Results
+    // -------------------------------------------------------------------------
+
+    task automatic need(string name, int seen, int least);
+        if (seen < least)
+            fail($sformatf("too little checked, %s %0d below %0d", name, seen, least));
+    endtask
+
+    task automatic finish_bench();
+        need("checks", checks, MIN_CHECKS);
+        need("frames read out", frames_read, 80);
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            need($sformatf("reads of leg %0d", leg), leg_reads[leg], 80);
+            need($sformatf("rstn falls during read %0d", leg), resets_in_read[leg], 1);
+            need($sformatf("run falls during read %0d", leg), run_falls_in_read[leg], 1);
+        end
+        for (int value = 0; value < 6; value++)
+            need($sformatf("frames with NINT %0d", value), nint_frames[value], 1);
+        need("adc_sample falls checked", samples_checked, 320);
+        need("adc_channel moves", channel_moves, 320);
+        need("edges checked in park or rstn", held_edges, 500);
+        need("load falls at cycle 24", load_falls, 20);
+        need("high-gain frames with load held", short_frames, 6);
+        need("frames of 65535 cycles", long_frames, 1);
+        need("parks after readout", parks, 4);
+        need("frame starts from park", starts, 8);
+        need("rstn assertions", resets_checked, 5);
+        need("Gray counter steps", gray_checks, 65534);
+        $display("checks made: %0d (frames read out %0d, reads of legs 0 to 3 %0d %0d %0d %0d, adc_sample falls %0d,",
+                 checks, frames_read, leg_reads[0], leg_reads[1], leg_reads[2], leg_reads[3],
+                 samples_checked);
+        $display("  adc_channel moves %0d, park and rstn edges %0d, load falls %0d, high-gain frames with load held %0d,",
+                 channel_moves, held_edges, load_falls, short_frames);
+        $display("  NINT 0 to 5 %0d %0d %0d %0d %0d %0d, 65535-cycle frames %0d, parks %0d, starts from park %0d,",
+                 nint_frames[0], nint_frames[1], nint_frames[2], nint_frames[3], nint_frames[4],
+                 nint_frames[5], long_frames, parks, starts);
+        $display("  rstn %0d, rstn in reads %0d %0d %0d %0d, run falls in reads %0d %0d %0d %0d, Gray steps %0d)",
+                 resets_checked, resets_in_read[0], resets_in_read[1], resets_in_read[2],
+                 resets_in_read[3], run_falls_in_read[0], run_falls_in_read[1],
+                 run_falls_in_read[2], run_falls_in_read[3], gray_checks);
+        $display("failures = %0d", failures);
+        $finish;
+    endtask
+
+    event stimulus_done;
+
+    initial begin
+        $timeformat(-9, 1, " ns", 12);
+        #(TIME_LIMIT);
+        fail("time limit reached before the stimulus ended");
+        -> stimulus_done;
+    end
+
+    initial begin
+        @(stimulus_done);
+        finish_bench();
+    end
+
+    // -------------------------------------------------------------------------
+    // Stimulus
+    // -------------------------------------------------------------------------
+
+    initial begin
+        // Reset with RUN low, then park
+        #10ns;
+        rst_n = 1'b0;
+        cycles(5);
+        rst_n = 1'b1;
+        cycles(8);
+
+        // First frames; each frame's GAIN and NINT change inside the one before
+        set_frame(1'b0, 10);
+        run = 1'b1;
+        integration_cycle(5);
+        set_frame(1'b1, 10);
+        next_frame();
+        reset_cycle(10);
+        set_frame(1'b0, 100);
+        next_frame();
+        integration_cycle(50);
+        set_frame(1'b1, 0);
+        next_frame();
+        reset_cycle(5);
+        set_frame(1'b0, 1);
+        next_frame();
+        reset_cycle(18);
+        set_frame(1'b0, 2);
+        next_frame();
+        integration_cycle(1);
+        set_frame(1'b0, 3);
+        next_frame();
+        reset_cycle(1);
+        set_frame(1'b0, 4);
+        next_frame();
+        integration_cycle(2);
+        set_frame(1'b0, 5);
+        next_frame();
+        integration_cycle(4);
+        set_frame(1'b1, 6);
+        next_frame();
+        integration_cycle(3);
+        set_frame(1'b0, 65535);
+        next_frame();
+        integration_cycle(30000);
+        set_frame(1'b1, 7);
+        next_frame();
+
+        // RUN falls during each read; the frame after is read out, then parks
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            set_frame(leg[0], 3 + 4 * leg);
+            next_frame();
+            reset_cycle(1 + 2 * leg);
+            run = 1'b0;
+            until_park();
+            cycles(2 + leg);
+            run = 1'b1;
+        end
+
+        // RUN falls during a read and rises again before the next frame
+        next_frame();
+        next_frame();
+        reset_cycle(5);
+        run = 1'b0;
+        integration_cycle(2);
+        run = 1'b1;
+        next_frame();
+
+        // RUN rises from park, then falls during a reset phase with no reads
+        run = 1'b0;
+        until_park();
+        set_frame(1'b0, 20);
+        run = 1'b1;
+        reset_cycle(10);
+        run = 1'b0;
+        cycles(80);
+
+        // RSTN during each read, released with RUN high and low in turn
+        set_frame(1'b0, 8);
+        run = 1'b1;
+        next_frame();
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            next_frame();
+            reset_cycle(1 + 2 * leg);
+            pulse_rst_n(3 + leg, leg[0]);
+            if (!leg[0]) begin
+                cycles(6);
+                run = 1'b1;
+            end
+            next_frame();
+        end
+
+        // RSTN during integration, released with RUN high
+        next_frame();
+        integration_cycle(4);
+        set_frame(1'b0, 9);
+        pulse_rst_n(3, 1'b1);
+        next_frame();
+        next_frame();
+
+        // Random frames with a fixed seed; RUN sometimes drops for a while
+        for (int frame = 0; frame < RANDOM_FRAMES; frame++) begin
+            automatic int change = 2 + 2 * next_random(POS_INTEGRATE / 2 + frame_nint - 1);
+            at_position(change);
+            set_frame(next_random(2) == 1, next_random(8) == 0 ? next_random(6) : next_random(40));
+            if (next_random(10) == 0) begin
+                run = 1'b0;
+                until_park();
+                cycles(1 + next_random(20));
+                run = 1'b1;
+            end else begin
+                next_frame();
+            end
+        end
+
+        next_frame();
+        next_frame();
+        cycles(4);
+        -> stimulus_done;
+    end
+
+endmodule
