@@ -11,6 +11,10 @@ export DESIGN_NAME              = sequencer
 export VERILOG_FILES            = $(abspath $(FLOW_DIR)../rtl/sequencer.sv)
 export SDC_FILE                 = $(FLOW_DIR)constraint.sdc
 
+# flow/run.sh sets CHANNELS to 4 for the four-channel variant.
+CHANNELS                       ?= 1
+export VERILOG_TOP_PARAMS       = CHANNELS $(CHANNELS)
+
 # The flow's default front end (read_verilog -sv) stops at the return statement
 # of the RTL's functions, so Yosys's built-in slang front end reads it.
 export SYNTH_HDL_FRONTEND       = slang
@@ -41,6 +45,12 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 # may have more sinks, and the root needs buffers at a set distance.
 export CTS_CLUSTER_SIZE         = 8
 export CTS_BUF_DISTANCE         = 100
+
+# The four-channel sequencer's 64 sinks make 16 leaf clusters, which the root
+# buffer would drive alone at 100 um, past the fanout limit.
+ifeq ($(CHANNELS),4)
+export CTS_BUF_DISTANCE         = 50
+endif
 
 # ---------------------------------------------------------------- filler
 # Decap cells are left out of the fillers on this platform.

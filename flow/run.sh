@@ -5,13 +5,22 @@
 # ------------------------------------------------------------------------------
 set -euo pipefail
 
+# ---------------------------------------------------------------- channels
+channels="${1:-1}"
+case "$channels" in
+    1) variant=base; default_work=build/flow ;;
+    4) variant=quad; default_work=build/flow_quad ;;
+    *) echo "run.sh: channels must be 1 or 4, not $channels" >&2; exit 1 ;;
+esac
+
 # Yosys's abc hangs where TERM is unset and TMPDIR is long.
 export TMPDIR=/tmp
 export WORK_HOME
-WORK_HOME=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
+WORK_HOME=$(realpath -m "${SIGNOFF_DIR:-$default_work}")
 
-flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$WORK_HOME")
-design=ihp-sg13g2/sequencer/base
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$WORK_HOME"
+      FLOW_VARIANT="$variant" CHANNELS="$channels")
+design=ihp-sg13g2/sequencer/$variant
 log=$WORK_HOME/flow.log
 
 # ---------------------------------------------------------------- flow
