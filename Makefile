@@ -1,12 +1,15 @@
 # ------------------------------------------------------------------------------
 # Makefile
-# Builds, tests and signs off the Biaxel channel
+# Builds, tests and signs off the Biaxel channel and its variant
 # ------------------------------------------------------------------------------
 
 BUILD          := build
 COSIM          := $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_quad_cosim.so
 LAYOUT         := $(BUILD)/gds/ctia_core.gds
-CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Longest runs first: the variant's whole-transient bench, then the channel's
+# many benches, then the drawn core alone.
+CONFIGS        := signoff/quad.toml signoff/biaxel.toml signoff/ctia_core.toml
+ALL_CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The kit's PCell library writes its preprocessed modules under one fixed
 # name in the temporary folder and deletes them after loading, so two KLayout
 # runs at once (fault builds run side by side) must each have their own.
@@ -39,10 +42,21 @@ channel: build
 
 test: build
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) signoff
 
+# The configurations run side by side, each with its own log, which is
+# printed once all have ended.
 signoff: build
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@missing="$(filter-out $(CONFIGS),$(ALL_CONFIGS))"; \
+	if [ -n "$$missing" ]; then echo "configuration not in CONFIGS: $$missing"; exit 1; fi
+	mkdir -p $(BUILD)/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "==== $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # The CPU time of every run folder of the sign-off, the faults' copies
 # included, polled once a second while the CI tests run.

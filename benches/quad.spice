@@ -1,0 +1,115 @@
+Biaxel four channels, a dark frame, four rotating photocurrents and a crosstalk frame
+* ------------------------------------------------------------------------------
+* quad.spice
+* Four-channel variant with the sequencer in the loop
+* ------------------------------------------------------------------------------
+
+.include $ROOT/design/sequencer_quad.spice
+.include $ROOT/design/mux.spice
+.include $ROOT/design/quad.spice
+.include $ROOT/benches/adc_input.spice
+
+.model sequencer_quad_model d_cosim simulation="$ROOT/build/sequencer_quad_cosim.so" delay=10p
+
+* ---------------------------------------------------------------- supplies
+* VREF's source is the largest that the datasheet allows, so that crosstalk
+* through it is judged at that limit.
+VDD   vdd   0 pwl(0 0 1u {vdd})
+VDDD  vddd  0 pwl(0 0 1u {vddd})
+IREF  vdd   iref dc 10u
+VREF  vref_source 0 0.5
+RREF  vref_source vref 300
+CREF  vref  0 100p
+
+* ---------------------------------------------------------------- logic inputs
+* The clock rises at 50.5 ns plus whole periods. RSTN rises just before the edge
+* at 2.05 us, which is therefore cycle 0 of the first frame.
+VCLK  clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+RCLK  clk_source clk 50
+CCLK  clk 0 20f
+VRSTN rstn 0 pwl(0 0 1.96u 0 1.961u {vddd})
+VRUN  run  0 pwl(0 0 1u {vddd})
+VLOW  low  0 0
+VHIGH high 0 pwl(0 0 1u {vddd})
+
+* ---------------------------------------------------------------- detectors
+* Frames start at 2.05 us and last 12 us (20 reset cycles and NINT = 100). The
+* currents move at cycle 10, while the clamps hold the detectors at VREF.
+* Frames 1 and 2 are dark, frames 3 to 6 rotate 0.3 to 1.2 nA over the
+* channels, and frame 7 lights channels 0 and 2 with 1.2 nA.
+CDET0 det0 0 100f
+RDET0 det0 0 1e15
+IPH0  det0 0 pwl(0 0 27.04u 0 27.05u 0.3n 39.04u 0.3n 39.05u 0.6n
++ 51.04u 0.6n 51.05u 0.9n 63.04u 0.9n 63.05u 1.2n)
+CDET1 det1 0 100f
+RDET1 det1 0 1e15
+IPH1  det1 0 pwl(0 0 27.04u 0 27.05u 0.6n 39.04u 0.6n 39.05u 0.9n
++ 51.04u 0.9n 51.05u 1.2n 63.04u 1.2n 63.05u 0.3n 75.04u 0.3n 75.05u 0)
+CDET2 det2 0 100f
+RDET2 det2 0 1e15
+IPH2  det2 0 pwl(0 0 27.04u 0 27.05u 0.9n 39.04u 0.9n 39.05u 1.2n
++ 51.04u 1.2n 51.05u 0.3n 63.04u 0.3n 63.05u 0.6n 75.04u 0.6n 75.05u 1.2n)
+CDET3 det3 0 100f
+RDET3 det3 0 1e15
+IPH3  det3 0 pwl(0 0 27.04u 0 27.05u 1.2n 39.04u 1.2n 39.05u 0.3n
++ 51.04u 0.3n 51.05u 0.6n 63.04u 0.6n 63.05u 0.9n 75.04u 0.9n 75.05u 0)
+
+* ---------------------------------------------------------------- variant
+* High gain, NINT = 100 (bits 6, 5 and 2).
+XQUAD vdd 0 vddd iref vref det0 det1 det2 det3 clk rstn run low
++ low low low low low low low low low high high low low high low low
++ vout adc_sample adc_channel1 adc_channel0 quad
+
+* ---------------------------------------------------------------- ADC input
+XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
+CLAB1   adc_channel1 0 20f
+CLAB0   adc_channel0 0 20f
+
+.csparam logic = {vddd}
+
+.control
+save v(vout) v(adc_cap) v(adc_sample) v(adc_channel1) v(adc_channel0) i(vdd)
+save v(xquad.sho0) v(xquad.sho1) v(xquad.sho2) v(xquad.sho3)
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
+* costs half again as many time points, so the default is restored, with
+* reltol of 1e-3 as in the channel's whole-channel benches.
+set xtrtol=7
+option reltol=1e-3
+tran 1n 86.95u 0 10n uic
+
+* ---------------------------------------------------------------- currents
+* One value a read, frames in order and channels 0 to 3 in each.
+compose current values 0 0 0 0 0 0 0 0 0.3e-9 0.6e-9 0.9e-9 1.2e-9 0.6e-9 0.9e-9 1.2e-9 0.3e-9 0.9e-9 1.2e-9 0.3e-9 0.6e-9 1.2e-9 0.3e-9 0.6e-9 0.9e-9 1.2e-9 0 1.2e-9 0
+
+* ---------------------------------------------------------------- readings
+* Reads run in channel order, four to a frame, and each is taken at the fall
+* of its ADC_SAMPLE pulse, with the channel label that the pins show then.
+echo "tint = 10e-6" > readings.txt
+let half = logic/2
+let frame = 1
+let read = 1
+while frame <= 7
+  let channel = 0
+  while channel <= 3
+    let t_sample = -1
+    meas tran t_sample when v(adc_sample)=$&half fall=$&read
+    meas tran v_adc find v(adc_cap) at=$&t_sample
+    meas tran v_sho find v(xquad.sho$&channel) at=$&t_sample
+    meas tran v_label1 find v(adc_channel1) at=$&t_sample
+    meas tran v_label0 find v(adc_channel0) at=$&t_sample
+    let label = 2*(v_label1 gt half) + (v_label0 gt half)
+    let i_read = current[read - 1]
+    echo "frame $&frame channel $&channel label = $&label time = $&t_sample current = $&i_read adc = $&v_adc sho = $&v_sho" >> readings.txt
+    let channel = channel + 1
+    let read = read + 1
+  end
+  let frame = frame + 1
+end
+
+* ---------------------------------------------------------------- supply current
+* Frame 6, in which every channel is lit.
+meas tran supply_avg avg i(vdd) from=62.05u to=74.05u
+let supply_ma = -1000 * supply_avg
+echo "supply_ma = $&supply_ma"
+.endc
+.end
