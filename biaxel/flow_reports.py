@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # flow_reports.py
-# Slack and routing figures of the sequencer flow
+# Slack, routing and design-rule figures of the sequencer flow
 # ------------------------------------------------------------------------------
 
 import json
@@ -12,6 +12,8 @@ from pathlib import Path
 CORNERS    = ("slow", "fast")
 CHECKS     = ("setup", "hold")
 SLACK_LINE = re.compile(r"^slack (\S+) (\S+) (\S+)$")
+RULE_LINE  = re.compile(r"^violators (\S+) (\S+)$")
+RULES      = ("max_slew", "max_capacitance", "max_fanout")
 DRC_METRIC = "detailedroute__route__drc_errors"
 
 # OpenSTA gives 1e30 where no path ends, which is no slack at all.
@@ -64,15 +66,42 @@ def route_violations(metrics):
     return value
 
 
+def design_rule_violators(text):
+    """Pins over Liberty's slew, capacitance and fanout limits; every rule
+    exactly once."""
+    counts = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        match = RULE_LINE.match(line)
+        if not match:
+            raise ValueError(f"unreadable line: {line!r}")
+        rule, text_value = match.groups()
+        if rule not in RULES:
+            raise ValueError(f"unknown rule in line: {line!r}")
+        if rule in counts:
+            raise ValueError(f"{rule} violators are given twice")
+        if not text_value.isdigit():
+            raise ValueError(f"not a count in line: {line!r}")
+        counts[rule] = int(text_value)
+
+    missing = [rule for rule in RULES if rule not in counts]
+    if missing:
+        raise ValueError(f"violators missing: {', '.join(missing)}")
+    return counts
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m biaxel.flow_reports SLACK_FILE ROUTE_METRICS",
+    if len(argv) != 3:
+        print("usage: python3 -m biaxel.flow_reports SLACK_FILE ROUTE_METRICS RULES_FILE",
               file=sys.stderr)
         return 2
     try:
         slacks = parse_slacks(Path(argv[0]).read_text())
         violations = route_violations(json.loads(Path(argv[1]).read_text()))
+        violators = design_rule_violators(Path(argv[2]).read_text())
     except (OSError, ValueError) as error:
         print(f"flow reports: {error}", file=sys.stderr)
         return 1
@@ -82,6 +111,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"design_rule_violators = {sum(violators.values())}")
     print(f"least setup slack at {setup_corner}, least hold slack at {hold_corner}",
           file=sys.stderr)
     return 0

@@ -412,10 +412,12 @@ their cover is the later work that builds them.
 =================================
 
 The four-channel plan was read against the requirements, the plan and the
-built channel without simulation. The cases and their cover are listed
-below. Except for Q1, whose single-channel part is built, they are cases of
-the four-channel variant, which is not built yet, so their cover is the
-later work that builds it.
+built channel without simulation. The cases and the tests or runs that now
+cover them are listed below. Q5 belongs to the CDS mode, which is not built
+yet, so its cover is later work. The figures are from ``signoff sim
+signoff/quad.toml quad --corner tt`` and ``--corner ss_cold,ss_hot,ff_hot``
+and from ``signoff sim signoff/quad.toml mux_step`` at the four corners,
+with the cores extracted and the legs, buffer and bias as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +433,9 @@ later work that builds it.
        long frame or a park it could rest far from SHO, and a first read
        would step further than the 1.2 V that buffer_step judges.
      - moderate
-     - In the variant the last leg stays closed until the next reset phase.
+     - In the variant leg 3 stays closed from its read until cycle 0.5 of
+       the next reset phase that reads, in park and while RSTN is low, so
+       the node never floats for longer than the 50 ns between two legs.
        The channel keeps its table, and its resting level is found from an
        operating point with the leg open. That level lies near VDD rather
        than near ground, because the leg's PMOS junction to its well
@@ -439,25 +443,35 @@ later work that builds it.
        dark SHO.
      - ``buffer_step`` at every corner: HELD rests at 2.860 V at ss_hot and
        3.398 V at ff_hot, and the first read settles in at most 55.5 ns
-       (dark, ss_hot). The variant's part is later work (mux_step).
+       (dark, ss_hot). ``mux_step`` starts with leg 3 closed as in park and
+       settles every read in at most 49.6 ns (ss_hot). The four-channel
+       sequencer bench checks leg 3 through park and RSTN, and the planted
+       fault ``sequencer_quad_last_leg_opens.patch`` is caught by it.
    * - Q2
      - Each lit channel drives about 19 times its photocurrent into VREF
        through C1, so a dark channel moves with VREF's source impedance.
      - moderate
      - VREF's source is stated as at most 300 ohm with 100 pF, and the quad
        bench drives VREF through exactly that.
-     - Later work: the variant's crosstalk row.
+     - The crosstalk row of the quad bench: a dark channel read after and
+       beside 1.2 nA channels moves by at most 0.35 mV (tt) against 1 mV.
    * - Q3
      - The variant's benches add about 10 minutes of wall time to CI when
        the configurations run one after another.
      - moderate
-     - The configurations run side by side with the longest runs first.
-     - Later work: the fresh-clone CI time with the variant.
+     - The configurations run side by side with the longest runs first
+       (``make signoff``), and the quad bench is the first of its
+       configuration.
+     - The fresh-clone CI time and the CPU table of the datasheet's
+       section 14.
    * - Q4
      - ADC_CHANNEL changing at the edge where ADC_SAMPLE rises is a race.
      - minor
-     - ADC_CHANNEL moves at cycle 2.5 + 2k.
-     - Later work: the four-channel sequencer bench.
+     - ADC_CHANNEL moves at cycle 2.5 + 2k and returns to 0 at 8.5.
+     - The four-channel sequencer bench, whose monitor holds ADC_CHANNEL
+       from 50 ns before each ADC_SAMPLE rise to 50 ns after its fall, and
+       the quad bench, which reads the label at each sampling edge and
+       fails on a wrong one.
    * - Q5
      - In CDS mode at the NINT floor, Ch rejoins OUT too close to the
        signal sample.
@@ -470,13 +484,21 @@ later work that builds it.
        the shifter's weakest case.
      - minor
      - The channel's lvlshift row runs at both ends of VDD and loads each
-       output with 0.2 pF, against 0.14 pF for four cores.
+       output with 0.2 pF. LOADB, which drives the 8 um switch of C_rl,
+       carries in each core about 17 fF of switch gates and 7.5 fF
+       of extracted wiring, and 30 fF of estimated wire joins the four
+       cores, about 0.13 pF in all.
      - lvlshift_delay, which already runs so.
    * - Q7
      - A configuration that includes the locked file outside the project
        cannot be read in a clone with nothing beside it.
      - minor
      - The variant's configuration includes the project's copy,
-       ``signoff/quad.limits.toml``, which is already in the project.
-     - The sign-off's lock check.
+       ``signoff/quad.limits.toml``.
+     - The sign-off's lock check, which passes in a fresh clone.
 
+The plan also put about 50 fF on the buffer's input node. An .ac check of
+``design/mux.spice`` gave 26 fF without the buffer (four legs of about 11 fF
+and 15 fF of estimated wire) and 76 to 86 fF with the buffer's own input,
+which the channel's node also carries. The settling rows are judged with that
+load.

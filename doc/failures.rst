@@ -399,3 +399,21 @@ limit each passed. No setting was changed. ngspice repeats a run exactly,
 so a netlist that passes keeps passing, but a later change to the channel
 can meet the same edge at another point. Its cause inside the solver was
 not found.
+
+11 Logic flow
+=============
+
+11.1 Clock root over its fanout limit
+-------------------------------------
+
+The first flow run of the four-channel sequencer routed with no violation and
+positive slack at both corners, but OpenSTA's ``report_check_types`` listed
+the clock root over Liberty's fanout limit of 8. Clock-tree synthesis made 16
+leaf clusters of the 64 sinks, and with buffers every 100 um the root buffer
+drove all 16. The flow's figures were slack and routing violations only, so
+none of them showed it. The variant's flow now places clock buffers every
+50 um, which leaves no violator, and ``flow/slack.tcl`` writes the counts of
+slew, capacitance and fanout violators, which the logic_rules row of both
+configurations holds at zero. A copy of the variant's flow with buffers every
+100 um, run once by ``signoff sim signoff/quad.toml sequencer_flow --corner
+tt``, read one violator and missed logic_rules.

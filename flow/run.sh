@@ -36,4 +36,5 @@ mkdir -p "$WORK_HOME"
 # ---------------------------------------------------------------- figures
 python3 -m biaxel.flow_reports \
     "$WORK_HOME/reports/$design/slack_corners.txt" \
-    "$WORK_HOME/logs/$design/5_2_route.json"
+    "$WORK_HOME/logs/$design/5_2_route.json" \
+    "$WORK_HOME/reports/$design/design_rules.txt"

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # slack.tcl
-# Worst slack of the routed sequencer at each corner
+# Slack and design rules of the routed sequencer
 # ------------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- design
@@ -32,5 +32,15 @@ foreach corner $::env(CORNERS) {
     lappend lines "slack $corner hold [format %.4f [sta::worst_slack -corner $corner -min]]"
 }
 set file [open $::env(REPORTS_DIR)/slack_corners.txt w]
+puts $file [join $lines \n]
+close $file
+
+# ---------------------------------------------------------------- design rules
+# Liberty's slew, capacitance and fanout limits over both corners.
+set lines {}
+lappend lines "violators max_slew [sta::max_slew_violation_count]"
+lappend lines "violators max_capacitance [sta::max_capacitance_violation_count]"
+lappend lines "violators max_fanout [sta::max_fanout_violation_count]"
+set file [open $::env(REPORTS_DIR)/design_rules.txt w]
 puts $file [join $lines \n]
 close $file
