@@ -356,7 +356,7 @@ model_agreement (%)            0.38    0.38     0.33    0.38
 The node leakage is the dark ramp's current less the 0.5 fA of the shunt.
 Over the ramp's 7.5 us it is resolved to a few fA, so the small negative
 figures at tt and ss_cold stand for no measurable leakage. The long_frame run of
-section 15 integrated dark frames of several milliseconds and found
+section 16 integrated dark frames of several milliseconds and found
 3.75 fA at tt and 25 fA at ff_hot, against 5.6 and 26.7 fA from the model.
 An operating point of DET alone, with INM and DET held by 1 Gohm paths,
 gave 3.4 and -9.8 fA, because it misses the leakage at INM, so the model
@@ -518,7 +518,7 @@ closed until the next reset phase, so its HELD never floats.
 
 ``long_frame`` integrates a dark and a lit frame of 6.5 ms (NINT = 65535)
 and is run outside CI by ``make long``, because it takes hours of one core
-at each corner. Its results are given in section 15.
+at each corner. Its results are given in section 16.
 
 11 Layout
 =========
@@ -872,15 +872,188 @@ figures (inl 0.0183%, function 0.0928%, function_typ 14.640 uV/e-,
 supply_current 1.5175 mA, low_gain 0.6844 uV/e-, gain_change 0.222%) and
 model_agreement of 0.355 and 0.366%.
 
-15 Open items
+15 Four-channel variant
+=======================
+
+The variant ``quad`` (``design/quad.spice``) integrates four detectors at
+once and reads them one after another through one buffer. The four drawn
+cores share one set of strobes, so all four hold capacitors take their frame
+at the same instant. The buffer's input is a four-input multiplexer
+(``design/mux.spice``) of read legs, one from each core's SHO, each with its
+own level shifter. The sequencer is the channel's RTL with CHANNELS = 4.
+
+15.1 Ports
+----------
+
+The variant has the channel's ports (section 3), with DET0 to DET3 in place
+of DET and two outputs added, as listed in the following table.
+
+==============  =========  ==================  ==============================================
+Port            Direction  Level               Function
+==============  =========  ==================  ==============================================
+DET0 to DET3    input      at VREF             detector nodes of channels 0 to 3
+VREF            input      0.50 V              detector bias, from at most 300 ohm with 100 pF
+ADC_SAMPLE      output     1.2 V               the ADC samples VOUT on each falling edge
+ADC_CHANNEL1,0  output     1.2 V               channel of the next read, stable around each
+                                               ADC_SAMPLE pulse
+==============  =========  ==================  ==============================================
+
+15.2 Operation
+--------------
+
+The frame is the channel's, except in its reset phase, where the four
+channels are read two cycles apart so that every read repeats the channel's
+and no leg moves at an ADC sampling edge. The reset phase is listed in the
+following table, with k from 0 to 3.
+
+=========  =====  =====================================================================
+Cycle      Edge   Event
+=========  =====  =====================================================================
+0          rise   sample falls, so the four hold capacitors keep frame N
+0.5        fall   autozero, clamp and load rise, and read leg 3 falls
+1 + 2k     rise   read leg k and ADC_SAMPLE rise
+2 + 2k     rise   ADC_SAMPLE falls and the ADC samples channel k
+2.5 + 2k   fall   read leg k falls (k = 0 to 2), and ADC_CHANNEL moves to k + 1
+8.5        fall   ADC_CHANNEL returns to 0, and leg 3 stays closed
+9          rise   sample rises, and the hold capacitors track OUT again
+16 onward         as in the channel (section 4)
+=========  =====  =====================================================================
+
+ADC_CHANNEL names the channel of the next read, so it is stable from 50 ns
+before each ADC_SAMPLE rise to 50 ns after its fall. Leg 3 stays closed from
+its read until cycle 0.5 of the next reset phase that reads, and it is also
+closed while RSTN is low and in park, so the buffer's input never floats for
+longer than the 50 ns between two legs. In a reset phase that follows no
+integration (after RSTN or RUN rises) nothing is read and leg 3 stays
+closed. RUN low parks the variant once all four reads of the current frame
+are done. Between reads the buffer follows channel 3, whose SHO tracks its
+OUT from cycle 9.
+
+15.3 Blocks and supply current
+------------------------------
+
+The variant is made of the channel's leaf cells, as listed in the following
+table. No cell is instantiated with m=.
+
+============  ======  ==============================================================
+Cell          Count   Use
+============  ======  ==============================================================
+ctia_core     4       drawn, simulated from its extraction
+read_leg      4       in ``mux``, one from each SHO to the buffer's input
+buffer_ota    1       unity gain into the ADC's 10 pF
+bias_master   1       drives all 13 outputs
+bias_output   13      one for each OTA, two for each follower, one for the buffer
+lvlshift      10      six for the shared strobes, and one in ``mux`` for each leg
+sequencer     1       ``rtl/sequencer.sv`` with CHANNELS = 4, in d_cosim
+============  ======  ==============================================================
+
+The supply current is 1.80 mA at 3.3 V and tt in the quad testbench (frame 6,
+every channel lit), against the project's 2.2 mA row. That is 0.28 mA more
+than the channel's 1.52 mA, so each added channel (core, follower and three
+bias outputs) takes 0.095 mA, and the shared buffer's 1.42 mA is most of the
+total. The supply current is 1.75 to 1.84 mA over the corners.
+
+A shared strobe drives four cores. LOADB, which drives the 8 um switch of
+C_rl, carries about 17 fF of gate and 7.5 fF of extracted wiring in each
+core, and 30 fF of estimated wire joins the cores, about 0.13 pF in all. The
+channel's lvlshift_delay row loads each output with 0.2 pF at both ends of
+VDD and VDDD, so it covers the variant.
+
+15.4 VREF source
+----------------
+
+In high gain C1 hangs from OUT to VREF, so every lit channel drives about 19
+times its photocurrent into VREF, and a dark channel sees VREF's movement at
+its OUT multiplied by about 17. VREF must therefore be driven from a source
+of at most 300 ohm, with 100 pF beside the pins. The quad testbench drives
+VREF through exactly 300 ohm and 100 pF, so that crosstalk is judged at that
+limit.
+
+15.5 Performance
+----------------
+
+Every figure below was printed by ``signoff run signoff/quad.toml``, with the
+four cores extracted and the legs, buffer, bias cells and level shifters as
+schematics. The quad testbench (``benches/quad.spice``, high gain, NINT =
+100) runs power-up, a discarded frame, an all-dark frame, four frames that
+rotate 0.3, 0.6, 0.9 and 1.2 nA over the channels, and a crosstalk frame of
+1.2, 0, 1.2 and 0 nA. Each read is taken at the falling edge of its
+ADC_SAMPLE pulse, and the testbench fails if the ADC_CHANNEL label shown then
+is not the channel read. The function, gain and INL figures are each the
+worst channel's, and crosstalk and quad_supply are project rows. The results
+are listed in the following table.
+
+===================  ================  =========  =========  =========  =========  ==============  ============
+Row                  Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
+===================  ================  =========  =========  =========  =========  ==============  ============
+quad_function        at most 2 %       0.090      0.088      0.197      0.150      extracted core  quad
+quad_function_typ    12.8 to 17.6      15.55      17.14      14.28      16.99      extracted core  quad
+quad_inl             at most 1 %       0.021      0.026      0.018      0.030      extracted core  quad
+crosstalk            at most 1 mV      0.35       0.24       0.15       0.30       extracted core  quad
+quad_supply          at most 2.2 mA    1.80       1.75       1.82       1.84       extracted core  quad
+quad_settle          at most 60 ns     39.2       39.3       49.6       39.2       schematic       mux_step
+===================  ================  =========  =========  =========  =========  ==============  ============
+
+quad_function_typ and quad_supply are judged at tt alone. The four channels
+agree to within 0.003% in function, 0.001 uV/e- in gain and 0.006% in INL at
+each corner, because their cores are the same extracted netlist and the
+testbench has no mismatch. Crosstalk is the shift of channels 1 and 3, dark
+in the crosstalk frame, from their all-dark reading. The two channels differ
+by at most 0.01 mV. The dark level at the ADC input is 1.18 to 1.41 V and
+the 1.2 nA level 2.35 to 2.69 V over the corners, as in the channel.
+
+mux_step (``benches/mux_step.spice``) drives four followers from held levels
+through the multiplexer and the buffer into the ADC switch and 10 pF, with
+leg 3 closed at the start as in park. Its read slots are stretched to
+350 ns, so that each step has a settled final value, and keep the table's
+order and its 50 ns between legs. Frame A reads 0.5, 1.8, 0.5 and 1.8 V on
+HOLD (SHO about 1.2 and 2.5 V), the levels swap while leg 3 is closed, and
+frame B reads them swapped, so every leg steps from dark to full and from
+full to dark. A last read of channel 0 gives leg 0 a full step after a dark
+channel 3. quad_settle is the slowest of the nine reads to 1 mV. The stretch
+row quad_settle_stretch (40 ns) is missed at ss_hot with 49.6 ns, which is
+the buffer's own tail (buffer_step reads 48.4 ns there with one leg). The
+testbench also prints read_error_mv, the largest difference between a read
+and its own SHO, which is the buffer's offset and no row (5.7, 3.2, 6.4 and
+9.2 mV at the four corners).
+
+The logic rows of ``signoff/quad.toml`` have the channel's names and limits
+and are judged on the four-channel sequencer (section 9).
+
+15.6 Planted faults
+-------------------
+
+The variant's configuration has two planted faults of its own, listed in the
+following table with what each gave on a copy of the project.
+
+====================================  ==============================================  ==============================================
+Fault                                 Slip                                            Caught by
+====================================  ==============================================  ==============================================
+mux_leg_complement.patch              leg 1's PMOS gate takes rdb0 instead of rdb1    quad_settle, 219.6 to 223.1 ns at tt, ss_cold
+                                      in ``mux.spice``, so channel 1 is read through  and ss_hot (41.0 ns at ff_hot, where the NMOS
+                                      its NMOS alone                                  alone passes a full level)
+sequencer_quad_last_leg_opens.patch   leg 3 opens at cycle 8.5 like the other legs,   logic_bench of the four-channel sequencer,
+                                      so the buffer's input floats until the next     138,156 failed checks
+                                      frame's reads
+====================================  ==============================================  ==============================================
+
+A leg whose PMOS gate takes its own RD net instead of RDB is not caught by
+quad_settle, because that leg conducts while it should be open and the
+buffer's input then already sits near its SHO. Such a leg mixes two SHOs in
+the other reads, which moved them by up to 1.1 V in a copy of mux_step at
+ss_cold, but no row holds read_error_mv.
+
+16 Open items
 =============
 
 Every row of the specification is met at every locked corner, and nothing
 is waived. The stretch rows are printed and missed, as section 6 gives.
-``signoff/pending``, which CI prints, lists the parts not built yet: the
-four-channel variant of the specification's later work, the correlated
-double sampling mode, and the drawn buffer and bias cells. Review cases C1,
-C2, C4 and C5 (``doc/design_review.rst``) are covered by them.
+The four-channel variant of the specification's later work is built and
+signed off (section 15). ``signoff/pending``, which CI prints, lists the
+parts not built yet: the correlated double sampling mode in both variants,
+and the drawn buffer, legs and bias cells with the variant's top-level
+layout. Review cases C1, C4 and Q5 (``doc/design_review.rst``) are covered
+by them.
 
 The long_frame testbench (``make long``, outside CI) integrates a dark
 frame and then a 1 pA frame of 6.5 ms each at high gain, with the core

@@ -308,9 +308,9 @@ The signed-off channel was read as netlists, layout plot, timing plot,
 datasheet and model, and its CI was run again in a fresh clone. The plan's
 next steps (verification cost, CDS mode, four-channel variant, drawn buffer
 and bias) were then read against the built design without simulation. The
-cases and their cover are listed below. C2, C4 and C5 are cases of the
-four-channel variant and of the drawn buffer, which are not built yet, so
-their cover is the later work that builds them.
+cases and their cover are listed below. C2 and C5 are cases of the
+four-channel variant, which is now built, and C4's drawn leaves are later
+work.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,10 @@ their cover is the later work that builds them.
      - serious (plan)
      - Each read repeats the single channel's, two cycles apart, and sample
        rises at cycle 9.
-     - Later work: the four-channel variant's settling and crosstalk rows.
+     - The four-channel sequencer bench, which checks the table and that no
+       two legs are closed together, mux_step's quad_settle (at most
+       49.6 ns, ss_hot) and the quad bench's crosstalk row (at most
+       0.35 mV, tt).
    * - C3
      - The first cost plan could not reach its own budget, a split channel
        bench would repeat its power-up and reference frames, and a setting
@@ -385,7 +388,7 @@ their cover is the later work that builds them.
        at 1.3 mA where the built one draws 1.42 mA.
      - minor (plan)
      - The budget is taken from the built blocks, about 1.8 mA.
-     - Later work: the four-channel variant's supply row.
+     - The quad bench's quad_supply row: 1.80 mA at tt against 2.2 mA.
    * - V3
      - The bank was drawn at its schematic values, so the extraction added
        to both gains. The effective Cf was 10.71 fF at tt, and X carried
