@@ -8,8 +8,8 @@ set -euo pipefail
 # ---------------------------------------------------------------- channels
 channels="${1:-1}"
 case "$channels" in
-    1) top=sequencer_tb;      default_work=build/tb/sequencer_bench ;;
-    4) top=sequencer_quad_tb; default_work=build/tb/sequencer_quad_bench ;;
+    1) default_work=build/tb/sequencer_bench ;;
+    4) default_work=build/tb/sequencer_quad_bench ;;
     *) echo "sequencer_bench: channels must be 1 or 4, not $channels" >&2; exit 1 ;;
 esac
 
@@ -19,8 +19,8 @@ work="$(cd "$work" && pwd)"
 
 # ---------------------------------------------------------------- build
 if ! verilator --binary --timing --timescale 1ns/1ps --build-jobs 2 \
-        --top-module "$top" -Mdir "$work/obj" -o "$top" \
-        "tb/$top.sv" rtl/sequencer.sv > "$work/build.log" 2>&1; then
+        --top-module sequencer_tb -GCHANNELS="$channels" -Mdir "$work/obj" -o sequencer_tb \
+        tb/sequencer_tb.sv tb/sequencer_vector.sv rtl/sequencer.sv > "$work/build.log" 2>&1; then
     tail -n 40 "$work/build.log" >&2
     echo "sequencer_bench: Verilator build failed" >&2
     exit 1
@@ -28,7 +28,7 @@ fi
 
 # ---------------------------------------------------------------- run
 status=0
-"$work/obj/$top" > "$work/run.log" 2>&1 || status=$?
+"$work/obj/sequencer_tb" > "$work/run.log" 2>&1 || status=$?
 grep -v '^- ' "$work/run.log" | grep -v '^failures = ' || true
 if [ "$status" -ne 0 ]; then
     echo "sequencer_bench: simulation exited with status $status" >&2

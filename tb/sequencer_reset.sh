@@ -20,7 +20,7 @@ work="$(cd "$work" && pwd)"
 # ---------------------------------------------------------------- build
 if ! iverilog -g2012 -o "$work/sequencer_reset.vvp" -s sequencer_reset_tb \
         -P sequencer_reset_tb.CHANNELS="$channels" \
-        tb/sequencer_reset_tb.sv rtl/sequencer.sv > "$work/build.log" 2>&1; then
+        tb/sequencer_reset_tb.sv tb/sequencer_vector.sv rtl/sequencer.sv > "$work/build.log" 2>&1; then
     cat "$work/build.log" >&2
     echo "sequencer_reset: Icarus compile failed" >&2
     exit 1

@@ -19,21 +19,13 @@ module sequencer_reset_tb #(
     logic [15:0]         nint = 16'd5;
     wire  [OUTPUTS-1:0]  outputs;
 
-    sequencer #(.CHANNELS(CHANNELS)) dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .run         (run),
-        .gain        (gain),
-        .nint        (nint),
-        .reset       (outputs[0]),
-        .autozero    (outputs[1]),
-        .clamp       (outputs[2]),
-        .load        (outputs[3]),
-        .sample      (outputs[4]),
-        .read        (outputs[CHANNELS+4:5]),
-        .gain_sel    (outputs[CHANNELS+5]),
-        .adc_sample  (outputs[CHANNELS+6]),
-        .adc_channel (outputs[CHANNELS+8:CHANNELS+7])
+    sequencer_vector #(.CHANNELS(CHANNELS)) dut (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .run     (run),
+        .gain    (gain),
+        .nint    (nint),
+        .outputs (outputs)
     );
 
     always #50 clk = ~clk;

@@ -5,7 +5,9 @@
 
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+    parameter int CHANNELS = 1
+);
 
     // -------------------------------------------------------------------------
     // Bench settings
@@ -15,25 +17,28 @@ module sequencer_tb;
     localparam time     CHECK_DELAY   = 20ns;
     localparam time     POLL_DELAY    = 25ns;
     localparam time     DRIVE_DELAY   = 30ns;
-    localparam time     TIME_LIMIT    = 20ms;
+    localparam realtime SETTLE_DELAY  = 1ps;
+    localparam time     CHANNEL_HOLD  = 50ns;
+    localparam time     TIME_LIMIT    = 30ms;
     localparam int      MAX_LISTED    = 500;
-    localparam int      RANDOM_FRAMES = 60;
-    localparam logic [31:0] SEED      = 32'h5EC0_1D15;
+    localparam int      RANDOM_FRAMES = 80;
+    localparam logic [31:0] SEED      = 32'h0A1D_C4A7;
 
     // The table does not fix the edge at which a frame starts from park. The
-    // checker takes cycle 0 from sample rising at cycle 3 and accepts a start
-    // up to two rising edges after the one at which RUN is first seen high.
+    // checker takes cycle 0 from sample rising after the last read (cycle 3,
+    // or 9 with four channels) and accepts a start up to two rising edges
+    // after the one at which RUN is first seen high.
     localparam int      START_LATENCY = 2;
-    localparam int      WAIT_LIMIT    = 6 + 2 * START_LATENCY;
-
-    localparam int      MIN_CHECKS    = 1_100_000;
 
     // Frame timing, in half cycles from cycle 0
+    localparam int      LAST_LEG         = CHANNELS - 1;
+    localparam int      MIDDLE_LEG       = CHANNELS / 2;
+    localparam bit      HOLD_LAST_LEG    = (CHANNELS > 1);
     localparam int      POS_AUTOZERO_ON  = 1;
     localparam int      POS_READ_ON      = 2;
-    localparam int      POS_ADC_OFF      = 4;
-    localparam int      POS_READ_OFF     = 5;
-    localparam int      POS_SAMPLE_ON    = 6;
+    localparam int      READ_SPACING     = 4;
+    localparam int      POS_READS_DONE   = POS_READ_ON + CHANNELS * READ_SPACING;
+    localparam int      POS_SAMPLE_ON    = POS_READS_DONE;
     localparam int      POS_AUTOZERO_OFF = 32;
     localparam int      POS_RESET_ON     = 33;
     localparam int      POS_CLAMP_OFF    = 34;
@@ -42,33 +47,33 @@ module sequencer_tb;
     localparam int      NINT_MIN         = 2;
     localparam int      LOAD_MIN_NINT    = 5;
 
+    localparam int      WAIT_LIMIT       = POS_SAMPLE_ON + 2 * START_LATENCY;
+
+    // Coverage minimums
+    localparam int      MIN_CHECKS       = (CHANNELS == 1) ? 1_100_000 : 2_000_000;
+    localparam int      MIN_FRAMES_READ  = 80;
+    localparam int      MIN_RESETS       = (CHANNELS == 1) ? 3 : 5;
+
     // -------------------------------------------------------------------------
     // Device under test
     // -------------------------------------------------------------------------
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        run = 1'b0;
-    logic        gain = 1'b0;
-    logic [15:0] nint = 16'd10;
-    logic [7:0]  outputs;
-    logic [1:0]  adc_channel;
+    localparam int OUTPUTS = CHANNELS + 9;
 
-    sequencer dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .run         (run),
-        .gain        (gain),
-        .nint        (nint),
-        .reset       (outputs[0]),
-        .autozero    (outputs[1]),
-        .clamp       (outputs[2]),
-        .load        (outputs[3]),
-        .sample      (outputs[4]),
-        .read        (outputs[5]),
-        .gain_sel    (outputs[6]),
-        .adc_sample  (outputs[7]),
-        .adc_channel (adc_channel)
+    logic               clk = 1'b0;
+    logic               rst_n = 1'b1;
+    logic               run = 1'b0;
+    logic               gain = 1'b0;
+    logic [15:0]        nint = 16'd10;
+    logic [OUTPUTS-1:0] outputs;
+
+    sequencer_vector #(.CHANNELS(CHANNELS)) dut (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .run     (run),
+        .gain    (gain),
+        .nint    (nint),
+        .outputs (outputs)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
@@ -83,21 +88,29 @@ module sequencer_tb;
     localparam int LOAD     = 3;
     localparam int SAMPLE   = 4;
     localparam int READ     = 5;
-    localparam int GAIN_SEL = 6;
-    localparam int ADC      = 7;
+    localparam int GAIN_SEL = CHANNELS + 5;
+    localparam int ADC      = CHANNELS + 6;
+    localparam int CHANNEL  = CHANNELS + 7;
 
-    localparam logic [7:0] PARK_LEVELS = 8'b0000_1110;
+    localparam logic [CHANNELS-1:0] LEGS_HELD   = CHANNELS'(HOLD_LAST_LEG) << LAST_LEG;
+    localparam logic [OUTPUTS-1:0]  PARK_LEVELS = {2'b00, 1'b0, 1'b0, LEGS_HELD, 5'b0_1110};
+
+    wire [CHANNELS-1:0] read        = outputs[CHANNELS+4:5];
+    wire                adc_sample  = outputs[ADC];
+    wire [1:0]          adc_channel = outputs[CHANNELS+8:CHANNELS+7];
 
     function automatic string output_name(int index);
         case (index)
-            RESET:    return "reset";
-            AUTOZERO: return "autozero";
-            CLAMP:    return "clamp";
-            LOAD:     return "load";
-            SAMPLE:   return "sample";
-            READ:     return "read";
-            GAIN_SEL: return "gain_sel";
-            default:  return "adc_sample";
+            RESET:       return "reset";
+            AUTOZERO:    return "autozero";
+            CLAMP:       return "clamp";
+            LOAD:        return "load";
+            SAMPLE:      return "sample";
+            GAIN_SEL:    return "gain_sel";
+            ADC:         return "adc_sample";
+            CHANNEL:     return "adc_channel[0]";
+            CHANNEL + 1: return "adc_channel[1]";
+            default:     return $sformatf("read[%0d]", index - READ);
         endcase
     endfunction
 
@@ -107,39 +120,45 @@ module sequencer_tb;
 
     typedef enum {HELD, PARK, WAIT, FRAME} state_t;
 
-    state_t      state = HELD;
-    logic [7:0]  expected = PARK_LEVELS;
-    bit          checking = 1'b0;
-    longint      edge_index = 0;
-    int          pos = 0;
-    int          frame_index = 0;
-    int          frame_nint = NINT_MIN;
-    bit          frame_gain = 1'b0;
-    bit          frame_read = 1'b0;
-    bit          frame_stop = 1'b0;
+    state_t             state = HELD;
+    logic [OUTPUTS-1:0] expected = PARK_LEVELS;
+    bit                 checking = 1'b0;
+    longint             edge_index = 0;
+    int                 pos = 0;
+    int                 frame_index = 0;
+    int                 frame_nint = NINT_MIN;
+    bit                 frame_gain = 1'b0;
+    bit                 frame_read = 1'b0;
+    bit                 frame_stop = 1'b0;
 
     // Inputs seen while waiting for a frame from park
-    longint      wait_first = 0;
-    bit          wait_gain [WAIT_LIMIT + 1];
-    int          wait_nint [WAIT_LIMIT + 1];
-    bit          wait_run  [WAIT_LIMIT + 1];
-    logic        wait_gain_sel [WAIT_LIMIT + 1];
+    longint             wait_first = 0;
+    bit                 wait_gain [WAIT_LIMIT + 1];
+    int                 wait_nint [WAIT_LIMIT + 1];
+    bit                 wait_run  [WAIT_LIMIT + 1];
+    logic               wait_gain_sel [WAIT_LIMIT + 1];
 
     // Results
-    int          checks = 0;
-    int          failures = 0;
-    logic [15:0] last_count = 16'd0;
+    int                 checks = 0;
+    int                 failures = 0;
+    logic [15:0]        last_count = 16'd0;
 
     // Coverage
-    int          frames_read = 0;
-    int          load_falls = 0;
-    int          short_frames = 0;
-    int          clipped_frames = 0;
-    int          long_frames = 0;
-    int          parks = 0;
-    int          starts = 0;
-    int          resets_checked = 0;
-    int          gray_checks = 0;
+    int                 frames_read = 0;
+    int                 leg_reads [CHANNELS];
+    int                 load_falls = 0;
+    int                 short_frames = 0;
+    int                 nint_frames [6];
+    int                 long_frames = 0;
+    int                 parks = 0;
+    int                 starts = 0;
+    int                 resets_checked = 0;
+    int                 resets_in_read [CHANNELS];
+    int                 run_falls_in_read [CHANNELS];
+    int                 held_edges = 0;
+    int                 samples_checked = 0;
+    int                 channel_moves = 0;
+    int                 gray_checks = 0;
 
     function automatic int clip_nint(logic [15:0] value);
         return (int'(value) < NINT_MIN) ? NINT_MIN : int'(value);
@@ -153,6 +172,13 @@ module sequencer_tb;
             default: return $sformatf("frame %0d cycle %0d.%0d", frame_index, pos / 2,
                                       5 * (pos % 2));
         endcase
+    endfunction
+
+    // Leg being read at the current frame position, or -1
+    function automatic int read_in_progress();
+        if (state != FRAME || !frame_read || pos < POS_READ_ON || pos >= POS_READS_DONE)
+            return -1;
+        return (pos - POS_READ_ON) / READ_SPACING;
     endfunction
 
     task automatic fail(string message);
@@ -169,14 +195,35 @@ module sequencer_tb;
             fail($sformatf("%s expected %b seen %b (%s)", name, want, seen, where_now()));
     endtask
 
+    // The report loop runs on data, so that Verilator does not unroll it
+    task automatic check_outputs(logic [OUTPUTS-1:0] judged);
+        logic [OUTPUTS-1:0] wrong = '0;
+        for (int i = 0; i < OUTPUTS; i++)
+            wrong[i] = judged[i] && outputs[i] !== expected[i];
+        checks += $countones(judged);
+        for (int i = 0; wrong != '0; i++) begin
+            if (wrong[i])
+                fail($sformatf("%s expected %b seen %b (%s)", output_name(i), expected[i],
+                               outputs[i], where_now()));
+            wrong[i] = 1'b0;
+        end
+    endtask
+
+    task automatic set_channel(int channel);
+        expected[CHANNEL]     = channel[0];
+        expected[CHANNEL + 1] = channel[1];
+    endtask
+
     task automatic hold_reference();
         state    = HELD;
         expected = PARK_LEVELS;
     endtask
 
     task automatic enter_park();
+        logic held = expected[GAIN_SEL];
         state    = PARK;
-        expected = {1'b0, expected[GAIN_SEL], 6'b00_1110};
+        expected = PARK_LEVELS;
+        expected[GAIN_SEL] = held;
     endtask
 
     task automatic start_frame(bit first, bit frame_gain_in, logic [15:0] nint_in, bit run_in);
@@ -185,7 +232,7 @@ module sequencer_tb;
         frame_nint = clip_nint(nint_in);
         frame_stop = !run_in;
         frame_read = !first;
-        if (int'(nint_in) < NINT_MIN) clipped_frames++;
+        if (int'(nint_in) < 6) nint_frames[int'(nint_in)]++;
         if (!frame_gain && frame_nint < LOAD_MIN_NINT) short_frames++;
         if (frame_nint == 65535) long_frames++;
         state = FRAME;
@@ -194,20 +241,47 @@ module sequencer_tb;
         expected[GAIN_SEL] = frame_gain;
     endtask
 
+    // Leg k closes at cycle 1 + 2k with ADC_SAMPLE, ADC_SAMPLE falls at 2 + 2k,
+    // and at 2.5 + 2k the leg opens and ADC_CHANNEL moves on. With four
+    // channels the last leg stays closed, and ADC_CHANNEL returns to 0 instead.
+    task automatic read_events();
+        int leg   = (pos - POS_READ_ON) / READ_SPACING;
+        int phase = (pos - POS_READ_ON) % READ_SPACING;
+
+        case (phase)
+            0: begin
+                expected[READ + leg] = 1'b1;
+                expected[ADC]        = 1'b1;
+                leg_reads[leg]++;
+                if (leg == 0) frames_read++;
+            end
+            2: expected[ADC] = 1'b0;
+            3: begin
+                if (leg < LAST_LEG) begin
+                    expected[READ + leg] = 1'b0;
+                    set_channel(leg + 1);
+                end else begin
+                    if (!HOLD_LAST_LEG) expected[READ + leg] = 1'b0;
+                    set_channel(0);
+                end
+            end
+            default: ;
+        endcase
+    endtask
+
     task automatic frame_events();
+        if (frame_read && pos >= POS_READ_ON && pos < POS_READS_DONE) begin
+            read_events();
+            return;
+        end
+
         case (pos)
             POS_AUTOZERO_ON: begin
                 expected[AUTOZERO] = 1'b1;
                 expected[CLAMP]    = 1'b1;
                 expected[LOAD]     = 1'b1;
+                if (frame_read && HOLD_LAST_LEG) expected[READ + LAST_LEG] = 1'b0;
             end
-            POS_READ_ON: if (frame_read) begin
-                expected[READ] = 1'b1;
-                expected[ADC]  = 1'b1;
-                frames_read++;
-            end
-            POS_ADC_OFF:      expected[ADC] = 1'b0;
-            POS_READ_OFF:     expected[READ] = 1'b0;
             POS_SAMPLE_ON: begin
                 if (frame_stop) begin
                     enter_park();
@@ -261,8 +335,8 @@ module sequencer_tb;
         endcase
     endtask
 
-    // The frame from park shows first as sample rising at cycle 3. Take its
-    // cycle 0 from there, and check gain_sel over the wait afterwards.
+    // The frame from park shows first as sample rising after the reads. Take
+    // its cycle 0 from there, and check gain_sel over the wait afterwards.
     task automatic synchronise_start();
         int  slot  = int'(edge_index - wait_first);
         int  first = slot - POS_SAMPLE_ON;
@@ -291,27 +365,30 @@ module sequencer_tb;
             end
         end
 
-        for (int i = 0; i < 8; i++) begin
-            if (state == WAIT && i == GAIN_SEL) continue;
-            check_level(output_name(i), expected[i], outputs[i]);
+        if (state == WAIT)
+            check_outputs(~(OUTPUTS'(1) << GAIN_SEL));
+        else
+            check_outputs('1);
+
+        if (CHANNELS > 1) begin
+            checks++;
+            if ($countones(read) > 1)
+                fail($sformatf("legs %b closed together (%s)", read, where_now()));
         end
+        if (state != FRAME) held_edges++;
 
-        checks++;
-        if (adc_channel !== 2'd0)
-            fail($sformatf("adc_channel expected 0 seen %b (%s)", adc_channel, where_now()));
-
-        // Reads the RTL's internal Gray counter (dut.count), the only internal
-        // signal this bench looks at. Exactly one bit must change on every
-        // rising edge inside integration.
+        // Reads the RTL's internal Gray counter (dut.core.count), the only
+        // internal signal this bench looks at. Exactly one bit must change on
+        // every rising edge inside integration.
         if (rising) begin
             if (state == FRAME && pos > POS_INTEGRATE && pos < POS_INTEGRATE + 2 * frame_nint) begin
                 gray_checks++;
                 checks++;
-                if ($countones(dut.count ^ last_count) != 1)
-                    fail($sformatf("count moved from %h to %h (%s)", last_count, dut.count,
+                if ($countones(dut.core.count ^ last_count) != 1)
+                    fail($sformatf("count moved from %h to %h (%s)", last_count, dut.core.count,
                                    where_now()));
             end
-            last_count = dut.count;
+            last_count = dut.core.count;
         end
     endtask
 
@@ -324,12 +401,65 @@ module sequencer_tb;
     end
 
     always @(negedge rst_n) begin
+        automatic int leg = read_in_progress();
+        if (leg >= 0) resets_in_read[leg]++;
         hold_reference();
         checking = 1'b1;
         #1ns;
         resets_checked++;
-        for (int i = 0; i < 8; i++)
-            check_level(output_name(i), expected[i], outputs[i]);
+        check_outputs('1);
+    end
+
+    always @(negedge run) begin
+        automatic int leg = read_in_progress();
+        if (leg >= 0) run_falls_in_read[leg]++;
+    end
+
+    // -------------------------------------------------------------------------
+    // ADC_CHANNEL window
+    // -------------------------------------------------------------------------
+
+    // Each monitor looks again 1 ps after its event, so that an output moving
+    // at the same edge has settled. Moves caused by RSTN are not judged.
+
+    realtime channel_moved = 0;
+    realtime adc_fell = -1ms;
+
+    always @(adc_channel) begin
+        automatic realtime moved = $realtime;
+        channel_moved = moved;
+        #(SETTLE_DELAY);
+        if (checking && rst_n) begin
+            channel_moves++;
+            checks++;
+            if (adc_sample === 1'b1 || moved < adc_fell + CHANNEL_HOLD)
+                fail($sformatf("adc_channel moved to %0d within %0t of an adc_sample pulse (%s)",
+                               adc_channel, CHANNEL_HOLD, where_now()));
+        end
+    end
+
+    always @(posedge adc_sample) begin
+        automatic realtime rose = $realtime;
+        #(SETTLE_DELAY);
+        if (checking && rst_n) begin
+            checks++;
+            if (rose - channel_moved < CHANNEL_HOLD)
+                fail($sformatf("adc_channel moved %0t before adc_sample rose (%s)",
+                               rose - channel_moved, where_now()));
+        end
+    end
+
+    // The ADC samples on the falling edge, when only the named leg may be closed
+    always @(negedge adc_sample) begin
+        adc_fell = $realtime;
+        #(SETTLE_DELAY);
+        if (checking && rst_n) begin
+            samples_checked++;
+            checks++;
+            if (read !== CHANNELS'(1) << adc_channel)
+                fail($sformatf("adc_sample fell with adc_channel %0d and legs %b (%s)",
+                               adc_channel, read, where_now()));
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -380,7 +510,6 @@ module sequencer_tb;
         nint = 16'(nint_in);
     endtask
 
-    // Async reset between edges, 10 ns after a falling edge
     task automatic until_park(int limit = 200);
         for (int i = 0; i < limit; i++) begin
             @(posedge clk);
@@ -393,6 +522,7 @@ module sequencer_tb;
         fail("stimulus did not see the channel park");
     endtask
 
+    // Async reset between edges, 10 ns after a falling edge
     task automatic pulse_rst_n(int low_cycles, bit run_after);
         @(negedge clk);
         #10ns;
@@ -411,29 +541,59 @@ module sequencer_tb;
             fail($sformatf("too little checked, %s %0d below %0d", name, seen, least));
     endtask
 
+    function automatic string per_leg(int values [CHANNELS]);
+        string text = "";
+        for (int leg = 0; leg < CHANNELS; leg++)
+            text = {text, $sformatf(" %0d", values[leg])};
+        return text;
+    endfunction
+
     task automatic finish_bench();
         need("checks", checks, MIN_CHECKS);
-        need("frames read out", frames_read, 60);
+        need("frames read out", frames_read, MIN_FRAMES_READ);
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            need($sformatf("reads of leg %0d", leg), leg_reads[leg], MIN_FRAMES_READ);
+            need($sformatf("rstn falls during read %0d", leg), resets_in_read[leg], 1);
+            need($sformatf("run falls during read %0d", leg), run_falls_in_read[leg], 1);
+        end
+        for (int value = 0; value < 6; value++)
+            need($sformatf("frames with NINT %0d", value), nint_frames[value], 1);
+        need("frames with NINT below 2", nint_frames[0] + nint_frames[1], 3);
+        need("adc_sample falls checked", samples_checked, MIN_FRAMES_READ * CHANNELS);
+        if (CHANNELS > 1)
+            need("adc_channel moves", channel_moves, MIN_FRAMES_READ * CHANNELS);
+        need("edges checked in park or rstn", held_edges, 500);
         need("load falls at cycle 24", load_falls, 20);
         need("high-gain frames with load held", short_frames, 6);
-        need("frames with NINT below 2", clipped_frames, 3);
         need("frames of 65535 cycles", long_frames, 1);
-        need("parks after readout", parks, 2);
-        need("frame starts from park", starts, 5);
-        need("rstn assertions", resets_checked, 3);
+        need("parks after readout", parks, 4);
+        need("frame starts from park", starts, 8);
+        need("rstn assertions", resets_checked, MIN_RESETS);
         need("Gray counter steps", gray_checks, 65534);
-        $display("checks made: %0d (frames read out %0d, load falls %0d, high-gain frames with load held %0d,",
-                 checks, frames_read, load_falls, short_frames);
-        $display("  NINT below 2 %0d, 65535-cycle frames %0d, parks %0d, starts from park %0d, rstn %0d, Gray steps %0d)",
-                 clipped_frames, long_frames, parks, starts, resets_checked, gray_checks);
+        $display("checks made: %0d (frames read out %0d, reads by leg%s, adc_sample falls %0d,",
+                 checks, frames_read, per_leg(leg_reads), samples_checked);
+        $display("  adc_channel moves %0d, park and rstn edges %0d, load falls %0d, high-gain frames with load held %0d,",
+                 channel_moves, held_edges, load_falls, short_frames);
+        $display("  NINT 0 to 5 %0d %0d %0d %0d %0d %0d, 65535-cycle frames %0d, parks %0d, starts from park %0d,",
+                 nint_frames[0], nint_frames[1], nint_frames[2], nint_frames[3], nint_frames[4],
+                 nint_frames[5], long_frames, parks, starts);
+        $display("  rstn %0d, rstn in reads%s, run falls in reads%s, Gray steps %0d)",
+                 resets_checked, per_leg(resets_in_read), per_leg(run_falls_in_read), gray_checks);
         $display("failures = %0d", failures);
         $finish;
     endtask
+
+    event stimulus_done;
 
     initial begin
         $timeformat(-9, 1, " ns", 12);
         #(TIME_LIMIT);
         fail("time limit reached before the stimulus ended");
+        -> stimulus_done;
+    end
+
+    initial begin
+        @(stimulus_done);
         finish_bench();
     end
 
@@ -490,30 +650,56 @@ module sequencer_tb;
         integration_cycle(3);
         run = 1'b0;
         set_frame(1'b0, 12);
-        cycles(40);
+        cycles(60);
 
-        // RUN rises from park, then falls during a reset phase
+        // RUN rises from park, then falls during a reset phase with no reads
         set_frame(1'b0, 20);
         run = 1'b1;
         reset_cycle(10);
         run = 1'b0;
         cycles(80);
 
-        // RSTN during integration, released with RUN high
-        set_frame(1'b1, 8);
+        // RUN falls during each read; the frame after is read out, then parks
         run = 1'b1;
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            set_frame(leg[0], 3 + 4 * leg);
+            next_frame();
+            reset_cycle(1 + 2 * leg);
+            run = 1'b0;
+            until_park();
+            cycles(2 + leg);
+            run = 1'b1;
+        end
+
+        // RUN falls during a read and rises again before the next frame
+        next_frame();
+        next_frame();
+        reset_cycle(1 + 2 * MIDDLE_LEG);
+        run = 1'b0;
+        integration_cycle(2);
+        run = 1'b1;
+        next_frame();
+
+        // RSTN during each read, released with RUN high and low in turn
+        set_frame(1'b0, 8);
+        next_frame();
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            next_frame();
+            reset_cycle(1 + 2 * leg);
+            pulse_rst_n(3 + leg, leg[0]);
+            if (!leg[0]) begin
+                cycles(6);
+                run = 1'b1;
+            end
+            next_frame();
+        end
+
+        // RSTN during a high-gain integration, released with RUN high
+        set_frame(1'b1, 8);
         next_frame();
         integration_cycle(4);
         set_frame(1'b0, 9);
         pulse_rst_n(3, 1'b1);
-
-        // RSTN while read and ADC_SAMPLE are high, released with RUN low
-        next_frame();
-        reset_cycle(1);
-        pulse_rst_n(4, 1'b0);
-        cycles(6);
-        set_frame(1'b0, 6);
-        run = 1'b1;
         next_frame();
         next_frame();
 
@@ -521,8 +707,8 @@ module sequencer_tb;
         for (int frame = 0; frame < RANDOM_FRAMES; frame++) begin
             automatic int change = 2 + 2 * next_random(POS_INTEGRATE / 2 + frame_nint - 1);
             at_position(change);
-            set_frame(next_random(2) == 1, next_random(8) == 0 ? next_random(2) : next_random(40));
-            if (next_random(10) == 0 && change > POS_INTEGRATE) begin
+            set_frame(next_random(2) == 1, next_random(8) == 0 ? next_random(6) : next_random(40));
+            if (next_random(10) == 0) begin
                 run = 1'b0;
                 until_park();
                 cycles(1 + next_random(20));
@@ -535,7 +721,7 @@ module sequencer_tb;
         next_frame();
         next_frame();
         cycles(4);
-        finish_bench();
+        -> stimulus_done;
     end
 
 endmodule
