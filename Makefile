@@ -16,7 +16,7 @@ ALL_CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_TMP    := $(abspath $(BUILD))/tmp/klayout
 KLAYOUT        := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: build layout channel test signoff cost crossings plots records long clean
+.PHONY: build layout channel quad test signoff cost crossings plots records long clean
 
 build: $(COSIM) layout
 
@@ -39,6 +39,9 @@ layout:
 
 channel: build
 	signoff sim signoff/biaxel.toml channel --corner tt
+
+quad: build
+	signoff sim signoff/quad.toml quad --corner tt
 
 test: build
 	python3 -m pytest -q tests

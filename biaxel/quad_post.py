@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biaxel import measure
+from biaxel import measure, readings
 from biaxel.readings import number
 
 CHANNELS      = 4
@@ -26,7 +26,6 @@ GAIN_CENTRE   = 15.2
 READ_LINE = re.compile(
     r"^frame (\d+) channel (\d+) label = (\S+) time = (\S+) current = (\S+)"
     r" adc = (\S+) sho = (\S+)$")
-TINT_LINE = re.compile(r"^tint = (\S+)$")
 
 
 @dataclass
@@ -41,19 +40,9 @@ class QuadReadings:
 def parse(text):
     """Reads of every frame and channel; a gap, a stray line, a wrong label or
     a misplaced sample fails."""
-    tint = None
+    tint, matches = readings.parse_lines(text, READ_LINE)
     rows = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        match = TINT_LINE.match(line)
-        if match:
-            tint = number(match.group(1), line)
-            continue
-        match = READ_LINE.match(line)
-        if not match:
-            raise ValueError(f"unreadable line: {line!r}")
+    for match, line in matches:
         frame, channel = int(match.group(1)), int(match.group(2))
         if (frame, channel) in rows:
             raise ValueError(f"frame {frame} channel {channel} is read twice")
@@ -61,8 +50,6 @@ def parse(text):
         if label != channel:
             raise ValueError(f"channel {channel} of frame {frame} is labelled {label:g}")
         rows[(frame, channel)] = [number(value, line) for value in match.groups()[3:]]
-    if tint is None or tint <= 0:
-        raise ValueError("integration time is missing")
     expected = [(frame, channel) for frame in range(1, FRAMES + 1) for channel in range(CHANNELS)]
     if sorted(rows) != expected:
         missing = sorted(set(expected) - set(rows))

@@ -32,10 +32,10 @@ def number(text, line):
     return value
 
 
-def parse(text, frames, frame_period):
-    """Frame readings in order; any gap, stray line or misplaced sample fails."""
+def parse_lines(text, pattern):
+    """Integration time and the match of every other line; a stray line fails."""
     tint = None
-    rows = {}
+    matches = []
     for line in text.splitlines():
         line = line.strip()
         if not line:
@@ -44,15 +44,24 @@ def parse(text, frames, frame_period):
         if match:
             tint = number(match.group(1), line)
             continue
-        match = FRAME_LINE.match(line)
+        match = pattern.match(line)
         if not match:
             raise ValueError(f"unreadable line: {line!r}")
+        matches.append((match, line))
+    if tint is None or tint <= 0:
+        raise ValueError("integration time is missing")
+    return tint, matches
+
+
+def parse(text, frames, frame_period):
+    """Frame readings in order; any gap, stray line or misplaced sample fails."""
+    tint, matches = parse_lines(text, FRAME_LINE)
+    rows = {}
+    for match, line in matches:
         index = int(match.group(1))
         if index in rows:
             raise ValueError(f"frame {index} is read twice")
         rows[index] = [number(value, line) for value in match.groups()[1:]]
-    if tint is None or tint <= 0:
-        raise ValueError("integration time is missing")
     if sorted(rows) != list(range(1, frames + 1)):
         raise ValueError(f"expected frames 1 to {frames}, found {sorted(rows)}")
 

@@ -37,6 +37,10 @@ kit's PCells by ``layout/ctia_core.py``, and every channel testbench simulates
 its extraction. The read leg, the buffer, the bias cells and the level
 shifters are simulated from their schematics.
 
+The four-channel variant (section 15) integrates four detectors at once with
+four drawn cores on one set of strobes, and reads them one after another
+through a four-input multiplexer of read legs into the same buffer.
+
 2 Operating conditions
 ======================
 
@@ -405,44 +409,62 @@ against integration time at both gains.
 9 Sequencer
 ===========
 
-``rtl/sequencer.sv`` is verified three ways, each a command bench of
-``signoff/biaxel.toml`` that no analog corner bears on, judged at tt.
+``rtl/sequencer.sv`` takes a CHANNELS parameter of 1 (the channel) or 4 (the
+variant of section 15), which sets the number of read strobes and the reads
+of the reset phase. ADC_CHANNEL[1:0] stays 0 with one channel. Each variant
+verifies its own sequencer three ways, as command benches of its
+configuration that no analog corner bears on, judged at tt.
 
-``sequencer_bench`` (``tb/sequencer_bench.sh``) builds ``tb/sequencer_tb.sv``
-with Verilator and runs it. Its checker holds the expected level of every
-output after every clock edge, written from the timing table of section 4,
-and compares all eight outputs 20 ns after each edge. Each frame's GAIN and
-NINT change inside the frame before it. NINT runs through 0, 1, 2, 3, 4, 5,
-6, 10, 100 and 65535 and 60 frames of fixed-seed random values. RUN falls
-during integration and during a reset phase and rises again from park, and
-RSTN is asserted during integration and during a read. The bench also checks
-that exactly one bit of the Gray counter moves on every integration cycle,
-and counts a run with fewer than 1,100,000 checks as a failure. It printed
-failures = 0 over 1,160,632 checks.
+``sequencer_bench`` (``tb/sequencer_bench.sh``, with the argument 4 for the
+variant) builds ``tb/sequencer_tb.sv`` with that CHANNELS and runs it in
+Verilator. Its checker holds the expected level of every output after every
+clock edge, written from the timing table of section 4 or 15.2, and compares
+all outputs 20 ns after each edge. Monitors check that ADC_CHANNEL holds from
+50 ns before each ADC_SAMPLE rise to 50 ns after its fall, that only the leg
+of the named channel is closed when ADC_SAMPLE falls, and with four channels
+that no two legs are closed together and that leg 3 stays closed through
+park and RSTN. Each frame's GAIN and NINT change inside the frame before it.
+NINT runs through 0 to 6, 10, 100 and 65535 and 80 frames of fixed-seed
+random values. RUN falls during integration, during each read and during a
+reset phase and rises again from park, and RSTN is asserted during
+integration and during each read. The bench also checks that exactly one bit
+of the Gray counter moves on every integration cycle, and counts a run with
+fewer than 1,100,000 checks (one channel) or 2,000,000 (four) as a failure.
+It printed failures = 0 over 1,455,981 checks with one channel and over
+2,031,260 with four.
 
 ``sequencer_reset`` (``tb/sequencer_reset.sh``) runs the RTL in Icarus and
 counts outputs that are X or Z at every clock edge after reset is first
-asserted. It printed unknown_outputs = 0 over more than 500 edges.
+asserted. It printed unknown_outputs = 0 over 533 edges for each variant.
 
 ``sequencer_flow`` (``flow/run.sh``) runs the stock OpenROAD flow with
 ``flow/config.mk`` and ``flow/constraint.sdc`` at the slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) Liberty corners, a 100 ns clock and a 5% derate,
 then times the routed design in OpenSTA with its extracted parasitics at
-both corners (``flow/slack.tcl``). Yosys reads the RTL through its slang
-front end. The results are listed in the following table.
+both corners (``flow/slack.tcl``), and counts the pins over Liberty's slew,
+capacitance and fanout limits. Yosys reads the RTL through its slang front
+end, with CHANNELS passed as a top-level parameter. The results are listed
+in the following table, from ``signoff sim`` of each configuration's
+sequencer_flow.
 
-=======================  ============  ==========  ==========
-Figure                   Limit         slow        fast
-=======================  ============  ==========  ==========
-setup slack (ns)         at least 0    28.83       29.41
-hold slack (ns)          at least 0    0.39        0.12
-route violations         0             0
-=======================  ============  ==========  ==========
+=======================  ============  ==========  ==========  ==========  ==========
+Figure                   Limit         channel     channel     variant     variant
+                                       slow        fast        slow        fast
+=======================  ============  ==========  ==========  ==========  ==========
+setup slack (ns)         at least 0    28.64       29.34       28.03       29.11
+hold slack (ns)          at least 0    0.44        0.15        0.40        0.12
+route violations         0             0                       0
+design-rule violators    0             0                       0
+=======================  ============  ==========  ==========  ==========  ==========
 
 The least setup path is the release of RSTN against the recovery check of a
-falling-edge register, half a period away, with 20 ns of input delay. About
-435 cells (55 flip-flops) are routed on a 194 um square die. The flow's
-``make lvs`` fails as installed, so it is not run.
+falling-edge register, half a period away, with 20 ns of input delay. The
+channel's sequencer is 724 cells (55 flip-flops) on a 209 um square die and
+the variant's 667 cells (64 flip-flops) on a 202 um square die, fillers not
+counted. The variant's flow places clock buffers every 50 um instead of
+100 um, because its root buffer would otherwise drive more than Liberty's
+fanout limit of 8 (``doc/failures.rst``). The flow's ``make lvs`` fails as
+installed, so it is not run.
 
 10 Special cases
 ================
@@ -821,8 +843,9 @@ testbenches.
 14.2 Planted faults
 -------------------
 
-Four planted faults are patches in ``tests/faults/``, each applied by the
-sign-off to a copy of the project. Each patch's first lines say that it is
+Four planted faults of the channel are patches in ``tests/faults/``, each
+applied by the sign-off to a copy of the project. The variant's two are in
+section 15.6. Each patch's first lines say that it is
 a deliberate test bug. They are listed in the following table, with what
 the sign-off reported for each.
 
@@ -836,7 +859,7 @@ buffer_nulling_short.patch          Cc wired to STAGE1 in ``buffer_ota.spice``, 
                                     Rz is shorted
 layout_pair_gate.patch              INM's gate strap also contacts an INP finger     LVS of ``signoff/ctia_core.toml``, VREFA and
                                                                                      INM shorted
-sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, 160 failed checks
+sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, 214 failed checks
 ==================================  ===============================================  ==============================================
 
 The C0 fault is rebuilt with ``make build``, so the copy's core is drawn and
@@ -1033,7 +1056,7 @@ mux_leg_complement.patch              leg 1's PMOS gate takes rdb0 instead of rd
                                       in ``mux.spice``, so channel 1 is read through  and ss_hot (41.0 ns at ff_hot, where the NMOS
                                       its NMOS alone                                  alone passes a full level)
 sequencer_quad_last_leg_opens.patch   leg 3 opens at cycle 8.5 like the other legs,   logic_bench of the four-channel sequencer,
-                                      so the buffer's input floats until the next     138,156 failed checks
+                                      so the buffer's input floats until the next     138,240 failed checks
                                       frame's reads
 ====================================  ==============================================  ==============================================
 

@@ -1,14 +1,26 @@
 # Biaxel
 
-Biaxel is one auto-zeroed capacitive transimpedance (CTIA) channel for an
-external AlGaN UV photodiode, built on the sg13_hv devices of IHP SG13G2 for a
-3.0 to 3.6 V supply and -40 to 85 C. The photocurrent is integrated on a 10 fF
-(high gain) or 200 fF (low gain) MIM feedback capacitor, the result is sampled
-at one instant onto a hold capacitor, and a PMOS source follower and a Miller
-buffer with a rail-to-rail input drive the 10 pF sampling capacitor of the
-on-chip SAR ADC. A SystemVerilog sequencer makes every strobe from a 10 MHz
-clock and a programmable integration count. The integrator core is drawn from
-the kit's PCells, and every channel testbench simulates its extraction.
+Biaxel is an auto-zeroed capacitive transimpedance (CTIA) front end for
+external AlGaN UV photodiodes, built on the sg13_hv devices of IHP SG13G2 for
+a 3.0 to 3.6 V supply and -40 to 85 C. It comes in two variants that share
+their cells:
+
+- `channel` (`design/channel.spice`): one detector, one integrator core and
+  one buffer into the 10 pF sampling capacitor of the on-chip SAR ADC.
+- `quad` (`design/quad.spice`): four detectors integrated at once by four
+  cores on one set of strobes, and read one after another through a
+  four-input multiplexer into the same buffer.
+
+In each core the photocurrent is integrated on a 10 fF (high gain) or 200 fF
+(low gain) MIM feedback capacitor, the result is sampled at one instant onto
+a hold capacitor, and a PMOS source follower drives SHO. A read leg (a
+transmission gate) connects SHO to a Miller buffer with a rail-to-rail input.
+A SystemVerilog sequencer with a CHANNELS parameter of 1 or 4 makes every
+strobe from a 10 MHz clock and a programmable integration count. The
+integrator core is drawn from the kit's PCells, and every testbench that
+contains it simulates its extraction.
+
+The channel's signal path is shown below.
 
 ```
  photodiode                 C0 10f
@@ -20,6 +32,19 @@ the kit's PCells, and every channel testbench simulates its extraction.
                       +--||-- INM --(-)\                |                          rail-to-rail input)
                         C_az 1p        >  OTA ----------+                                   |
                             VREFA --(+)/   INM --[S_az T-switch]-- OUT           VOUT --> 10 pF ADC
+```
+
+The variant repeats the core four times and shares the rest, as shown below.
+The legs close one after another, two clock cycles apart, and ADC_CHANNEL[1:0]
+names the channel that the ADC samples. Leg 3 stays closed between frames, so
+the buffer's input never floats.
+
+```
+ DET0 --[ctia_core 0]-- SHO0 --[read leg 0]--+
+ DET1 --[ctia_core 1]-- SHO1 --[read leg 1]--+-- HELD --> buffer (x1) --> VOUT --> 10 pF ADC
+ DET2 --[ctia_core 2]-- SHO2 --[read leg 2]--+
+ DET3 --[ctia_core 3]-- SHO3 --[read leg 3]--+
+        shared strobes, bias, VREF and sequencer (CHANNELS = 4)
 ```
 
 ## Results
@@ -52,11 +77,12 @@ gives every corner.
 | model_agreement | at most 3 % | 0.38 % | ss_cold | extracted core against the model | model |
 | model_settle (project row) | at most 10 % | 7.6 % | ff_hot | model against its own transistor step | model |
 | model_gain (project row) | 12.8 to 17.6 uV/e- | 15.50 uV/e- | tt | model | model_blocks |
-| logic_bench | 0 failures | 0 of 1,160,632 checks | tt (RTL) | Verilator | sequencer_bench |
+| logic_bench | 0 failures | 0 of 1,455,981 checks | tt (RTL) | Verilator | sequencer_bench |
 | logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
-| logic_setup_slack | at least 0 ns | 28.83 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
-| logic_hold_slack | at least 0 ns | 0.12 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
+| logic_setup_slack | at least 0 ns | 28.64 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
+| logic_hold_slack | at least 0 ns | 0.15 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
+| logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
 | overload_recovery (project row) | at most 2 mV | 0.79 mV | ff_hot | extracted core | overload |
 | nint_change (project row) | at most 1 % | 0.033 % | ss_cold | extracted core | nint |
 | nint_clip (project row) | at most 1 mV | 0.01 mV | ss_hot | extracted core | nint |
@@ -73,11 +99,41 @@ settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.69 to
 the extraction adds, so that the effective capacitances are 10.09 and
 200.9 fF at tt and the gain ratio is 19.95 (datasheet section 11.1).
 
+The four-channel variant's rows are printed by `signoff run signoff/quad.toml`
+and listed in the following table. The function, gain and INL figures are the
+worst of the four channels, with the cores extracted.
+
+| Row | Limit | Figure | Corner | Netlist | Bench |
+|---|---|---|---|---|---|
+| quad_function | at most 2 % | 0.20 % | ss_hot | extracted cores | quad |
+| quad_function_typ | 12.8 to 17.6 uV/e- | 15.55 uV/e- | tt | extracted cores | quad |
+| quad_inl | at most 1 % | 0.030 % | ff_hot | extracted cores | quad |
+| crosstalk (project row) | at most 1 mV | 0.35 mV | tt | extracted cores | quad |
+| quad_supply (project row) | at most 2.2 mA | 1.80 mA | tt | extracted cores | quad |
+| quad_settle | at most 60 ns | 49.6 ns | ss_hot | schematic | mux_step |
+| logic_bench | 0 failures | 0 of 2,031,260 checks | tt (RTL) | Verilator | sequencer_bench |
+| logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
+| logic_setup_slack | at least 0 ns | 28.03 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
+| logic_hold_slack | at least 0 ns | 0.12 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
+| logic_route | 0 violations | 0 | | routed | sequencer_flow |
+| logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
+
+VREF must come from a source of at most 300 ohm with 100 pF at the pins,
+because each lit channel drives about 19 times its photocurrent into VREF,
+and the quad testbench judges crosstalk through exactly that source. The
+stretch row quad_settle_stretch (40 ns) is missed at ss_hot with 49.6 ns,
+the buffer's own tail. Datasheet section 15 gives the variant's ports,
+timing and every corner.
+
 ## Use
 
 Run the whole channel at the typical corner and print its figures:
 
     make channel
+
+Run the four-channel variant at the typical corner in the same way:
+
+    make quad
 
 Draw the integrator core into `build/gds/ctia_core.gds`:
 
@@ -117,12 +173,12 @@ failing item stands in `signoff/pending`, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit for each block, and `channel.spice`, which wires them |
+| `design/` | one SPICE subcircuit for each block, and `channel.spice`, `quad.spice` and `mux.spice`, which wire them |
 | `layout/` | the KLayout script that draws ctia_core, and its plot |
 | `rtl/` | the sequencer and its d_cosim wrappers for one and four channels |
 | `benches/` | ngspice decks, one for each bench of the sign-off |
 | `biaxel/` | Python measurements, the model and its bench, and the records |
-| `tb/` | the sequencer's Verilator testbenches for one and four channels, and its Icarus reset test |
+| `tb/` | the sequencer's Verilator testbench and Icarus reset test, each for one or four channels |
 | `flow/` | the sequencer's OpenROAD flow settings, constraints and script |
 | `tests/` | pytest tests of the measurements, with their cases and planted faults |
 | `signoff/` | the configurations, the locked limits, the pending list, the crossings and the long frame |
