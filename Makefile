@@ -85,7 +85,7 @@ crossings: build
 plots: build
 	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -r layout/ctia_core_plot.py
-	python3 -m biaxel.plots build/signoff/biaxel/spec/channel/*
+	python3 -m biaxel.plots build/signoff/biaxel/spec/channel/* --quad build/signoff/quad/spec/quad/tt
 
 # Outside CI: the model with the parameters of each corner, for the
 # datasheet's linearity and dynamic-range records.

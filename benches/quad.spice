@@ -70,6 +70,7 @@ CLAB0   adc_channel0 0 20f
 .control
 save v(vout) v(adc_cap) v(adc_sample) v(adc_channel1) v(adc_channel0) i(vdd)
 save v(xquad.sho0) v(xquad.sho1) v(xquad.sho2) v(xquad.sho3)
+save v(xquad.xmux.rd0) v(xquad.xmux.rd1) v(xquad.xmux.rd2) v(xquad.xmux.rd3)
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
 * costs half again as many time points, so the default is restored, with
 * reltol of 1e-3 as in the channel's whole-channel benches.
@@ -111,5 +112,43 @@ end
 meas tran supply_avg avg i(vdd) from=62.05u to=74.05u
 let supply_ma = -1000 * supply_avg
 echo "supply_ma = $&supply_ma"
+
+* ---------------------------------------------------------------- reads of frame 6 for the timing diagram
+* The window is copied to a plot of its own, whose scale is the window's time.
+let first = floor(mean(time lt 73.95u) * length(time))
+let last = floor(mean(time lt 75.05u) * length(time))
+let w_time = time[first,last]
+let w_rd0 = v(xquad.xmux.rd0)[first,last]
+let w_rd1 = v(xquad.xmux.rd1)[first,last]
+let w_rd2 = v(xquad.xmux.rd2)[first,last]
+let w_rd3 = v(xquad.xmux.rd3)[first,last]
+let w_adc_sample = v(adc_sample)[first,last]
+let w_adc_channel1 = v(adc_channel1)[first,last]
+let w_adc_channel0 = v(adc_channel0)[first,last]
+let w_sho0 = v(xquad.sho0)[first,last]
+let w_sho1 = v(xquad.sho1)[first,last]
+let w_sho2 = v(xquad.sho2)[first,last]
+let w_sho3 = v(xquad.sho3)[first,last]
+let w_vout = v(vout)[first,last]
+let w_adc = v(adc_cap)[first,last]
+setplot new
+let w_time = tran1.w_time
+let w_rd0 = tran1.w_rd0
+let w_rd1 = tran1.w_rd1
+let w_rd2 = tran1.w_rd2
+let w_rd3 = tran1.w_rd3
+let w_adc_sample = tran1.w_adc_sample
+let w_adc_channel1 = tran1.w_adc_channel1
+let w_adc_channel0 = tran1.w_adc_channel0
+let w_sho0 = tran1.w_sho0
+let w_sho1 = tran1.w_sho1
+let w_sho2 = tran1.w_sho2
+let w_sho3 = tran1.w_sho3
+let w_vout = tran1.w_vout
+let w_adc = tran1.w_adc
+setscale w_time
+set wr_singlescale
+set wr_vecnames
+wrdata read_waves.txt w_rd0 w_rd1 w_rd2 w_rd3 w_adc_sample w_adc_channel1 w_adc_channel0 w_sho0 w_sho1 w_sho2 w_sho3 w_vout w_adc
 .endc
 .end

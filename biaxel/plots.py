@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # plots.py
-# Datasheet plots from channel bench runs
+# Datasheet plots from channel and quad bench runs
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -78,11 +78,44 @@ def timing_plot(run_dir, output):
     figure.savefig(output, dpi=110)
 
 
+QUAD_STROBES = (("w_rd0", "leg 0"), ("w_rd1", "leg 1"), ("w_rd2", "leg 2"), ("w_rd3", "leg 3"),
+                ("w_adc_sample", "ADC_SAMPLE"), ("w_adc_channel1", "ADC_CHANNEL1"),
+                ("w_adc_channel0", "ADC_CHANNEL0"))
+QUAD_ANALOG  = (("w_sho0", "SHO0"), ("w_sho1", "SHO1"), ("w_sho2", "SHO2"), ("w_sho3", "SHO3"),
+                ("w_adc", "ADC input"))
+READS_START  = 74.05e-6
+
+
+def quad_plot(run_dir, output):
+    waves = read_waves(run_dir / "read_waves.txt")
+    cycles = (waves["w_time"] - READS_START) / CYCLE
+    figure, (digital, analog) = plt.subplots(2, 1, figsize=(6.5, 5.2), sharex=True,
+                                             gridspec_kw={"height_ratios": [3, 2]})
+    for index, (name, label) in enumerate(QUAD_STROBES):
+        level = waves[name] / max(np.max(waves[name]), 1e-3)
+        offset = len(QUAD_STROBES) - index - 1
+        digital.plot(cycles, offset * 1.5 + level, linewidth=0.9)
+        digital.text(-1.1, offset * 1.5 + 0.3, label, fontsize=7, ha="right")
+    digital.set_yticks([])
+    digital.set_xlim(-1, 10)
+    digital.set_title(f"Reads of one frame at 1.2, 0.3, 0.6 and 0.9 nA ({run_dir.name}, extracted cores)")
+    for name, label in QUAD_ANALOG:
+        analog.plot(cycles, waves[name], linewidth=0.9, label=label)
+    analog.set_xlabel("clock cycles from the snapshot")
+    analog.set_ylabel("V")
+    analog.grid(True, alpha=0.3)
+    analog.legend(fontsize=7, loc="lower right", ncol=2)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("runs", type=Path, nargs="+", help="channel run folders, one a corner")
     parser.add_argument("--output", type=Path, default=Path("doc/plots/channel_transfer.png"))
     parser.add_argument("--timing", type=Path, default=Path("doc/plots/channel_timing.png"))
+    parser.add_argument("--quad", type=Path, help="the quad bench's tt run folder")
+    parser.add_argument("--quad-output", type=Path, default=Path("doc/plots/quad_reads.png"))
     arguments = parser.parse_args()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     transfer_plot(arguments.runs, arguments.output)
@@ -90,6 +123,8 @@ def main():
     if not typical:
         raise SystemExit("the timing diagram needs the tt run")
     timing_plot(typical[0], arguments.timing)
+    if arguments.quad is not None:
+        quad_plot(arguments.quad, arguments.quad_output)
 
 
 if __name__ == "__main__":

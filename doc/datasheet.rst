@@ -687,11 +687,13 @@ Plot                         Content                                            
 ``model_linearity.png``      the model's fine-step residual at SHO               ``make records``
 ``model_dynamic_range.png``  the model's dynamic range against integration time  ``make records``
 ``ctia_core_layout.png``     the drawn core                                      ``make plots``
+``quad_reads.png``           the variant's four reads of one frame               ``make plots``
 ===========================  ==================================================  ================
 
 ``make plots`` runs ``layout/ctia_core_plot.py`` and ``python3 -m
 biaxel.plots`` on the channel run folders of the last sign-off run
-(``build/signoff/biaxel/spec/channel/CORNER``).
+(``build/signoff/biaxel/spec/channel/CORNER``) and on the quad run folder
+at tt (``build/signoff/quad/spec/quad/tt``).
 
 14 Verification
 ===============
@@ -1039,6 +1041,14 @@ the buffer's own tail (buffer_step reads 48.4 ns there with one leg). The
 testbench also prints read_error_mv, the largest difference between a read
 and its own SHO, which is the buffer's offset and no row (5.7, 3.2, 6.4 and
 9.2 mV at the four corners).
+
+``doc/plots/quad_reads.png`` shows the reset phase in which frame 6 of the
+quad testbench (1.2, 0.3, 0.6 and 0.9 nA on channels 0 to 3) is read, at tt
+with the cores extracted: the level-shifted legs, ADC_SAMPLE and ADC_CHANNEL
+above, and the four SHOs and the ADC input below. Before the first read the
+ADC input still holds channel 3 of the frame before. It takes each channel's
+level in that channel's read, and the SHOs leave their held levels at cycle
+9, when sample rises and the hold capacitors follow OUT in auto-zero.
 
 The logic rows of ``signoff/quad.toml`` have the channel's names and limits
 and are judged on the four-channel sequencer (section 9).
