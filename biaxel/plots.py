@@ -46,36 +46,45 @@ FRAME_START = 62.05e-6
 
 
 def read_waves(path):
-    """Columns of the channel deck's frame window, by name."""
+    """Columns of a deck's waveform window, by name."""
     lines = path.read_text().splitlines()
     names = lines[0].split()
     data = np.loadtxt(lines[1:], ndmin=2)
     if data.shape[1] != len(names) or data.shape[0] < 100 or names[0] != "w_time":
-        raise ValueError(f"{path}: not a frame window")
+        raise ValueError(f"{path}: not a waveform window")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def timing_plot(run_dir, output):
-    waves = read_waves(run_dir / "frame_waves.txt")
-    cycles = (waves["w_time"] - FRAME_START) / CYCLE
+def strobe_plot(waves, start, strobes, analog_traces, span, label_at, title, xlabel, legend,
+                output):
+    """Strobes stacked above and analog nodes below, against clock cycles."""
+    cycles = (waves["w_time"] - start) / CYCLE
     figure, (digital, analog) = plt.subplots(2, 1, figsize=(6.5, 5.2), sharex=True,
                                              gridspec_kw={"height_ratios": [3, 2]})
-    for index, (name, label) in enumerate(STROBES):
+    for index, (name, label) in enumerate(strobes):
         level = waves[name] / max(np.max(waves[name]), 1e-3)
-        offset = len(STROBES) - index - 1
+        offset = len(strobes) - index - 1
         digital.plot(cycles, offset * 1.5 + level, linewidth=0.9)
-        digital.text(-3.5, offset * 1.5 + 0.3, label, fontsize=7, ha="right")
+        digital.text(label_at, offset * 1.5 + 0.3, label, fontsize=7, ha="right")
     digital.set_yticks([])
-    digital.set_xlim(-4, 125)
-    digital.set_title(f"One frame at 1.2 nA, high gain, NINT = 100 ({run_dir.name}, extracted core)")
-    for name, label in ANALOG:
+    digital.set_xlim(*span)
+    digital.set_title(title)
+    for name, label in analog_traces:
         analog.plot(cycles, waves[name], linewidth=0.9, label=label)
-    analog.set_xlabel("clock cycles from the snapshot of the previous frame")
+    analog.set_xlabel(xlabel)
     analog.set_ylabel("V")
     analog.grid(True, alpha=0.3)
-    analog.legend(fontsize=7, loc="upper left")
+    analog.legend(**legend)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
+
+
+def timing_plot(run_dir, output):
+    strobe_plot(read_waves(run_dir / "frame_waves.txt"), FRAME_START, STROBES, ANALOG,
+                (-4, 125), -3.5,
+                f"One frame at 1.2 nA, high gain, NINT = 100 ({run_dir.name}, extracted core)",
+                "clock cycles from the snapshot of the previous frame",
+                {"fontsize": 7, "loc": "upper left"}, output)
 
 
 QUAD_STROBES = (("w_rd0", "leg 0"), ("w_rd1", "leg 1"), ("w_rd2", "leg 2"), ("w_rd3", "leg 3"),
@@ -87,26 +96,11 @@ READS_START  = 74.05e-6
 
 
 def quad_plot(run_dir, output):
-    waves = read_waves(run_dir / "read_waves.txt")
-    cycles = (waves["w_time"] - READS_START) / CYCLE
-    figure, (digital, analog) = plt.subplots(2, 1, figsize=(6.5, 5.2), sharex=True,
-                                             gridspec_kw={"height_ratios": [3, 2]})
-    for index, (name, label) in enumerate(QUAD_STROBES):
-        level = waves[name] / max(np.max(waves[name]), 1e-3)
-        offset = len(QUAD_STROBES) - index - 1
-        digital.plot(cycles, offset * 1.5 + level, linewidth=0.9)
-        digital.text(-1.1, offset * 1.5 + 0.3, label, fontsize=7, ha="right")
-    digital.set_yticks([])
-    digital.set_xlim(-1, 10)
-    digital.set_title(f"Reads of one frame at 1.2, 0.3, 0.6 and 0.9 nA ({run_dir.name}, extracted cores)")
-    for name, label in QUAD_ANALOG:
-        analog.plot(cycles, waves[name], linewidth=0.9, label=label)
-    analog.set_xlabel("clock cycles from the snapshot")
-    analog.set_ylabel("V")
-    analog.grid(True, alpha=0.3)
-    analog.legend(fontsize=7, loc="lower right", ncol=2)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
+    strobe_plot(read_waves(run_dir / "read_waves.txt"), READS_START, QUAD_STROBES, QUAD_ANALOG,
+                (-1, 10), -1.1,
+                f"Reads of one frame at 1.2, 0.3, 0.6 and 0.9 nA ({run_dir.name}, extracted cores)",
+                "clock cycles from the snapshot",
+                {"fontsize": 7, "loc": "lower right", "ncol": 2}, output)
 
 
 def main():

@@ -698,22 +698,22 @@ at tt (``build/signoff/quad/spec/quad/tt``).
 14 Verification
 ===============
 
-CI runs ``.ci/run``, which builds the sequencer's co-simulation library and
-the layout (``make build``), runs the pytest tests of the measurements and
-the model and then ``signoff run`` on every configuration in ``signoff/``.
-``signoff run signoff/biaxel.toml`` ended in SIGNOFF PASS: every row of
-sections 6, 9 and 10 met, and every planted fault caught. The last run of
-``.ci/run`` in a fresh clone with an empty HOME, on 62ea096, took 15 min
-17 s on 8 cores, of which the rows took 12 min 12 s and the faults 2 min
-32 s. ``python3 -m biaxel.cpu_time watch`` recorded 96.4 CPU minutes beside
-it, against the 89.2 of the run on 41f0f74 in the table below. Most of the
-difference is in buffer_step (5.5 against 4.4 minutes), whose first reads
-of section 10 are new, and in the channel (17.8 against 14.8) and powerup
-(12.2 against 10.9) testbenches, which ran on the redrawn bank. The 96.4
-minutes would take about 48 minutes of wall time on 2 cores. The same
-sign-off on 6cfd92d, before the changes of section 14.1, took 35 min 15 s
-on 5 cores, and an earlier fresh-clone CI of 6cfd92d took 49 min 25 s on 8
-cores.
+CI runs ``.ci/run``, which builds the sequencer's two co-simulation
+libraries and the layout (``make build``), runs the pytest tests of the
+measurements and the model, and then ``signoff run`` on the three
+configurations in ``signoff/`` side by side (``make signoff``), the variant's
+first because its quad testbench is the longest run. Each ended in SIGNOFF
+PASS: every row of sections 6, 9, 10 and 15 met, and every planted fault
+caught. A run of ``.ci/run`` in a fresh clone with an empty HOME, on
+8cb060c, took 20 min 37 s on 8 cores, within the specification's 30
+minutes. Its longest configuration was the channel's, whose rows took
+17 min 49 s and faults 2 min 21 s, while the variant's rows took 15 min 29 s
+and faults 1 min 50 s. ``python3 -m biaxel.cpu_time watch`` recorded 141.8
+CPU minutes beside it (section 14.4), which would take about 71 minutes of
+wall time on 2 cores. Before the variant, the channel's CI on 62ea096 took
+15 min 17 s and 96.4 CPU minutes. The same sign-off on 6cfd92d, before the
+changes of section 14.1, took 35 min 15 s on 5 cores, and an earlier
+fresh-clone CI of 6cfd92d took 49 min 25 s on 8 cores.
 
 The sign-off's own table labels every row of ``signoff/biaxel.toml`` "met
 on the schematic", although ctia_core is simulated from its extraction in
@@ -897,6 +897,48 @@ figures (inl 0.0183%, function 0.0928%, function_typ 14.640 uV/e-,
 supply_current 1.5175 mA, low_gain 0.6844 uV/e-, gain_change 0.222%) and
 model_agreement of 0.355 and 0.366%.
 
+14.4 CPU time with the variant
+------------------------------
+
+The CPU time of the fresh-clone CI on 8cb060c was recorded by ``python3 -m
+biaxel.cpu_time watch`` on the clone and on the faults' copies under
+/var/tmp, with nothing else running, and summed by ``python3 -m
+biaxel.cpu_time table``. The three configurations shared the 8 cores. The
+CPU minutes of each testbench and fault are listed in the following table.
+The other testbenches are ctia_loop in both configurations, noise, bias,
+buffer_loop and the sequencer benches, and the other faults are the layout,
+nulling and logic faults.
+
+==================================  ======  =======  ======  ======  ======
+Configuration, testbench            tt      ss_cold  ss_hot  ff_hot  all
+==================================  ======  =======  ======  ======  ======
+quad, quad                          9.4     9.5      9.3     9.4     37.5
+quad, mux_step                      1.2     1.5      1.2     1.3     5.2
+quad, sequencer_flow                2.4                              2.4
+biaxel, channel                     3.9     3.9      3.9     3.8     15.6
+biaxel, model                       3.5     3.8      3.6     3.6     14.5
+biaxel, autozero (30 samples)       12.2                             12.2
+biaxel, powerup (both orders)       2.9     3.0      3.0     2.9     11.8
+biaxel, overload                    2.6     2.6      2.6     2.6     10.5
+biaxel, nint                        1.8     1.8      1.8     1.7     7.0
+biaxel, buffer_step                 1.2     1.2      1.2     1.2     4.8
+biaxel, reset                       0.7     0.7      0.7     0.7     2.7
+biaxel, sequencer_flow              2.4                              2.4
+biaxel, model_blocks                2.3                              2.3
+biaxel, lvlshift (both supplies)    0.5     0.5      0.5     0.4     1.8
+the other testbenches                                                1.7
+fault mux_leg_complement            1.1     1.3      1.1     1.1     4.7
+fault c0_double_model               2.2                              2.2
+fault c0_double_core                0.1     0.1      0.1     0.1     0.5
+the other faults                                                     0.4
+builds, DRC, LVS, extraction                                         1.5
+total                                                                141.8
+==================================  ======  =======  ======  ======  ======
+
+The variant's configuration took 50.2 CPU minutes, of which the quad
+testbench took 37.5. The rest, builds included, took 91.6 minutes, against
+96.4 in the CI before the variant.
+
 15 Four-channel variant
 =======================
 
@@ -997,8 +1039,8 @@ limit.
 15.5 Performance
 ----------------
 
-Every figure below was printed by ``signoff run signoff/quad.toml``, with the
-four cores extracted and the legs, buffer, bias cells and level shifters as
+Every figure below was printed by ``signoff run signoff/quad.toml`` in the
+fresh-clone CI on 8cb060c (section 14), with the four cores extracted and the legs, buffer, bias cells and level shifters as
 schematics. The quad testbench (``benches/quad.spice``, high gain, NINT =
 100) runs power-up, a discarded frame, an all-dark frame, four frames that
 rotate 0.3, 0.6, 0.9 and 1.2 nA over the channels, and a crosstalk frame of

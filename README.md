@@ -89,8 +89,9 @@ gives every corner.
 | powerup_order (project row) | at most 1 % | 0.034 % | ss_cold, both orders | extracted core | powerup |
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all four
-planted faults caught. The last CI in a fresh clone, on 62ea096, took
-15 min 17 s on 8 cores and 96 minutes of CPU time (datasheet section 14).
+planted faults caught. CI runs it side by side with the variant's and the
+core's configurations, and its run in a fresh clone on 8cb060c took
+20 min 37 s on 8 cores and 142 minutes of CPU time (datasheet section 14).
 The drawn core has its own configuration, `signoff/ctia_core.toml`, which
 judges DRC, LVS and ctia_stability on the core alone and ends in SIGNOFF
 PASS. The stretch rows are missed: noise is 220 e- against 150 e-, and buffer
@@ -99,8 +100,9 @@ settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.69 to
 the extraction adds, so that the effective capacitances are 10.09 and
 200.9 fF at tt and the gain ratio is 19.95 (datasheet section 11.1).
 
-The four-channel variant's rows are printed by `signoff run signoff/quad.toml`
-and listed in the following table. The function, gain and INL figures are the
+The four-channel variant's rows are printed by `signoff run signoff/quad.toml`,
+which ends in SIGNOFF PASS with both of its planted faults caught, and are
+listed in the following table. The function, gain and INL figures are the
 worst of the four channels, with the cores extracted.
 
 | Row | Limit | Figure | Corner | Netlist | Bench |
