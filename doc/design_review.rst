@@ -501,7 +501,7 @@ with the cores extracted and the legs, buffer and bias as schematics.
      - The sign-off's lock check, which passes in a fresh clone.
 
 The plan also put about 50 fF on the buffer's input node. An .ac check of
-``design/mux.spice`` at tt, in a throw-away deck that is not kept in the
+``design/mux.spice``, in a throw-away deck that is not kept in the
 project, gave 26 fF without the buffer (four legs of about 11 fF
 and 15 fF of estimated wire) and 76 to 86 fF with the buffer's own input,
 which the channel's node also carries. The settling rows are judged with that
