@@ -48,9 +48,9 @@ CGAIN gain_pin 0 20f
 
 * ---------------------------------------------------------------- channel
 * NINT = 100 (bits 6, 5 and 2).
-XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin low
 + low low low low low low low low low high high low low high low low
-+ vout adc_sample channel
++ vout adc_sample adc_baseline channel
 
 * ---------------------------------------------------------------- ADC input
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input

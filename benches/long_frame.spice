@@ -54,10 +54,10 @@ CGAIN gain_pin 0 20f
 
 * ---------------------------------------------------------------- channel
 * Bit 1 is on nint_a, bits 6, 5 and 2 on nint_b, all others on nint_c.
-XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin low
 + nint_c nint_c nint_c nint_c nint_c nint_c nint_c nint_c
 + nint_c nint_b nint_b nint_c nint_c nint_b nint_a nint_c
-+ vout adc_sample channel
++ vout adc_sample adc_baseline channel
 
 * ---------------------------------------------------------------- ADC input
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input

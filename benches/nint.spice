@@ -63,9 +63,9 @@ RGAIN gain_source gain_pin 1k
 CGAIN gain_pin 0 20f
 
 * ---------------------------------------------------------------- channel
-XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin low
 + low low low low low low low low low nint6 nint5 nint4 low nint2 nint1 nint0
-+ vout adc_sample channel
++ vout adc_sample adc_baseline channel
 
 * ---------------------------------------------------------------- ADC input
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input

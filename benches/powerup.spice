@@ -54,9 +54,9 @@ CGAIN gain_pin 0 20f
 
 * ---------------------------------------------------------------- channel
 * NINT = 2 on nint_a (bit 1), then 100 on nint_b (bits 6, 5 and 2).
-XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin low
 + low low low low low low low low low nint_b nint_b low low nint_b nint_a low
-+ vout adc_sample channel
++ vout adc_sample adc_baseline channel
 
 * ---------------------------------------------------------------- ADC input
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input

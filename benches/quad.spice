@@ -56,9 +56,9 @@ IPH3  det3 0 pwl(0 0 27.04u 0 27.05u 1.2n 39.04u 1.2n 39.05u 0.3n
 
 * ---------------------------------------------------------------- variant
 * High gain, NINT = 100 (bits 6, 5 and 2).
-XQUAD vdd 0 vddd iref vref det0 det1 det2 det3 clk rstn run low
+XQUAD vdd 0 vddd iref vref det0 det1 det2 det3 clk rstn run low low
 + low low low low low low low low low high high low low high low low
-+ vout adc_sample adc_channel1 adc_channel0 quad
++ vout adc_sample adc_channel1 adc_channel0 adc_baseline quad
 
 * ---------------------------------------------------------------- ADC input
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input

@@ -321,9 +321,9 @@ VGAIN gain_source 0 0
 RGAIN gain_source gain_pin 1k
 CGAIN gain_pin 0 20f
 
-XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin low
 + low low low low low low low low low high high low low high low low
-+ vout adc_sample channel
++ vout adc_sample adc_baseline channel
 
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 

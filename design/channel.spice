@@ -3,16 +3,16 @@
 * Biaxel channel, blocks wired together
 * ------------------------------------------------------------------------------
 
-.subckt channel VDD VSS VDDD IREF VREF DET CLK RSTN RUN GAIN
+.subckt channel VDD VSS VDDD IREF VREF DET CLK RSTN RUN GAIN CDS
 + NINT15 NINT14 NINT13 NINT12 NINT11 NINT10 NINT9 NINT8
 + NINT7 NINT6 NINT5 NINT4 NINT3 NINT2 NINT1 NINT0
-+ VOUT ADC_SAMPLE
++ VOUT ADC_SAMPLE ADC_BASELINE
 
 * ---------------------------------------------------------------- sequencer
-XSEQ VDDD VSS CLK RSTN RUN GAIN
+XSEQ VDDD VSS CLK RSTN RUN GAIN CDS
 + NINT15 NINT14 NINT13 NINT12 NINT11 NINT10 NINT9 NINT8
 + NINT7 NINT6 NINT5 NINT4 NINT3 NINT2 NINT1 NINT0
-+ rst_l az_l clp_l load_l smp_l rd_l gain_l ADC_SAMPLE sequencer
++ rst_l az_l clp_l load_l smp_l rd_l gain_l ADC_SAMPLE ADC_BASELINE sequencer
 
 * ---------------------------------------------------------------- level shifters
 XLS_RST  VDD VSS VDDD rst_l  rst  rstb  lvlshift

@@ -3,17 +3,17 @@
 * Four Biaxel channels sharing one buffer
 * ------------------------------------------------------------------------------
 
-.subckt quad VDD VSS VDDD IREF VREF DET0 DET1 DET2 DET3 CLK RSTN RUN GAIN
+.subckt quad VDD VSS VDDD IREF VREF DET0 DET1 DET2 DET3 CLK RSTN RUN GAIN CDS
 + NINT15 NINT14 NINT13 NINT12 NINT11 NINT10 NINT9 NINT8
 + NINT7 NINT6 NINT5 NINT4 NINT3 NINT2 NINT1 NINT0
-+ VOUT ADC_SAMPLE ADC_CHANNEL1 ADC_CHANNEL0
++ VOUT ADC_SAMPLE ADC_CHANNEL1 ADC_CHANNEL0 ADC_BASELINE
 
 * ---------------------------------------------------------------- sequencer
-XSEQ VDDD VSS CLK RSTN RUN GAIN
+XSEQ VDDD VSS CLK RSTN RUN GAIN CDS
 + NINT15 NINT14 NINT13 NINT12 NINT11 NINT10 NINT9 NINT8
 + NINT7 NINT6 NINT5 NINT4 NINT3 NINT2 NINT1 NINT0
 + rst_l az_l clp_l load_l smp_l rd0_l rd1_l rd2_l rd3_l gain_l
-+ ADC_SAMPLE ADC_CHANNEL1 ADC_CHANNEL0 sequencer_quad
++ ADC_SAMPLE ADC_CHANNEL1 ADC_CHANNEL0 ADC_BASELINE sequencer_quad
 
 * ---------------------------------------------------------------- shared strobes
 XLS_RST  VDD VSS VDDD rst_l  rst  rstb  lvlshift

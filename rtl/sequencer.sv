@@ -10,6 +10,7 @@ module sequencer #(
     input  logic                rst_n,
     input  logic                run,
     input  logic                gain,
+    input  logic                cds,
     input  logic [15:0]         nint,
     output logic                reset,
     output logic                autozero,
@@ -19,7 +20,8 @@ module sequencer #(
     output logic [CHANNELS-1:0] read,
     output logic                gain_sel,
     output logic                adc_sample,
-    output logic [1:0]          adc_channel
+    output logic [1:0]          adc_channel,
+    output logic                adc_baseline
 );
 
     // -------------------------------------------------------------------------
@@ -34,6 +36,14 @@ module sequencer #(
     localparam logic [15:0] NINT_MIN         = 16'd2;
     localparam logic [15:0] LOAD_CYCLES      = 16'd4;
     localparam int          LAST_LEG         = CHANNELS - 1;
+
+    // CDS mode: the baselines are sampled at c = 8 after reset falls and read
+    // two cycles apart from c = 9, and Ch rejoins OUT once the last is read.
+    // Ch then needs four cycles to pull OUT back, which sets the NINT floor.
+    localparam logic [15:0] BASE_SAMPLE      = 16'd8;
+    localparam logic [15:0] BASE_READ        = 16'd9;
+    localparam logic [15:0] BASE_END         = 16'(9 + 2 * CHANNELS);
+    localparam logic [15:0] NINT_MIN_CDS     = 16'(13 + 2 * CHANNELS);
 
     // With several channels the last leg stays closed between frames, so
     // that the shared buffer's input never floats.
@@ -59,13 +69,15 @@ module sequencer #(
     logic [15:0] count, count_next;
     logic [15:0] nint_gray;
     logic        gain_latched;
+    logic        cds_latched;
     logic        short_frame;
     logic        have_frame, have_frame_next;
     logic        stop;
     logic        frame_start;
 
-    logic [15:0] nint_clipped;
-    assign nint_clipped = (nint < NINT_MIN) ? NINT_MIN : nint;
+    logic [15:0] nint_floor, nint_clipped;
+    assign nint_floor   = cds ? NINT_MIN_CDS : NINT_MIN;
+    assign nint_clipped = (nint < nint_floor) ? nint_floor : nint;
 
     // -------------------------------------------------------------------------
     // Next state
@@ -118,6 +130,7 @@ module sequencer #(
             count        <= 16'd0;
             nint_gray    <= to_gray(NINT_MIN);
             gain_latched <= 1'b0;
+            cds_latched  <= 1'b0;
             short_frame  <= 1'b1;
             have_frame   <= 1'b0;
             stop         <= 1'b0;
@@ -129,6 +142,7 @@ module sequencer #(
             if (frame_start) begin
                 nint_gray    <= to_gray(nint_clipped);
                 gain_latched <= gain;
+                cds_latched  <= cds;
                 short_frame  <= nint_clipped <= LOAD_CYCLES;
                 stop         <= !run;
             end
@@ -154,11 +168,20 @@ module sequencer #(
     assign reading          = in_reset && have_frame;
     assign reading_next     = (mode_next == RESET_PHASE) && have_frame_next;
 
+    // Cycles since reset fell, and the baseline window of a CDS frame
+    logic [15:0] elapsed, elapsed_next;
+    logic        baseline, baseline_next;
+    assign elapsed       = from_gray(count);
+    assign elapsed_next  = from_gray(count_next);
+    assign baseline      = in_integrate && cds_latched;
+    assign baseline_next = (mode_next == INTEGRATE) && cds_latched;
+
     logic autozero_rise, clamp_rise, load_rise, reset_rise;
     logic autozero_fall, clamp_fall, load_fall, reset_fall;
     logic sample_rise, adc_rise, gain_rise;
     logic [CHANNELS-1:0] read_rise, read_fall;
     logic [1:0]          channel_fall;
+    logic                baseline_fall;
 
     localparam logic [CHANNELS-1:0] READ_HELD = HOLD_LAST_LEG ? CHANNELS'(1) << LAST_LEG : '0;
 
@@ -178,9 +201,14 @@ module sequencer #(
             load_rise     <= (mode_next != INTEGRATE) || gain_latched || short_frame || early_count_next;
             reset_rise    <= (mode_next == RESET_PHASE) && cycle_next >= 5'd16;
             for (int k = 0; k < CHANNELS; k++)
-                read_rise[k] <= reading_next && cycle_next == 5'(2 * k + 1);
-            adc_rise      <= reading_next && cycle_next[0] && cycle_next < SAMPLE_CYCLE;
-            sample_rise   <= (mode_next == INTEGRATE) || (mode_next == RESET_PHASE && cycle_next >= SAMPLE_CYCLE);
+                read_rise[k] <= (reading_next && cycle_next == 5'(2 * k + 1))
+                             || (baseline_next && elapsed_next == BASE_READ + 16'(2 * k));
+            adc_rise      <= (reading_next && cycle_next[0] && cycle_next < SAMPLE_CYCLE)
+                          || (baseline_next && elapsed_next[0] && elapsed_next >= BASE_READ
+                              && elapsed_next < BASE_END);
+            sample_rise   <= ((mode_next == INTEGRATE)
+                              && !(baseline_next && elapsed_next >= BASE_SAMPLE && elapsed_next < BASE_END))
+                          || (mode_next == RESET_PHASE && cycle_next >= SAMPLE_CYCLE);
             gain_rise     <= frame_start ? gain : gain_latched;
         end
     end
@@ -193,6 +221,7 @@ module sequencer #(
             reset_fall    <= 1'b0;
             read_fall     <= READ_HELD;
             channel_fall  <= 2'd0;
+            baseline_fall <= 1'b0;
         end else begin
             autozero_fall <= in_park || (in_reset && cycle < 5'd16);
             clamp_fall    <= in_park || (in_reset && cycle < 5'd17);
@@ -200,13 +229,23 @@ module sequencer #(
             reset_fall    <= in_reset && cycle >= 5'd16;
             for (int k = 0; k < CHANNELS; k++) begin
                 if (READ_HELD[k])
-                    read_fall[k] <= !(reading && cycle < 5'(2 * k + 1));
+                    read_fall[k] <= !((reading && cycle < 5'(2 * k + 1))
+                                      || (baseline && elapsed >= BASE_SAMPLE
+                                          && elapsed < BASE_READ + 16'(2 * k)));
                 else
-                    read_fall[k] <= reading && cycle == 5'(2 * k + 1);
+                    read_fall[k] <= (reading && cycle == 5'(2 * k + 1))
+                                 || (baseline && elapsed == BASE_READ + 16'(2 * k));
             end
             // Leg k reads at cycles 1 + 2k and 2 + 2k, so after the first
-            // sample cycle / 2 names the channel of the next read.
-            channel_fall  <= (reading && cycle >= 5'd2 && cycle < LAST_READ_CYCLE) ? cycle[2:1] : 2'd0;
+            // sample cycle / 2 names the channel of the next read. The
+            // baselines are read eight cycles later in the count.
+            if (reading && cycle >= 5'd2 && cycle < LAST_READ_CYCLE)
+                channel_fall <= cycle[2:1];
+            else if (baseline && elapsed >= BASE_READ + 16'd1 && elapsed < BASE_END - 16'd1)
+                channel_fall <= 2'((elapsed - BASE_SAMPLE) >> 1);
+            else
+                channel_fall <= 2'd0;
+            baseline_fall <= baseline && elapsed >= BASE_SAMPLE && elapsed < BASE_END - 16'd1;
         end
     end
 
@@ -218,6 +257,7 @@ module sequencer #(
     assign sample      = sample_rise;
     assign adc_sample  = adc_rise;
     assign gain_sel    = gain_rise;
-    assign adc_channel = channel_fall;
+    assign adc_channel  = channel_fall;
+    assign adc_baseline = baseline_fall;
 
 endmodule
