@@ -1,4 +1,4 @@
-CTIA loop gain in five states
+CTIA loop gain in six states
 * ------------------------------------------------------------------------------
 * ctia_loop.spice
 * Integrator loop gain and phase margin
@@ -171,6 +171,31 @@ echo "pm_hg_deg = $&pm_hg_deg"
 echo "ugf_hg_mhz = $&ugf_hg_mhz"
 set pm_hg = $&pm_hg_deg
 
+* high-gain integration with neither Ch nor C_rl
+* In CDS mode OUT runs so from the baseline sample at c = 8 until sample rises
+* again, and every frame does between cycle 0 and 0.5.
+alterparam s_rst=0
+alterparam s_az=0
+alterparam s_clp=0
+alterparam s_load=0
+alterparam s_smp=0
+alterparam s_gain=0
+alterparam out_level=0.5
+reset
+ac dec 40 10 1g
+let t = v(inm)/(v(vrefa)-v(inm))
+let tmag = abs(t)
+let tphase = 180/PI*cph(t)
+let ugf_bare = 0
+let phase_bare = -180
+meas ac ugf_bare when tmag=1
+meas ac phase_bare find tphase when tmag=1
+let pm_bare_deg = 180 + phase_bare
+let ugf_bare_mhz = ugf_bare/1e6
+echo "pm_bare_deg = $&pm_bare_deg"
+echo "ugf_bare_mhz = $&ugf_bare_mhz"
+set pm_bare = $&pm_bare_deg
+
 * low-gain integration
 alterparam s_rst=0
 alterparam s_az=0
@@ -207,6 +232,9 @@ if $pm_hg < pm_deg
 end
 if $pm_lg < pm_deg
   let pm_deg = $pm_lg
+end
+if $pm_bare < pm_deg
+  let pm_deg = $pm_bare
 end
 echo "pm_deg = $&pm_deg"
 .endc
