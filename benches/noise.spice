@@ -64,6 +64,8 @@ VHOLD nhold 0 1.2
 .control
 set noaskquit
 echo "tint = 10e-6" > noise_values.txt
+* CDS mode samples HOLD at c = 8 and at NINT = 100, 92 cycles apart.
+echo "cds_window = 9.2e-6" >> noise_values.txt
 
 * ---------------------------------------------------------------- high-gain integration
 op
@@ -90,6 +92,12 @@ echo "c_island = $&c_island" >> noise_values.txt
 noise v(hold) idet dec 10 16k 1g
 let vn_int_hold = onoise_total
 echo "vn_int_hold = $&vn_int_hold" >> noise_values.txt
+
+* In CDS mode HOLD is sampled twice and the difference taken, which the sum
+* weights over the whole spectrum, so it starts well below 1/(2 pi T).
+noise v(hold) idet dec 20 100 1g
+setplot previous
+wrdata hold_spectrum.txt onoise_spectrum
 
 * ---------------------------------------------------------------- reset
 alterparam s_rst=1

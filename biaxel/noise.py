@@ -6,6 +6,8 @@
 import math
 import re
 
+import numpy as np
+
 BOLTZMANN       = 1.380649e-23
 ELECTRON_CHARGE = 1.602176634e-19
 KELVIN_OFFSET   = 273.15
@@ -21,6 +23,7 @@ DECK_VALUES = (
     "read_gain",     # HOLD to VOUT
     "leakage",       # DC current into DET in integration
     "tint",          # integration time
+    "cds_window",    # baseline sample to signal sample in CDS mode
 )
 
 
@@ -43,7 +46,7 @@ def parse_deck_values(text):
     missing = [name for name in DECK_VALUES if name not in values]
     if missing:
         raise ValueError(f"missing values: {', '.join(missing)}")
-    for name in ("cf", "c_island", "read_gain", "tint"):
+    for name in ("cf", "c_island", "read_gain", "tint", "cds_window"):
         if values[name] <= 0:
             raise ValueError(f"{name} must be positive")
     for name in ("vn_reset_det", "vn_az_inm", "vn_int_hold", "vn_read_vout"):
@@ -145,3 +148,80 @@ def terms(values, temp_c, reset_switch_share):
 
 def total(term_values):
     return math.sqrt(sum(value * value for value in term_values.values()))
+
+
+# ---------------------------------------------------------------- CDS mode
+
+SPECTRUM_LINE = re.compile(r"^(\S+)\s+(\S+)$")
+
+# The difference weighting 4 sin^2(pi f T) is integrated point by point up to
+# this many periods of 1/T, and by its mean of 2 above.
+CDS_EXACT_PERIODS  = 50
+CDS_STEPS_A_PERIOD = 64
+CDS_LEAST_STEPS    = 1000
+
+
+def parse_spectrum(text):
+    """Frequencies and noise densities (V/sqrt(Hz)) of a two-column listing."""
+    rows = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        match = SPECTRUM_LINE.match(line)
+        if not match:
+            raise ValueError(f"unreadable line: {line!r}")
+        try:
+            frequency, density = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise ValueError(f"not a number in line: {line!r}") from None
+        rows.append((frequency, density))
+    if len(rows) < 2:
+        raise ValueError("the spectrum needs two points at least")
+    frequency, density = np.array(rows).T
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise ValueError("the spectrum holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(density < 0):
+        raise ValueError("a noise density is negative")
+    return frequency, density
+
+
+def _power_at(frequency, density, points):
+    """Power density at points, interpolated in log-log between the listed ones."""
+    power = np.maximum(density, 1e-300) ** 2
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(power)))
+
+
+def cds_rms(frequency, density, window):
+    """rms of the difference of two samples of the listed noise, window apart."""
+    if not (math.isfinite(window) and window > 0):
+        raise ValueError("the CDS window must be positive")
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    split = min(CDS_EXACT_PERIODS / window, frequency[-1])
+
+    steps = max(int(CDS_STEPS_A_PERIOD * (split - frequency[0]) * window), CDS_LEAST_STEPS)
+    fine = np.linspace(frequency[0], split, steps + 1)
+    weight = 4.0 * np.sin(np.pi * fine * window) ** 2
+    variance = np.trapezoid(weight * _power_at(frequency, density, fine), fine)
+
+    above = frequency > split
+    if above.any():
+        coarse = np.concatenate(([split], frequency[above]))
+        variance += np.trapezoid(2.0 * _power_at(frequency, density, coarse), coarse)
+    return math.sqrt(variance)
+
+
+def cds_terms(values, frequency, density):
+    """CDS terms in electrons rms at the input. The reset-switch, release and
+    auto-zero charges stay on the island for the whole frame and cancel."""
+    cf = values["cf"]
+    window = values["cds_window"]
+    read = voltage_to_electrons(values["vn_read_vout"] / values["read_gain"], cf)
+    return {
+        "cds_sample_e": voltage_to_electrons(cds_rms(frequency, density, window), cf),
+        "cds_read_e": math.sqrt(2.0) * read,
+        "cds_leakage_e": shot_electrons(values["leakage"], window),
+    }

@@ -25,6 +25,14 @@ def main():
     print(f"island_ff = {values['c_island'] * 1e15:.4g}")
     print(f"cf_ff = {values['cf'] * 1e15:.4g}")
     print(f"noise_e = {noise.total(term_values):.4g}")
+
+    frequency, density = noise.parse_spectrum((run_dir / "hold_spectrum.txt").read_text())
+    cds_values = noise.cds_terms(values, frequency, density)
+    print("CDS noise estimate: .noise plus sampled kT/C; the reset-switch, release"
+          " and auto-zero terms cancel")
+    for name, value in cds_values.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cds_noise_e = {noise.total(cds_values):.4g}")
     return 0
 
 

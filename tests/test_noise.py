@@ -6,7 +6,9 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy import special
 
 from biaxel import noise
 
@@ -20,6 +22,7 @@ vn_reset_det = 1.0e-4
 vn_az_inm = 2.0e-5
 read_gain = 0.5
 vn_read_vout = 1.0e-4
+cds_window = 9.2e-6
 """
 
 
@@ -135,6 +138,8 @@ def test_total_is_independent_of_order():
 
 @pytest.mark.parametrize("broken", [
     GOOD_VALUES.replace("cf = 1.0e-14\n", ""),
+    GOOD_VALUES.replace("cds_window = 9.2e-6\n", ""),
+    GOOD_VALUES.replace("cds_window = 9.2e-6", "cds_window = 0"),
     GOOD_VALUES.replace("cf = 1.0e-14", "cf = 1.0e-1x"),
     GOOD_VALUES.replace("cf = 1.0e-14", "cf = -1.0e-14"),
     GOOD_VALUES.replace("vn_az_inm = 2.0e-5", "vn_az_inm = nan"),
@@ -151,3 +156,82 @@ def test_switch_share_stray_line_fails():
     listing = (CASES / "reset_contributions_good.txt").read_text() + "stray line\n"
     with pytest.raises(ValueError):
         noise.switch_share(listing, 5.0e-4, SWITCH)
+
+
+# ---------------------------------------------------------------- CDS mode
+
+WINDOW = 9.2e-6
+
+
+def white_spectrum(density=1e-6, lowest=100.0, highest=1e8, points=121):
+    frequency = np.geomspace(lowest, highest, points)
+    return frequency, np.full(points, density)
+
+
+def test_cds_white_noise_doubles_its_power():
+    # Two samples of white noise far wider than 1/T are uncorrelated, so their
+    # difference has twice the power of one.
+    frequency, density = white_spectrum()
+    expected = math.sqrt(2.0 * 1e-12 * (1e8 - 100.0))
+    assert noise.cds_rms(frequency, density, WINDOW) == pytest.approx(expected, rel=2e-3)
+
+
+def test_cds_flicker_known_answer():
+    # For S = K/f, 4 sin^2(pi f T) integrates to 2 ln(f2/f1) - 2 (Ci(2 pi f2 T)
+    # - Ci(2 pi f1 T)), far below the 2 ln(f2/f1) that two independent samples
+    # would give.
+    lowest, highest, k = 10.0, 1e6, 1e-10
+    frequency = np.geomspace(lowest, highest, 201)
+    density = np.sqrt(k / frequency)
+    ci_high = special.sici(2 * np.pi * highest * WINDOW)[1]
+    ci_low = special.sici(2 * np.pi * lowest * WINDOW)[1]
+    expected = math.sqrt(k * (2 * math.log(highest / lowest) - 2 * (ci_high - ci_low)))
+    result = noise.cds_rms(frequency, density, WINDOW)
+    assert result == pytest.approx(expected, rel=1e-2)
+    assert result < 0.8 * math.sqrt(2 * k * math.log(highest / lowest))
+
+
+def test_cds_low_frequency_noise_cancels():
+    # Far below 1/T the weighting is (2 pi f T)^2, so white noise up to 1 kHz
+    # leaves 2 pi T f / sqrt(3) of its rms, 3.3%.
+    frequency = np.geomspace(1.0, 1e3, 61)
+    density = np.full(61, 1e-5)
+    expected = 1e-5 * math.sqrt(4 * math.pi ** 2 * WINDOW ** 2 * (1e9 - 1.0) / 3)
+    assert noise.cds_rms(frequency, density, WINDOW) == pytest.approx(expected, rel=1e-2)
+
+
+def test_cds_terms_count_the_read_twice_and_no_reset_term():
+    values = noise.parse_deck_values(GOOD_VALUES)
+    frequency, density = white_spectrum()
+    terms = noise.cds_terms(values, frequency, density)
+    assert set(terms) == {"cds_sample_e", "cds_read_e", "cds_leakage_e"}
+    single = noise.terms(values, 85.0, 0.6e-4)["noise_read_e"]
+    assert terms["cds_read_e"] == pytest.approx(math.sqrt(2.0) * single)
+    assert terms["cds_leakage_e"] == pytest.approx(noise.shot_electrons(-1.6e-15, WINDOW))
+
+
+def test_spectrum_parsed_from_wrdata():
+    frequency, density = noise.parse_spectrum(
+        " 1.0e+02  2.0e-06 \n 1.1e+02  1.5e-06 \n")
+    assert list(frequency) == [100.0, 110.0]
+    assert list(density) == [2e-6, 1.5e-6]
+
+
+@pytest.mark.parametrize("broken", [
+    "",
+    " 1.0e+02  2.0e-06 \n",
+    " 1.0e+02  2.0e-06 \n 1.1e+02  1.5e-0x \n",
+    " 1.0e+02  2.0e-06 \n 1.1e+02 \n",
+    " 1.1e+02  2.0e-06 \n 1.0e+02  1.5e-06 \n",
+    " 1.0e+02  2.0e-06 \n 1.1e+02  -1.5e-06 \n",
+    " 1.0e+02  2.0e-06 \n 1.1e+02  nan \n",
+])
+def test_broken_spectrum_fails(broken):
+    with pytest.raises(ValueError):
+        noise.parse_spectrum(broken)
+
+
+def test_cds_window_must_be_positive():
+    frequency, density = white_spectrum()
+    with pytest.raises(ValueError):
+        noise.cds_rms(frequency, density, 0.0)
