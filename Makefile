@@ -16,7 +16,7 @@ ALL_CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_TMP    := $(abspath $(BUILD))/tmp/klayout
 KLAYOUT        := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: build layout channel quad test signoff cost crossings plots records long clean
+.PHONY: build layout channel quad test signoff cost crossings startup plots records long clean
 
 build: $(COSIM) layout
 
@@ -81,6 +81,16 @@ crossings: build
 	signoff sim $(CROSSINGS) ctia_loop reset buffer_loop buffer_step lvlshift bias \
 		--corner $(CROSSING_BLOCKS) -j 6 --out $(BUILD)/crossings/blocks
 	signoff sim $(CROSSINGS) channel --corner ss_cold_3v6,ss_hot_bcs -j 2 --out $(BUILD)/crossings/channel
+
+# Outside CI: both variants powered up at the four corners, with the
+# configuration's own time-step control and with the testbenches' settings.
+STARTUP_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+startup: build
+	signoff sim signoff/startup/startup.toml startup --corner $(STARTUP_CORNERS) \
+		--at settings=0,1 -j 4 --out $(BUILD)/startup/channel
+	signoff sim signoff/startup/quad_startup.toml quad_startup --corner $(STARTUP_CORNERS) \
+		--at settings=0,1 -j 4 --out $(BUILD)/startup/quad
 
 plots: build
 	mkdir -p $(KLAYOUT_TMP)

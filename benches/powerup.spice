@@ -7,6 +7,7 @@ Biaxel whole channel, supplies raised one after the other, then RSTN
 .include $ROOT/design/sequencer.spice
 .include $ROOT/design/channel.spice
 .include $ROOT/benches/adc_input.spice
+.include $ROOT/benches/iref_source.spice
 
 .model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
 
@@ -19,7 +20,7 @@ Biaxel whole channel, supplies raised one after the other, then RSTN
 * ---------------------------------------------------------------- supplies
 VDD   vdd   0 pwl(0 0 {order * 1u + 1n} 0 {order * 1u + 1u} {vdd})
 VDDD  vddd  0 pwl(0 0 {1u - order * 1u + 1n} 0 {2u - order * 1u} {vddd})
-IREF  vdd   iref pwl(0 0 {order * 1u + 1n} 0 {order * 1u + 1u} 10u)
+XIREF vdd   iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 100
 CREF  vref  0 100p

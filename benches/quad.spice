@@ -8,6 +8,7 @@ Biaxel four channels, a dark frame, four rotating photocurrents and a crosstalk 
 .include $ROOT/design/mux.spice
 .include $ROOT/design/quad.spice
 .include $ROOT/benches/adc_input.spice
+.include $ROOT/benches/iref_source.spice
 
 .model sequencer_quad_model d_cosim simulation="$ROOT/build/sequencer_quad_cosim.so" delay=10p
 
@@ -16,7 +17,7 @@ Biaxel four channels, a dark frame, four rotating photocurrents and a crosstalk 
 * through it is judged at that limit.
 VDD   vdd   0 pwl(0 0 1u {vdd})
 VDDD  vddd  0 pwl(0 0 1u {vddd})
-IREF  vdd   iref dc 10u
+XIREF vdd   iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 300
 CREF  vref  0 100p

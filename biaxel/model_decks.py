@@ -295,12 +295,13 @@ CHANNEL_PAIR = """Biaxel model, whole channel through a dark and a lit frame
 .include "{root}/design/sequencer.spice"
 .include "{root}/design/channel.spice"
 .include "{root}/benches/adc_input.spice"
+.include "{root}/benches/iref_source.spice"
 
 .model sequencer_model d_cosim simulation="{root}/build/sequencer_cosim.so" delay=10p
 
 VDD   vdd   0 pwl(0 0 1u {{vdd}})
 VDDD  vddd  0 pwl(0 0 1u {{vddd}})
-IREF  vdd   iref dc 10u
+XIREF vdd   iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 100
 CREF  vref  0 100p
