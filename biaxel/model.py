@@ -8,11 +8,13 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from biaxel.noise import ktc_electrons, shot_electrons, voltage_to_electrons
+from biaxel.noise import cds_rms, ktc_electrons, shot_electrons, voltage_to_electrons
 
 ELECTRON_CHARGE = 1.602176634e-19
 SHUNT_OHM       = 1e15
 SETTLE_ERROR_V  = 1e-3
+CLOCK_PERIOD    = 100e-9
+BASELINE_CYCLES = 8
 
 
 # ---------------------------------------------------------------- integrator
@@ -182,6 +184,47 @@ def noise_terms(state, temp_c, t_int, i_dark):
         "autozero": voltage_to_electrons(state["vn_az_inm"], cf),
         "read": voltage_to_electrons(state["vn_read_vout"] / state["read_gain"], cf),
         "dark_shot": shot_electrons(i_dark, t_int),
+    }
+
+
+# ---------------------------------------------------------------- CDS mode
+
+def cds_window(t_int):
+    """Time from the baseline sample, eight cycles after reset falls, to the
+    signal sample."""
+    window = t_int - BASELINE_CYCLES * CLOCK_PERIOD
+    if window <= 0:
+        raise ValueError("the integration ends before the baseline is sampled")
+    return window
+
+
+def flicker_extended(freq, density, low):
+    """The listing with its first density carried down to low as flicker."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2 or freq[0] <= 0:
+        raise ValueError("spectrum needs two equal-length vectors from above zero")
+    if low >= freq[0]:
+        return freq, density
+    below = np.geomspace(low, freq[0], 20, endpoint=False)
+    return (np.concatenate((below, freq)),
+            np.concatenate((density[0] * np.sqrt(freq[0] / below), density)))
+
+
+def cds_noise_terms(state, t_int, i_dark):
+    """Electrons rms at the input in CDS mode, for one gain.
+
+    The reset switch, the OTA noise frozen at release and the auto-zero sample
+    stay on the island for the whole frame and cancel. HOLD is sampled twice,
+    the window apart, and the read counts twice.
+    """
+    cf = state["cf"]
+    window = cds_window(t_int)
+    freq, density = flicker_extended(state["freq"], state["hold_density"], 0.01 / window)
+    return {
+        "sample": voltage_to_electrons(cds_rms(freq, density, window), cf),
+        "read": math.sqrt(2.0) * voltage_to_electrons(state["vn_read_vout"] / state["read_gain"], cf),
+        "dark_shot": shot_electrons(i_dark, window),
     }
 
 

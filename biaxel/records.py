@@ -13,6 +13,8 @@ from biaxel import measure, model
 
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TIMES       = (10e-6, 100e-6, 1e-3, 6.5e-3)
+# CDS adds the NINT floors of the channel (15) and the variant (21).
+CDS_TIMES   = (1.5e-6, 2.1e-6) + TIMES
 GAINS       = ("high", "low")
 FULL_AMPS   = 1.2e-9
 STEPS       = 121
@@ -79,6 +81,23 @@ def range_point(params, gain, time):
     }
 
 
+def cds_range_point(params, gain, time):
+    """CDS full scale over its noise floor. The baseline already holds the
+    charge of the first eight cycles, so the difference has only the rest of
+    OUT's span."""
+    state = params["states"][gain]
+    window = model.cds_window(time)
+    lag = params["t_int"] - params["t_eff"]
+    full_scale_e = SPAN_V / (1e-6 * gain_uv_per_e(params, gain, time)) * window / time
+    noise_e = model.total_noise(model.cds_noise_terms(state, time, params["i_dark"]))
+    return {
+        "full_scale_e": full_scale_e,
+        "noise_e": noise_e,
+        "range_db": model.dynamic_range_db(full_scale_e, noise_e),
+        "span_share_pct": 100 * window / (time - lag),
+    }
+
+
 # ---------------------------------------------------------------- report
 
 def time_label(time):
@@ -123,6 +142,23 @@ def report(corners):
             for params in corners.values():
                 point = range_point(params, gain, time)
                 cells.append(f"{point['noise_e']:.0f} e-, {point['dark_share_pct']:.3g} %")
+            rows.append([f"{gain}, {time_label(time)}"] + cells)
+    table(lines, ["Gain, time"] + list(corners), rows)
+
+    lines += ["In CDS mode the difference of the baseline and signal conversions is "
+              "taken over the window from cycle 8 after reset release to the end of "
+              "integration. Its full scale is the share of OUT's span that the "
+              "baseline leaves, and its noise floor has no reset or auto-zero term. "
+              "Each cell gives the dynamic range in dB, the noise floor in electrons "
+              "rms and the share of the span.", ""]
+    rows = []
+    for gain in GAINS:
+        for time in CDS_TIMES:
+            cells = []
+            for params in corners.values():
+                point = cds_range_point(params, gain, time)
+                cells.append(f"{point['range_db']:.1f} dB, {point['noise_e']:.0f} e-, "
+                             f"{point['span_share_pct']:.0f} %")
             rows.append([f"{gain}, {time_label(time)}"] + cells)
     table(lines, ["Gain, time"] + list(corners), rows)
     return "\n".join(lines)

@@ -263,3 +263,37 @@ def test_step_edges_refuse_missing_and_garbled():
         model_bench.step_edges(time[time < 4.2e-6], adc[time < 4.2e-6], read[time < 4.2e-6])
     with pytest.raises(model_bench.SimulationError):
         model_bench.step_edges(time, adc[:-1], read)
+
+
+# ---------------------------------------------------------------- CDS mode
+
+def test_cds_window_starts_eight_cycles_after_reset():
+    assert model.cds_window(10e-6) == pytest.approx(9.2e-6)
+    assert model.cds_window(1.5e-6) == pytest.approx(0.7e-6)
+    with pytest.raises(ValueError):
+        model.cds_window(0.8e-6)
+
+
+def test_flicker_extension_below_the_listing():
+    freq, density = model.flicker_extended([1e3, 1e6], [1e-6, 1e-7], 10.0)
+    assert freq[0] == pytest.approx(10.0)
+    # 1/f power: a hundred times lower in frequency is ten times the density
+    assert density[0] == pytest.approx(1e-5)
+    assert list(freq[-2:]) == [1e3, 1e6]
+    same_freq, same_density = model.flicker_extended([1e3, 1e6], [1e-6, 1e-7], 2e3)
+    assert list(same_freq) == [1e3, 1e6] and list(same_density) == [1e-6, 1e-7]
+
+
+def test_cds_noise_terms_drop_reset_and_double_the_rest():
+    state = {"cf": 10e-15, "c_island": 175e-15, "k_az": 1.0, "vn_reset_ota": 1e-3,
+             "vn_az_inm": 1e-3, "vn_read_vout": 1e-4, "read_gain": 0.5,
+             "freq": list(np.geomspace(1e3, 1e9, 121)), "hold_density": [1e-8] * 121}
+    terms = model.cds_noise_terms(state, 10e-6, 1.602176634e-15)
+    assert set(terms) == {"sample", "read", "dark_shot"}
+    # white noise to 1 GHz sampled twice: sqrt(2 S B)
+    sample_v = math.sqrt(2 * 1e-16 * (1e9 - 1e3))
+    assert terms["sample"] == pytest.approx(sample_v * 10e-15 / model.ELECTRON_CHARGE, rel=5e-3)
+    single_read = 2e-4 * 10e-15 / model.ELECTRON_CHARGE
+    assert terms["read"] == pytest.approx(math.sqrt(2) * single_read)
+    # 1.6 fA over the 9.2 us window is 0.092 electron on average
+    assert terms["dark_shot"] == pytest.approx(math.sqrt(0.092))

@@ -85,3 +85,19 @@ def test_load_needs_every_corner(tmp_path):
     (tmp_path / records.CORNERS[-1] / "model_parameters.json").write_text("{garbled")
     with pytest.raises(json.JSONDecodeError):
         records.load(tmp_path)
+
+
+def test_cds_range_point_counts_the_baseline_share():
+    params = parameters()
+    params["states"]["high"]["hold_density"] = [1e-7, 1e-7]
+    point = records.cds_range_point(params, "high", 10e-6)
+    full_scale = 1.2 / (Q / 10e-15)
+    assert point["full_scale_e"] == pytest.approx(full_scale * 0.92, rel=1e-6)
+    assert point["span_share_pct"] == pytest.approx(92.0)
+    floor = records.cds_range_point(params, "high", 1.5e-6)
+    assert floor["span_share_pct"] == pytest.approx(100 * 0.7 / 1.5)
+    # no kT/C term: an ideal channel with white HOLD noise has only the
+    # sample term, sqrt(2 S B) on Cf, where normal mode adds kT/C of the island
+    sample_e = math.sqrt(2 * 1e-14 * 1e9) * 10e-15 / Q
+    assert point["noise_e"] == pytest.approx(sample_e, rel=1e-2)
+    assert records.range_point(params, "high", 10e-6)["noise_e"] > model.ktc_electrons(170e-15, 26.85)
