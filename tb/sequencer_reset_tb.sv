@@ -9,13 +9,16 @@ module sequencer_reset_tb #(
     parameter int CHANNELS = 1
 );
 
-    localparam int MIN_EDGES = 500;
-    localparam int OUTPUTS   = CHANNELS + 9;
+    localparam int MIN_EDGES          = 1400;
+    localparam int MIN_BASELINE_EDGES = 40;
+    localparam int OUTPUTS            = CHANNELS + 10;
+    localparam int BASELINE           = CHANNELS + 9;
 
     logic                clk = 1'b0;
     logic                rst_n = 1'b1;
     logic                run = 1'b0;
     logic                gain = 1'b0;
+    logic                cds = 1'b0;
     logic [15:0]         nint = 16'd5;
     wire  [OUTPUTS-1:0]  outputs;
 
@@ -24,6 +27,7 @@ module sequencer_reset_tb #(
         .rst_n   (rst_n),
         .run     (run),
         .gain    (gain),
+        .cds     (cds),
         .nint    (nint),
         .outputs (outputs)
     );
@@ -36,6 +40,7 @@ module sequencer_reset_tb #(
 
     bit checking = 1'b0;
     int edges = 0;
+    int baseline_edges = 0;
     int unknown_outputs = 0;
 
     always @(negedge rst_n) checking = 1'b1;
@@ -44,6 +49,7 @@ module sequencer_reset_tb #(
         #20;
         if (checking) begin
             edges++;
+            if (outputs[BASELINE] === 1'b1) baseline_edges++;
             for (int i = 0; i < OUTPUTS; i++) begin
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                     unknown_outputs++;
@@ -82,11 +88,28 @@ module sequencer_reset_tb #(
         run = 1'b1;
         cycles(120);
 
+        // CDS frames at the NINT floor, then RSTN during a baseline read
+        cds = 1'b1;
+        cycles(300);
+        wait (outputs[BASELINE] === 1'b1);
+        cycles(1);
+        rst_n = 1'b0;
+        cycles(3);
+        rst_n = 1'b1;
+        cycles(70);
+        run = 1'b0;
+        cycles(60);
+
         if (edges < MIN_EDGES) begin
             $display("ERROR only %0d edges checked, %0d needed", edges, MIN_EDGES);
             $fatal(1);
         end
-        $display("edges checked: %0d", edges);
+        if (baseline_edges < MIN_BASELINE_EDGES) begin
+            $display("ERROR adc_baseline high at only %0d edges, %0d needed", baseline_edges,
+                     MIN_BASELINE_EDGES);
+            $fatal(1);
+        end
+        $display("edges checked: %0d (adc_baseline high at %0d)", edges, baseline_edges);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

@@ -21,7 +21,7 @@ module sequencer_tb #(
     localparam time     CHANNEL_HOLD  = 50ns;
     localparam time     TIME_LIMIT    = 30ms;
     localparam int      MAX_LISTED    = 500;
-    localparam int      RANDOM_FRAMES = 80;
+    localparam int      RANDOM_FRAMES = 160;
     localparam logic [31:0] SEED      = 32'h0A1D_C4A7;
 
     // The table does not fix the edge at which a frame starts from park. The
@@ -47,23 +47,37 @@ module sequencer_tb #(
     localparam int      NINT_MIN         = 2;
     localparam int      LOAD_MIN_NINT    = 5;
 
+    // CDS frames, in half cycles from cycle 0 of the reset phase
+    localparam int      POS_BASE_SAMPLE_OFF = POS_INTEGRATE + 16;
+    localparam int      POS_BASELINE_ON     = POS_INTEGRATE + 17;
+    localparam int      POS_BASE_READ_ON    = POS_INTEGRATE + 18;
+    localparam int      POS_BASE_READS_DONE = POS_BASE_READ_ON + CHANNELS * READ_SPACING;
+    localparam int      POS_BASE_SAMPLE_ON  = POS_BASE_READS_DONE;
+    localparam int      NINT_MIN_CDS        = 13 + 2 * CHANNELS;
+    localparam int      CDS_NINT_SWEPT      = 23;
+
     localparam int      WAIT_LIMIT       = POS_SAMPLE_ON + 2 * START_LATENCY;
 
     // Coverage minimums
-    localparam int      MIN_CHECKS       = (CHANNELS == 1) ? 1_100_000 : 2_000_000;
-    localparam int      MIN_FRAMES_READ  = 80;
-    localparam int      MIN_RESETS       = (CHANNELS == 1) ? 3 : 5;
+    localparam int      MIN_CHECKS       = (CHANNELS == 1) ? 3_000_000 : 4_200_000;
+    localparam int      MIN_FRAMES_READ  = 200;
+    localparam int      MIN_RESETS       = (CHANNELS == 1) ? 4 : 10;
+    localparam int      MIN_CDS_FRAMES   = 100;
+    localparam int      MIN_CDS_FIRST    = 8;
+    localparam int      MIN_CDS_TURNS    = 25;
+    localparam int      MIN_CDS_LOADS    = 40;
 
     // -------------------------------------------------------------------------
     // Device under test
     // -------------------------------------------------------------------------
 
-    localparam int OUTPUTS = CHANNELS + 9;
+    localparam int OUTPUTS = CHANNELS + 10;
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b1;
     logic               run = 1'b0;
     logic               gain = 1'b0;
+    logic               cds = 1'b0;
     logic [15:0]        nint = 16'd10;
     logic [OUTPUTS-1:0] outputs;
 
@@ -72,6 +86,7 @@ module sequencer_tb #(
         .rst_n   (rst_n),
         .run     (run),
         .gain    (gain),
+        .cds     (cds),
         .nint    (nint),
         .outputs (outputs)
     );
@@ -91,13 +106,15 @@ module sequencer_tb #(
     localparam int GAIN_SEL = CHANNELS + 5;
     localparam int ADC      = CHANNELS + 6;
     localparam int CHANNEL  = CHANNELS + 7;
+    localparam int BASELINE = CHANNELS + 9;
 
     localparam logic [CHANNELS-1:0] LEGS_HELD   = CHANNELS'(HOLD_LAST_LEG) << LAST_LEG;
-    localparam logic [OUTPUTS-1:0]  PARK_LEVELS = {2'b00, 1'b0, 1'b0, LEGS_HELD, 5'b0_1110};
+    localparam logic [OUTPUTS-1:0]  PARK_LEVELS = {1'b0, 2'b00, 1'b0, 1'b0, LEGS_HELD, 5'b0_1110};
 
     wire [CHANNELS-1:0] read        = outputs[CHANNELS+4:5];
     wire                adc_sample  = outputs[ADC];
     wire [1:0]          adc_channel = outputs[CHANNELS+8:CHANNELS+7];
+    wire                adc_baseline = outputs[BASELINE];
 
     function automatic string output_name(int index);
         case (index)
@@ -110,6 +127,7 @@ module sequencer_tb #(
             ADC:         return "adc_sample";
             CHANNEL:     return "adc_channel[0]";
             CHANNEL + 1: return "adc_channel[1]";
+            BASELINE:    return "adc_baseline";
             default:     return $sformatf("read[%0d]", index - READ);
         endcase
     endfunction
@@ -128,12 +146,16 @@ module sequencer_tb #(
     int                 frame_index = 0;
     int                 frame_nint = NINT_MIN;
     bit                 frame_gain = 1'b0;
+    bit                 frame_cds = 1'b0;
+    bit                 frame_cds_before = 1'b0;
+    int                 frame_nint_asked = 0;
     bit                 frame_read = 1'b0;
     bit                 frame_stop = 1'b0;
 
     // Inputs seen while waiting for a frame from park
     longint             wait_first = 0;
     bit                 wait_gain [WAIT_LIMIT + 1];
+    bit                 wait_cds  [WAIT_LIMIT + 1];
     int                 wait_nint [WAIT_LIMIT + 1];
     bit                 wait_run  [WAIT_LIMIT + 1];
     logic               wait_gain_sel [WAIT_LIMIT + 1];
@@ -160,8 +182,24 @@ module sequencer_tb #(
     int                 channel_moves = 0;
     int                 gray_checks = 0;
 
-    function automatic int clip_nint(logic [15:0] value);
-        return (int'(value) < NINT_MIN) ? NINT_MIN : int'(value);
+    // CDS coverage
+    int                 cds_frames = 0;
+    int                 cds_first_frames = 0;
+    int                 cds_load_falls = 0;
+    int                 cds_nint_frames [CDS_NINT_SWEPT];
+    int                 cds_long_frames = 0;
+    int                 cds_turned_on = 0;
+    int                 cds_turned_off = 0;
+    int                 base_reads [CHANNELS];
+    int                 resets_in_base [CHANNELS];
+    int                 run_falls_in_base [CHANNELS];
+    int                 base_conversions = 0;
+    int                 signal_conversions = 0;
+    int                 baseline_moves = 0;
+
+    function automatic int clip_nint(logic [15:0] value, bit cds_in);
+        automatic int floor = cds_in ? NINT_MIN_CDS : NINT_MIN;
+        return (int'(value) < floor) ? floor : int'(value);
     endfunction
 
     function automatic string where_now();
@@ -169,8 +207,13 @@ module sequencer_tb #(
             HELD:    return "rstn low";
             PARK:    return "park";
             WAIT:    return "waiting for frame start";
-            default: return $sformatf("frame %0d cycle %0d.%0d", frame_index, pos / 2,
-                                      5 * (pos % 2));
+            default: begin
+                if (pos < POS_INTEGRATE)
+                    return $sformatf("frame %0d cycle %0d.%0d", frame_index, pos / 2,
+                                     5 * (pos % 2));
+                return $sformatf("frame %0d count %0d.%0d", frame_index,
+                                 (pos - POS_INTEGRATE) / 2, 5 * (pos % 2));
+            end
         endcase
     endfunction
 
@@ -179,6 +222,18 @@ module sequencer_tb #(
         if (state != FRAME || !frame_read || pos < POS_READ_ON || pos >= POS_READS_DONE)
             return -1;
         return (pos - POS_READ_ON) / READ_SPACING;
+    endfunction
+
+    function automatic bit in_base_reads();
+        return state == FRAME && frame_cds && pos >= POS_BASE_READ_ON
+               && pos < POS_BASE_READS_DONE;
+    endfunction
+
+    // Leg whose baseline is being read, or -1
+    function automatic int base_read_in_progress();
+        if (!in_base_reads())
+            return -1;
+        return (pos - POS_BASE_READ_ON) / READ_SPACING;
     endfunction
 
     task automatic fail(string message);
@@ -226,15 +281,21 @@ module sequencer_tb #(
         expected[GAIN_SEL] = held;
     endtask
 
-    task automatic start_frame(bit first, bit frame_gain_in, logic [15:0] nint_in, bit run_in);
+    task automatic start_frame(bit first, bit frame_gain_in, bit frame_cds_in,
+                               logic [15:0] nint_in, bit run_in);
         frame_index++;
+        frame_cds_before = first ? frame_cds_in : frame_cds;
         frame_gain = frame_gain_in;
-        frame_nint = clip_nint(nint_in);
+        frame_cds  = frame_cds_in;
+        frame_nint = clip_nint(nint_in, frame_cds_in);
+        frame_nint_asked = int'(nint_in);
         frame_stop = !run_in;
         frame_read = !first;
-        if (int'(nint_in) < 6) nint_frames[int'(nint_in)]++;
-        if (!frame_gain && frame_nint < LOAD_MIN_NINT) short_frames++;
-        if (frame_nint == 65535) long_frames++;
+        if (!frame_cds) begin
+            if (int'(nint_in) < 6) nint_frames[int'(nint_in)]++;
+            if (!frame_gain && frame_nint < LOAD_MIN_NINT) short_frames++;
+            if (frame_nint == 65535) long_frames++;
+        end
         state = FRAME;
         pos   = 0;
         expected[SAMPLE]   = 1'b0;
@@ -244,16 +305,22 @@ module sequencer_tb #(
     // Leg k closes at cycle 1 + 2k with ADC_SAMPLE, ADC_SAMPLE falls at 2 + 2k,
     // and at 2.5 + 2k the leg opens and ADC_CHANNEL moves on. With four
     // channels the last leg stays closed, and ADC_CHANNEL returns to 0 instead.
-    task automatic read_events();
-        int leg   = (pos - POS_READ_ON) / READ_SPACING;
-        int phase = (pos - POS_READ_ON) % READ_SPACING;
+    // Baselines are read the same way from cycle 9 of the count, and
+    // ADC_BASELINE falls with the last of them.
+    task automatic read_events(int first_pos, bit base);
+        int leg   = (pos - first_pos) / READ_SPACING;
+        int phase = (pos - first_pos) % READ_SPACING;
 
         case (phase)
             0: begin
                 expected[READ + leg] = 1'b1;
                 expected[ADC]        = 1'b1;
-                leg_reads[leg]++;
-                if (leg == 0) frames_read++;
+                if (base) begin
+                    base_reads[leg]++;
+                end else begin
+                    leg_reads[leg]++;
+                    if (leg == 0) frames_read++;
+                end
             end
             2: expected[ADC] = 1'b0;
             3: begin
@@ -263,15 +330,31 @@ module sequencer_tb #(
                 end else begin
                     if (!HOLD_LAST_LEG) expected[READ + leg] = 1'b0;
                     set_channel(0);
+                    if (base) expected[BASELINE] = 1'b0;
                 end
             end
             default: ;
         endcase
     endtask
 
+    // CDS frames are counted once they integrate
+    task automatic count_cds_frame();
+        if (frame_cds && !frame_cds_before) cds_turned_on++;
+        if (!frame_cds && frame_cds_before) cds_turned_off++;
+        if (!frame_cds) return;
+        cds_frames++;
+        if (!frame_read) cds_first_frames++;
+        if (frame_nint_asked < CDS_NINT_SWEPT) cds_nint_frames[frame_nint_asked]++;
+        if (frame_nint == 65535) cds_long_frames++;
+    endtask
+
     task automatic frame_events();
         if (frame_read && pos >= POS_READ_ON && pos < POS_READS_DONE) begin
-            read_events();
+            read_events(POS_READ_ON, 1'b0);
+            return;
+        end
+        if (in_base_reads()) begin
+            read_events(POS_BASE_READ_ON, 1'b1);
             return;
         end
 
@@ -293,11 +376,23 @@ module sequencer_tb #(
             POS_AUTOZERO_OFF: expected[AUTOZERO] = 1'b0;
             POS_RESET_ON:     expected[RESET] = 1'b1;
             POS_CLAMP_OFF:    expected[CLAMP] = 1'b0;
-            POS_INTEGRATE:    expected[RESET] = 1'b0;
+            POS_INTEGRATE: begin
+                expected[RESET] = 1'b0;
+                count_cds_frame();
+            end
             POS_LOAD_OFF: if (!frame_gain && frame_nint >= LOAD_MIN_NINT) begin
                 expected[LOAD] = 1'b0;
-                load_falls++;
+                if (frame_cds) cds_load_falls++;
+                else load_falls++;
             end
+
+            // With four channels leg 3 opens for the baseline reads
+            POS_BASE_SAMPLE_OFF: if (frame_cds) expected[SAMPLE] = 1'b0;
+            POS_BASELINE_ON: if (frame_cds) begin
+                expected[BASELINE] = 1'b1;
+                if (HOLD_LAST_LEG) expected[READ + LAST_LEG] = 1'b0;
+            end
+            POS_BASE_SAMPLE_ON: if (frame_cds) expected[SAMPLE] = 1'b1;
             default: ;
         endcase
     endtask
@@ -315,19 +410,21 @@ module sequencer_tb #(
                 state      = WAIT;
                 wait_first = edge_index;
                 wait_gain[0] = gain;
+                wait_cds[0]  = cds;
                 wait_nint[0] = int'(nint);
                 wait_run[0]  = run;
             end
             WAIT: begin
                 int slot = int'(edge_index - wait_first);
                 wait_gain[slot] = gain;
+                wait_cds[slot]  = cds;
                 wait_nint[slot] = int'(nint);
                 wait_run[slot]  = run;
             end
             FRAME: begin
                 pos++;
                 if (pos == POS_INTEGRATE + 2 * frame_nint)
-                    start_frame(1'b0, gain, nint, run);
+                    start_frame(1'b0, gain, cds, nint, run);
                 else
                     frame_events();
             end
@@ -342,7 +439,8 @@ module sequencer_tb #(
         int  first = slot - POS_SAMPLE_ON;
         logic held = expected[GAIN_SEL];
 
-        start_frame(1'b1, wait_gain[first], 16'(wait_nint[first]), wait_run[first]);
+        start_frame(1'b1, wait_gain[first], wait_cds[first], 16'(wait_nint[first]),
+                    wait_run[first]);
         pos = POS_SAMPLE_ON;
         expected[SAMPLE] = 1'b1;
         starts++;
@@ -402,7 +500,9 @@ module sequencer_tb #(
 
     always @(negedge rst_n) begin
         automatic int leg = read_in_progress();
+        automatic int base_leg = base_read_in_progress();
         if (leg >= 0) resets_in_read[leg]++;
+        if (base_leg >= 0) resets_in_base[base_leg]++;
         hold_reference();
         checking = 1'b1;
         #1ns;
@@ -412,17 +512,20 @@ module sequencer_tb #(
 
     always @(negedge run) begin
         automatic int leg = read_in_progress();
+        automatic int base_leg = base_read_in_progress();
         if (leg >= 0) run_falls_in_read[leg]++;
+        if (base_leg >= 0) run_falls_in_base[base_leg]++;
     end
 
     // -------------------------------------------------------------------------
-    // ADC_CHANNEL window
+    // ADC_CHANNEL and ADC_BASELINE window
     // -------------------------------------------------------------------------
 
     // Each monitor looks again 1 ps after its event, so that an output moving
     // at the same edge has settled. Moves caused by RSTN are not judged.
 
     realtime channel_moved = 0;
+    realtime baseline_moved = 0;
     realtime adc_fell = -1ms;
 
     always @(adc_channel) begin
@@ -438,27 +541,50 @@ module sequencer_tb #(
         end
     end
 
+    always @(adc_baseline) begin
+        automatic realtime moved = $realtime;
+        baseline_moved = moved;
+        #(SETTLE_DELAY);
+        if (checking && rst_n) begin
+            baseline_moves++;
+            checks++;
+            if (adc_sample === 1'b1 || moved < adc_fell + CHANNEL_HOLD)
+                fail($sformatf("adc_baseline moved to %b within %0t of an adc_sample pulse (%s)",
+                               adc_baseline, CHANNEL_HOLD, where_now()));
+        end
+    end
+
     always @(posedge adc_sample) begin
         automatic realtime rose = $realtime;
         #(SETTLE_DELAY);
         if (checking && rst_n) begin
-            checks++;
+            checks += 2;
             if (rose - channel_moved < CHANNEL_HOLD)
                 fail($sformatf("adc_channel moved %0t before adc_sample rose (%s)",
                                rose - channel_moved, where_now()));
+            if (rose - baseline_moved < CHANNEL_HOLD)
+                fail($sformatf("adc_baseline moved %0t before adc_sample rose (%s)",
+                               rose - baseline_moved, where_now()));
         end
     end
 
-    // The ADC samples on the falling edge, when only the named leg may be closed
+    // The ADC samples on the falling edge, when only the named leg may be
+    // closed. ADC_BASELINE must name the conversion the frame position implies.
     always @(negedge adc_sample) begin
         adc_fell = $realtime;
         #(SETTLE_DELAY);
         if (checking && rst_n) begin
+            automatic bit base = in_base_reads();
             samples_checked++;
-            checks++;
+            if (base) base_conversions++;
+            else signal_conversions++;
+            checks += 2;
             if (read !== CHANNELS'(1) << adc_channel)
                 fail($sformatf("adc_sample fell with adc_channel %0d and legs %b (%s)",
                                adc_channel, read, where_now()));
+            if (adc_baseline !== base)
+                fail($sformatf("adc_sample fell with adc_baseline %b in a %s conversion (%s)",
+                               adc_baseline, base ? "baseline" : "signal", where_now()));
         end
     end
 
@@ -548,6 +674,13 @@ module sequencer_tb #(
         return text;
     endfunction
 
+    function automatic string nint_sweep();
+        string text = "";
+        for (int value = 0; value < CDS_NINT_SWEPT; value++)
+            text = {text, $sformatf(" %0d", cds_nint_frames[value])};
+        return text;
+    endfunction
+
     task automatic finish_bench();
         need("checks", checks, MIN_CHECKS);
         need("frames read out", frames_read, MIN_FRAMES_READ);
@@ -562,14 +695,31 @@ module sequencer_tb #(
         need("adc_sample falls checked", samples_checked, MIN_FRAMES_READ * CHANNELS);
         if (CHANNELS > 1)
             need("adc_channel moves", channel_moves, MIN_FRAMES_READ * CHANNELS);
-        need("edges checked in park or rstn", held_edges, 500);
-        need("load falls at cycle 24", load_falls, 20);
-        need("high-gain frames with load held", short_frames, 6);
+        need("edges checked in park or rstn", held_edges, 700);
+        need("load falls at cycle 24", load_falls, 30);
+        need("high-gain frames with load held", short_frames, 12);
         need("frames of 65535 cycles", long_frames, 1);
-        need("parks after readout", parks, 4);
-        need("frame starts from park", starts, 8);
+        need("parks after readout", parks, 15);
+        need("frame starts from park", starts, 20);
         need("rstn assertions", resets_checked, MIN_RESETS);
-        need("Gray counter steps", gray_checks, 65534);
+        need("Gray counter steps", gray_checks, 2 * 65534);
+        need("CDS frames", cds_frames, MIN_CDS_FRAMES);
+        need("CDS frames started from park or rstn", cds_first_frames, MIN_CDS_FIRST);
+        need("frames turning CDS on", cds_turned_on, MIN_CDS_TURNS);
+        need("frames turning CDS off", cds_turned_off, MIN_CDS_TURNS);
+        need("load falls in CDS frames", cds_load_falls, MIN_CDS_LOADS);
+        for (int value = 0; value < CDS_NINT_SWEPT; value++)
+            need($sformatf("CDS frames with NINT %0d", value), cds_nint_frames[value], 1);
+        need("CDS frames of 65535 cycles", cds_long_frames, 1);
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            need($sformatf("baseline reads of leg %0d", leg), base_reads[leg], MIN_CDS_FRAMES);
+            need($sformatf("rstn falls during baseline read %0d", leg), resets_in_base[leg], 1);
+            need($sformatf("run falls during baseline read %0d", leg), run_falls_in_base[leg], 1);
+        end
+        need("baseline conversions", base_conversions, MIN_CDS_FRAMES * CHANNELS);
+        need("signal conversions", signal_conversions, MIN_FRAMES_READ * CHANNELS);
+        need("adc_baseline moves", baseline_moves, 2 * MIN_CDS_FRAMES);
+        need("CDS frames with load held", cds_frames - cds_load_falls, MIN_CDS_LOADS);
         $display("checks made: %0d (frames read out %0d, reads by leg%s, adc_sample falls %0d,",
                  checks, frames_read, per_leg(leg_reads), samples_checked);
         $display("  adc_channel moves %0d, park and rstn edges %0d, load falls %0d, high-gain frames with load held %0d,",
@@ -577,8 +727,17 @@ module sequencer_tb #(
         $display("  NINT 0 to 5 %0d %0d %0d %0d %0d %0d, 65535-cycle frames %0d, parks %0d, starts from park %0d,",
                  nint_frames[0], nint_frames[1], nint_frames[2], nint_frames[3], nint_frames[4],
                  nint_frames[5], long_frames, parks, starts);
-        $display("  rstn %0d, rstn in reads%s, run falls in reads%s, Gray steps %0d)",
+        $display("  rstn %0d, rstn in reads%s, run falls in reads%s, Gray steps %0d,",
                  resets_checked, per_leg(resets_in_read), per_leg(run_falls_in_read), gray_checks);
+        $display("  CDS frames %0d, from park or rstn %0d, turned on %0d, off %0d, load falls %0d, baseline reads by leg%s,",
+                 cds_frames, cds_first_frames, cds_turned_on, cds_turned_off, cds_load_falls,
+                 per_leg(base_reads));
+        $display("  CDS NINT 0 to 22%s, 65535-cycle CDS frames %0d,",
+                 nint_sweep(), cds_long_frames);
+        $display("  baseline and signal conversions %0d %0d, adc_baseline moves %0d,",
+                 base_conversions, signal_conversions, baseline_moves);
+        $display("  rstn in baseline reads%s, run falls in baseline reads%s)",
+                 per_leg(resets_in_base), per_leg(run_falls_in_base));
         $display("failures = %0d", failures);
         $finish;
     endtask
@@ -703,10 +862,71 @@ module sequencer_tb #(
         next_frame();
         next_frame();
 
-        // Random frames with a fixed seed; RUN sometimes drops for a while
+        // CDS changes inside a frame, during integration, a baseline read,
+        // a signal read and a reset phase, and takes effect in the next frame
+        integration_cycle(3);
+        cds = 1'b1;
+        set_frame(1'b0, 30);
+        next_frame();
+        integration_cycle(9);
+        cds = 1'b0;
+        set_frame(1'b1, 20);
+        next_frame();
+        reset_cycle(1);
+        cds = 1'b1;
+        set_frame(1'b1, 16);
+        next_frame();
+        reset_cycle(12);
+        cds = 1'b0;
+        set_frame(1'b0, 12);
+        next_frame();
+        integration_cycle(2);
+        cds = 1'b1;
+        set_frame(1'b0, 40);
+        next_frame();
+
+        // NINT 0 to 22 and 65535 in CDS frames, in both gains
+        for (int value = 0; value < CDS_NINT_SWEPT; value++) begin
+            set_frame(value[0], value);
+            next_frame();
+        end
+        set_frame(1'b0, 65535);
+        next_frame();
+        integration_cycle(40000);
+        set_frame(1'b0, 24);
+        next_frame();
+
+        // RUN falls during each baseline read; the frame's signal is read, then
+        // the channel parks, and the frame from park reads its baselines
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            set_frame(leg[0], 25 + leg);
+            next_frame();
+            integration_cycle(9 + 2 * leg);
+            run = 1'b0;
+            until_park();
+            cycles(2 + leg);
+            run = 1'b1;
+        end
+
+        // RSTN during each baseline read, released with RUN high and low in turn
+        for (int leg = 0; leg < CHANNELS; leg++) begin
+            set_frame(!leg[0], 30);
+            next_frame();
+            integration_cycle(9 + 2 * leg);
+            pulse_rst_n(3 + leg, leg[0]);
+            if (!leg[0]) begin
+                cycles(6);
+                run = 1'b1;
+            end
+            next_frame();
+        end
+
+        // Random frames with a fixed seed, mixing modes and gains; RUN
+        // sometimes drops for a while
         for (int frame = 0; frame < RANDOM_FRAMES; frame++) begin
             automatic int change = 2 + 2 * next_random(POS_INTEGRATE / 2 + frame_nint - 1);
             at_position(change);
+            cds = next_random(2) == 1;
             set_frame(next_random(2) == 1, next_random(8) == 0 ? next_random(6) : next_random(40));
             if (next_random(10) == 0) begin
                 run = 1'b0;
