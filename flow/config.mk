@@ -42,15 +42,12 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 
 # ---------------------------------------------------------------- clock tree
 # Liberty's fanout limit of 8 holds on the clock nets too, so no leaf cluster
-# may have more sinks, and the root needs buffers at a set distance.
+# may have more sinks, and the root needs buffers at a set distance. The
+# channel's 57 sinks and the variant's 66 each make 16 leaf clusters, which
+# the root buffer would drive alone at 100 um, past the fanout limit, so
+# buffers are placed every 50 um.
 export CTS_CLUSTER_SIZE         = 8
-export CTS_BUF_DISTANCE         = 100
-
-# The four-channel sequencer's 64 sinks make 16 leaf clusters, which the root
-# buffer would drive alone at 100 um, past the fanout limit.
-ifeq ($(CHANNELS),4)
 export CTS_BUF_DISTANCE         = 50
-endif
 
 # ---------------------------------------------------------------- filler
 # Decap cells are left out of the fillers on this platform.
