@@ -8,6 +8,9 @@
 * supply ramp and power the bias cascodes through it. The current falls to
 * zero with the headroom, over about 0.3 V, and is within 1e-7 of 10 uA at
 * the 1.7 V or more that the master leaves it.
-.subckt iref_source VDD IREF
-BREF VDD IREF I = 10u * (1 - exp(-max(v(VDD, IREF), 0) / 0.1))
+.subckt iref_source VDD VSS IREF
+BREF  VDD  IREF I = 10u * (1 - exp(-max(v(VDD, IREF), 0) / 0.1))
+
+* pad, protection and routing of the reference pin
+CPIN  IREF VSS  1p
 .ends iref_source

@@ -14,7 +14,7 @@ Biaxel whole channel, dark and 1 pA frames at NINT = 65535
 * ---------------------------------------------------------------- supplies
 VDD   vdd   0 pwl(0 0 1u {vdd})
 VDDD  vddd  0 pwl(0 0 1u {vddd})
-XIREF vdd   iref iref_source
+XIREF vdd   0 iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 100
 CREF  vref  0 100p

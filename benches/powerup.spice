@@ -20,7 +20,7 @@ Biaxel whole channel, supplies raised one after the other, then RSTN
 * ---------------------------------------------------------------- supplies
 VDD   vdd   0 pwl(0 0 {order * 1u + 1n} 0 {order * 1u + 1u} {vdd})
 VDDD  vddd  0 pwl(0 0 {1u - order * 1u + 1n} 0 {2u - order * 1u} {vddd})
-XIREF vdd   iref iref_source
+XIREF vdd   0 iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 100
 CREF  vref  0 100p

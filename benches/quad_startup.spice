@@ -21,7 +21,7 @@ Biaxel four channels, power-up and the start of the first frame
 * ---------------------------------------------------------------- supplies
 VDD   vdd   0 pwl(0 0 1u {vdd})
 VDDD  vddd  0 pwl(0 0 1u {vddd})
-XIREF vdd   iref iref_source
+XIREF vdd   0 iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 300
 CREF  vref  0 100p
