@@ -400,6 +400,29 @@ so a netlist that passes keeps passing, but a later change to the channel
 can meet the same edge at another point. Its cause inside the solver was
 not found.
 
+10.4 Power-up of the variant at node IREF
+-----------------------------------------
+
+A whole-variant deck that ramps VDD over 1 us stopped at 0.52 us at tt
+with "Timestep too small" at node IREF under the configuration's own
+time-step control (gear, reltol 1e-4, no xtrtol). The testbenches fed IREF
+from an ideal 10 uA source, which has no compliance and no pin behind it. It
+drove IREF to 0.84 V while VDD was at 0.15 V and held the node above VDD
+until 0.4 us, so the 13 cascodes of the bias outputs were powered through
+their gates from the reference. The node then carried only its 5 fF of wire
+and the cascode gates. With a source of real compliance alone (the 10 uA
+falls to zero with the headroom to VDD), the variant at ss_cold still
+stopped at 0.68 us at IREF under the testbenches' settings (xtrtol 7, reltol
+1e-3), and with the ideal source and 1 pF on the pin alone it ran. The
+testbenches of the whole channel and the variant now take IREF from
+``benches/iref_source.spice``: a 10 uA source that delivers only with
+headroom, within 1e-7 of 10 uA above the 1.7 V that the master leaves it,
+and the 1 pF of a reference pin's pad, protection and routing. ``make
+startup`` (outside CI) powers both variants up at the four corners under
+both settings, and each of the 16 runs reaches the first frame's reset
+phase with OUT, SHO and IREF at their operating points (datasheet section
+14.5).
+
 11 Logic flow
 =============
 
@@ -417,3 +440,13 @@ slew, capacitance and fanout violators, which the logic_rules row of both
 configurations holds at zero. A copy of the variant's flow with buffers every
 100 um, run once by ``signoff sim signoff/quad.toml sequencer_flow --corner
 tt``, read one violator and missed logic_rules.
+
+11.2 Clock root of the channel over its fanout limit
+----------------------------------------------------
+
+The CDS input and ADC_BASELINE added two flip-flops, which took the
+channel's sequencer from 55 to 57 clock sinks. Clock-tree synthesis then
+made 16 leaf clusters, as in the variant, and the first flow run read one
+design-rule violator, the root buffer driving 16 loads against the fanout
+limit of 8. The channel's flow now places clock buffers every 50 um as the
+variant's does, which leaves no violator.
