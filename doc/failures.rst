@@ -405,7 +405,10 @@ not found.
 
 A whole-variant deck that ramps VDD over 1 us stopped at 0.52 us at tt
 with "Timestep too small" at node IREF under the configuration's own
-time-step control (gear, reltol 1e-4, no xtrtol). The testbenches fed IREF
+time-step control (gear, reltol 1e-4, no xtrtol), as review case D11
+records. That exact stop did not recur on the netlist with the CDS
+sequencer, but the power-up deck of the variant below met it again. The
+testbenches fed IREF
 from an ideal 10 uA source, which has no compliance and no pin behind it. It
 drove IREF to 0.84 V while VDD was at 0.15 V and held the node above VDD
 until 0.4 us, so the 13 cascodes of the bias outputs were powered through
