@@ -78,9 +78,11 @@ CLK             input      1.2 V, 10 MHz       sequencer clock
 RSTN            input      1.2 V               sequencer reset, active low
 RUN             input      1.2 V               frames repeat while high
 GAIN            input      1.2 V               0 selects 10 fF, 1 selects 200 fF, latched per frame
+CDS             input      1.2 V               1 selects the CDS mode (section 4.1), latched per frame
 NINT[15:0]      input      1.2 V               integration time in clock cycles
 VOUT            output     0.9 to 2.8 V        buffer output to the ADC sampling capacitor
 ADC_SAMPLE      output     1.2 V               the ADC samples VOUT on its falling edge
+ADC_BASELINE    output     1.2 V               high around the baseline conversions of the CDS mode
 ==============  =========  ==================  ==============================================
 
 The drawn core ctia_core has VREFA, the OTA's non-inverting input, as a port
@@ -132,6 +134,43 @@ integration, and is sampled at cycle 120, after which the ADC input takes
 the held level in the read of the next reset phase. It is made by ``make
 plots`` from ``frame_waves.txt``, which the channel testbench writes in its
 run folder of the sign-off run.
+
+4.1 CDS mode
+------------
+
+With CDS high at cycle 0 the frame is read twice through the same hold
+capacitor, buffer and ADC: once after reset release (the baseline) and once
+at the end of integration (the signal), as in normal mode. The difference of
+the two conversions, which the ADC's user forms, holds no reset kT/C, no OTA
+noise frozen at release, no auto-zero sample and no reset pedestal, because
+these are charges that stay on the island for the whole frame. No analog
+device is added. The reset phase is that of normal mode, and the
+integration gains the events in the following table, with c counted in
+cycles from reset falling (cycle 20).
+
+=========  =====  =====================================================================
+c          Edge   Event
+=========  =====  =====================================================================
+4          rise   load falls (high gain), as in normal mode
+8          rise   sample falls, so the hold capacitor keeps the baseline
+8.5        fall   ADC_BASELINE rises
+9          rise   read and ADC_SAMPLE rise
+10         rise   ADC_SAMPLE falls and the ADC samples the baseline
+10.5       fall   read and ADC_BASELINE fall
+11         rise   sample rises, and Ch tracks OUT again
+NINT       rise   sample falls, and the signal is read in the next reset phase
+=========  =====  =====================================================================
+
+The baseline waits until c = 8 because DET is within 1 mV of VREF only
+0.49 to 0.54 us after reset falls, and after load falls at c = 4 OUT settles
+with a time constant of about 50 ns. NINT below 15 is taken as 15, so that
+Ch has four cycles to pull OUT back before the signal is sampled. The
+signal window, and so the difference, spans NINT less 8 cycles.
+ADC_BASELINE is stable from 50 ns before the baseline's ADC_SAMPLE rise to
+50 ns after its fall, and it never rises in normal mode, where every row of
+the table of section 4 is unchanged. CDS is latched with GAIN and NINT, so
+RUN low parks the channel after the signal of the last frame, whose
+baseline was read before it. A conversion cut by RSTN is invalid.
 
 5 Blocks
 ========
@@ -963,6 +1002,8 @@ VREF            input      0.50 V              detector bias, from at most 300 o
 ADC_SAMPLE      output     1.2 V               the ADC samples VOUT on each falling edge
 ADC_CHANNEL1,0  output     1.2 V               channel of the next read, stable around each
                                                ADC_SAMPLE pulse
+ADC_BASELINE    output     1.2 V               high around the four baseline conversions of the
+                                               CDS mode
 ==============  =========  ==================  ==============================================
 
 15.2 Operation
@@ -995,6 +1036,38 @@ integration (after RSTN or RUN rises) nothing is read and leg 3 stays
 closed. RUN low parks the variant once all four reads of the current frame
 are done. Between reads the buffer follows channel 3, whose SHO tracks its
 OUT from cycle 9.
+
+In CDS mode the baselines are read in the integration, two cycles apart, as
+listed in the following table with k from 0 to 3 and c counted from reset
+falling. The signals are read in the next reset phase as above, with
+ADC_BASELINE low.
+
+=========  =====  =====================================================================
+c          Edge   Event
+=========  =====  =====================================================================
+8          rise   sample falls, so the four hold capacitors keep the baselines
+8.5        fall   read leg 3 falls, and ADC_BASELINE rises
+9 + 2k     rise   read leg k and ADC_SAMPLE rise
+10 + 2k    rise   ADC_SAMPLE falls and the ADC samples the baseline of channel k
+10.5 + 2k  fall   read leg k falls (k = 0 to 2), and ADC_CHANNEL moves to k + 1
+15         rise   read leg 3 closes again and stays closed
+16.5       fall   ADC_BASELINE falls and ADC_CHANNEL returns to 0
+17         rise   sample rises, and the hold capacitors track OUT again
+=========  =====  =====================================================================
+
+Ch needs four cycles to pull OUT back after c = 17, so NINT below 21 is
+taken as 21 in the variant's CDS mode.
+
+When RSTN falls during a read, the open leg k and the closing leg 3 move at
+one asynchronous instant, so two followers are briefly joined. No change is
+made, because both legs are set by the registers' asynchronous reset, which
+no clock edge can order while RSTN is low. A gate interlock would order
+them by about one gate delay, less than the spread of the level shifters'
+delays (1.46 to 2.30 ns), and closing leg 3 on a later clock edge would let
+the buffer's input float while RSTN is held with the clock stopped. The
+followers are joined only while the level shifters switch, and no held
+charge is at risk, because each hold capacitor sits behind its follower's
+gate.
 
 15.3 Blocks and supply current
 ------------------------------
