@@ -457,24 +457,33 @@ configuration that no analog corner bears on, judged at tt.
 ``sequencer_bench`` (``tb/sequencer_bench.sh``, with the argument 4 for the
 variant) builds ``tb/sequencer_tb.sv`` with that CHANNELS and runs it in
 Verilator. Its checker holds the expected level of every output after every
-clock edge, written from the timing table of section 4 or 15.2, and compares
-all outputs 20 ns after each edge. Monitors check that ADC_CHANNEL holds from
-50 ns before each ADC_SAMPLE rise to 50 ns after its fall, that only the leg
-of the named channel is closed when ADC_SAMPLE falls, and with four channels
-that no two legs are closed together and that leg 3 stays closed through
-park and RSTN. Each frame's GAIN and NINT change inside the frame before it.
-NINT runs through 0 to 6, 10, 100 and 65535 and 80 frames of fixed-seed
-random values. RUN falls during integration, during each read and during a
-reset phase and rises again from park, and RSTN is asserted during
-integration and during each read. The bench also checks that exactly one bit
-of the Gray counter moves on every integration cycle, and counts a run with
-fewer than 1,100,000 checks (one channel) or 2,000,000 (four) as a failure.
-It printed failures = 0 over 1,455,981 checks with one channel and over
-2,031,260 with four.
+clock edge, written from the timing tables of sections 4, 4.1, 15.2 and its
+CDS table, and compares all outputs 20 ns after each edge. Monitors check
+that ADC_CHANNEL and ADC_BASELINE hold from 50 ns before each ADC_SAMPLE
+rise to 50 ns after its fall, that ADC_BASELINE is high at the fall of
+every baseline conversion and low at every signal conversion, that only the
+leg of the named channel is closed when ADC_SAMPLE falls, and with four
+channels that no two legs are closed together and that leg 3 stays closed
+through park and RSTN. Each frame's GAIN, CDS and NINT change inside the
+frame before it, and CDS is also switched during an integration, a
+baseline read, a signal read and a reset phase, taking effect in the next
+frame. NINT runs through 0 to 6, 10, 100 and 65535 in normal mode, 0 to 22
+and 65535 in CDS mode, and 160 frames of fixed-seed random values that mix
+the modes and gains. RUN falls during integration, during each read and
+each baseline read and during a reset phase and rises again from park, and
+RSTN is asserted during integration, during each read and during each
+baseline read. The bench also checks that exactly one bit of the Gray
+counter moves on every integration cycle, and counts a run with fewer than
+3,000,000 checks (one channel) or 4,200,000 (four) as a failure. It printed
+failures = 0 over 3,215,758 checks with one channel (118 CDS frames, 117
+baseline and 221 signal conversions) and over 4,394,340 with four (133 CDS
+frames, 522 baseline and 972 signal conversions).
 
 ``sequencer_reset`` (``tb/sequencer_reset.sh``) runs the RTL in Icarus and
 counts outputs that are X or Z at every clock edge after reset is first
-asserted. It printed unknown_outputs = 0 over 533 edges for each variant.
+asserted, through CDS frames at the NINT floor and an RSTN pulse during a
+baseline read. It printed unknown_outputs = 0 over 1,443 edges with one
+channel and 1,457 with four.
 
 ``sequencer_flow`` (``flow/run.sh``) runs the stock OpenROAD flow with
 ``flow/config.mk`` and ``flow/constraint.sdc`` at the slow (1.08 V, 125 C)
@@ -490,19 +499,18 @@ sequencer_flow.
 Figure                   Limit         channel     channel     variant     variant
                                        slow        fast        slow        fast
 =======================  ============  ==========  ==========  ==========  ==========
-setup slack (ns)         at least 0    28.64       29.34       28.03       29.11
-hold slack (ns)          at least 0    0.44        0.15        0.40        0.12
+setup slack (ns)         at least 0    28.88       29.44       28.78       29.40
+hold slack (ns)          at least 0    0.36        0.11        0.35        0.09
 route violations         0             0                       0
 design-rule violators    0             0                       0
 =======================  ============  ==========  ==========  ==========  ==========
 
 The least setup path is the release of RSTN against the recovery check of a
 falling-edge register, half a period away, with 20 ns of input delay. The
-channel's sequencer is 724 cells (55 flip-flops) on a 209 um square die and
-the variant's 667 cells (64 flip-flops) on a 202 um square die, fillers not
-counted. The variant's flow places clock buffers every 50 um instead of
-100 um, because its root buffer would otherwise drive more than Liberty's
-fanout limit of 8 (``doc/failures.rst``). The flow's ``make lvs`` fails as
+channel's sequencer has 57 flip-flops and the variant's 66. Both flows
+place clock buffers every 50 um instead of 100 um, because the root buffer
+would otherwise drive more than Liberty's fanout limit of 8
+(``doc/failures.rst``). The flow's ``make lvs`` fails as
 installed, so it is not run.
 
 10 Special cases
