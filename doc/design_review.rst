@@ -350,8 +350,9 @@ work.
      - serious (plan)
      - Load falls at c = 4, the baseline is held at c = 8, and the state
        with neither Ch nor C_rl on OUT becomes a sixth ctia_loop state.
-     - The CDS mode's rows and the sixth ctia_loop state, built with the
-       mode.
+     - cds_dark and cds_rejection on the channel testbench, quad_cds_dark
+       on quad_cds, and the sixth state of ctia_loop, whose margin counts
+       in ctia_stability (section 8).
    * - C2
      - Four reads in consecutive 100 ns slots leave the ADC no room to
        track, and a leg would move at the ADC's sampling edge.
@@ -416,8 +417,7 @@ work.
 
 The four-channel plan was read against the requirements, the plan and the
 built channel without simulation. The cases and the tests or runs that now
-cover them are listed below. Q5 belongs to the CDS mode, which is not built
-yet, so its cover is later work. The figures are from ``signoff sim
+cover them are listed below. Q5 is covered by the CDS mode (section 8). The figures are from ``signoff sim
 signoff/quad.toml quad --corner tt`` and ``--corner ss_cold,ss_hot,ff_hot``
 and from ``signoff sim signoff/quad.toml mux_step`` at the four corners,
 with the cores extracted and the legs, buffer and bias as schematics.
@@ -481,7 +481,8 @@ with the cores extracted and the legs, buffer and bias as schematics.
      - minor
      - NINT below 21 is taken as 21 in the variant and below 15 in the
        channel.
-     - Later work: the CDS rows.
+     - The sequencer benches (NINT of 0 to 22 in CDS mode), cds_floor on
+       the channel testbench and quad_cds_floor on quad_cds.
    * - Q6
      - A level-shifter row judged only at the locked corners would miss
        the shifter's weakest case.
@@ -506,3 +507,95 @@ project, gave 26 fF without the buffer (four legs of about 11 fF
 and 15 fF of estimated wire) and 76 to 86 fF with the buffer's own input,
 which the channel's node also carries. The settling rows are judged with that
 load.
+
+
+8 Review of the landed variant and of the CDS plan
+==================================================
+
+The landed variant was read and its CI rerun, and the plans for the CDS
+mode and the drawn leaves were read by one reviewer who had no part in them.
+The cases of the CDS mode and of the variant's repairs, and the tests or
+runs that cover them, are listed below. D1 and D4 to D6 belong to the drawn
+leaves, which are not built yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - Above full scale a CDS difference can read as an in-range current
+       (10 nA) or as dark (16 to 23 nA), because the baseline already holds
+       0.8 us of current.
+     - serious
+     - The datasheet gives an over-range test on each pair's signal
+       conversion, with its threshold at each corner (section 6.1).
+     - cds_over_range and cds_over_range_flags on the channel testbench:
+       10 and 25 nA frames flagged, no in-range frame flagged, and the dark
+       frame after them within 2 mV of a clean dark difference.
+   * - D3
+     - ADC_BASELINE rising with ADC_SAMPLE would repeat the race that Q4
+       removed.
+     - moderate
+     - ADC_BASELINE rises at c = 8.5 and falls with the last baseline
+       read's leg (c = 10.5, or 16.5 in the variant). A conversion cut by
+       RSTN is stated as invalid.
+     - The sequencer benches' monitors, and the label checks of the channel
+       and quad_cds testbenches at both edges of every ADC_SAMPLE pulse.
+       The planted fault ``sequencer_cds_baseline_short.patch`` is caught
+       by logic_bench.
+   * - D7
+     - Every CDS row ran at NINT = 100, so a wrong floor would pass.
+     - minor
+     - A 1.2 nA frame at the floor (15, or 21 in the variant).
+     - cds_floor and quad_cds_floor, and the sequencer benches.
+   * - D8
+     - A charge packet late in the release leaves part of itself in the
+       CDS difference, and a separate normal-mode packet frame repeats the
+       packet frame's own signal conversion.
+     - minor
+     - The packet is put onto DET at c = 2.5 to 3.5 and judged against the
+       same frame's signal conversion.
+     - cds_rejection on the channel testbench.
+   * - D9
+     - The sixth loop state was dated c = 4 to 11, but sample stays high
+       until c = 8, so Ch is on OUT at both samples.
+     - minor (plan)
+     - The state runs from c = 8 until sample rises, and the CDS noise
+       samples the integration state twice.
+     - The sixth state of ctia_loop (pm_bare_deg) and cds_noise.
+   * - D10
+     - When RSTN falls during a read of the variant, leg k opens and leg 3
+       closes at one asynchronous instant.
+     - minor
+     - Recorded with no change, because no clock edge can order registers
+       held in reset, and a gate interlock would order them by less than
+       the spread of the level shifters' delays (datasheet section 15.2).
+     - The four-channel sequencer bench, which checks leg 3 closed while
+       RSTN is low.
+   * - D11
+     - The variant's power-up stopped with "Timestep too small" at IREF
+       under the configuration's own time-step settings.
+     - moderate
+     - The testbenches take IREF from a reference with a real compliance
+       and the pin capacitance of a reference output
+       (``benches/iref_source.spice``, ``doc/failures.rst`` 10.4).
+     - ``make startup``: both variants at the four corners under both
+       settings (datasheet section 14.5).
+   * - D12
+     - Readings printed with six significant digits put nint_change and
+       powerup_order on one 10 uV step.
+     - minor
+     - The testbenches write their readings with ngspice's wrdata, which
+       keeps ten digits, and the figures are printed with nine.
+     - The readings' tests, and the figures of section 10.
+   * - D13
+     - In the variant, the channel read right after an over-range channel
+       carried the buffer's settling from SHO's clip, 3.4 mV at ff_hot.
+     - moderate
+     - See ``doc/failures.rst``.
+     - quad_over_range on quad_cds at every corner.
