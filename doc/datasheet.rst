@@ -323,6 +323,49 @@ the current of DET at its operating point, which misses the leakage at INM
 (section 8). The 27 fA that the model finds at 85 C would make it 1.3 e-,
 which leaves the total unchanged.
 
+7.1 CDS mode
+------------
+
+In CDS mode the reset-switch term, the OTA noise on DET at reset release
+and the auto-zero sample cancel, because all three are charges that stay
+on the island for the whole frame. HOLD is sampled twice in the
+integration state, with Ch on OUT, 92 cycles apart at NINT = 100, so its
+noise is the difference of two samples, whose power is the spectrum at
+HOLD weighted by 4 sin^2(pi f T) over the window T. This weighting doubles
+the white part and takes out most of the flicker. The follower, read leg
+and buffer count twice, and the leakage shot noise is taken over the
+window. ``benches/noise.spice`` writes the spectrum at HOLD from 100 Hz to
+1 GHz and ``biaxel/noise.py`` weights and integrates it. The estimate, from
+.noise plus sampled kT/C like the normal one, is listed in electrons rms in
+the following table, printed by ``signoff sim signoff/biaxel.toml noise
+--corner tt,ss_cold,ss_hot,ff_hot`` on the extracted core.
+
+======================================  =====  =======  ======  ======
+Term                                    tt     ss_cold  ss_hot  ff_hot
+======================================  =====  =======  ======  ======
+OTA and sample switch at HOLD, twice    73.0   64.3     80.6    79.0
+follower, read leg and buffer, twice    27.6   23.4     31.1    28.4
+leakage shot noise over the window      0.4    0.4      0.8     0.8
+total, root sum of squares              78.0   68.4     86.4    84.0
+======================================  =====  =======  ======  ======
+
+The project row cds_noise holds the total to 150 electrons at every corner.
+Its stretch row cds_noise_stretch, at the 65 electrons of read noise in the
+table of design parameters of "Structure of photosensitive elements and
+readout ICs for UV focal plane arrays" (Applied Physics, 2012), is missed
+at every corner. The term that sets it is the OTA's white noise at HOLD,
+which falls as the square root of OUT's load in integration. Meeting
+65 electrons would take about 1.5 (tt) to 2.0 (ss_hot) times that load,
+for example Ch of 0.45 to 0.6 pF in place of 0.3 pF, or as much less OTA
+noise power. The variant's cores, followers and buffer are the channel's,
+so these rows cover the variant. Its buffer input carries three open legs
+more than the channel's, about 8 fF of the 11 fF that the four legs make,
+and 15 fF of estimated wire, against the 76 to 86 fF that the node carries
+with the buffer's own input. These figures are from an .ac check of
+``design/mux.spice`` in a throw-away deck (``doc/design_review.rst``,
+section 7). That load adds no noise source of its own, and the read term
+takes the buffer's noise at VOUT, which it barely moves.
+
 8 Model
 =======
 
