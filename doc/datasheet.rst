@@ -480,7 +480,17 @@ bench at the four corners into ``build/records`` and then
 ``python3 -m biaxel.records``. The low-gain noise floor uses the same terms
 with the low-gain Cf and island, and the integration spectrum is extended
 below 1 kHz as flicker noise falling as 1/f, because the bench's DC paths
-flatten it there. The generated tables follow.
+flatten it there.
+
+In CDS mode the model takes the window from the baseline sample, eight
+cycles after reset falls, to the signal sample, and the noise of section
+7.1: the spectrum at HOLD weighted by 4 sin^2(pi f T) over the window, the
+read term twice and the dark current's shot noise over the window
+(``biaxel.model.cds_noise_terms``). The baseline already holds the charge
+of those eight cycles less the taper, so the difference has only the rest
+of OUT's span, which the last table gives for the NINT floors of the
+channel (1.5 us) and the variant (2.1 us) and for the normal integration
+times. The generated tables follow.
 
 .. include:: records.rst
 
