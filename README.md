@@ -34,6 +34,14 @@ The channel's signal path is shown below.
                             VREFA --(+)/   INM --[S_az T-switch]-- OUT           VOUT --> 10 pF ADC
 ```
 
+With the CDS pin high, each frame is also read once after reset release
+(the baseline), through the same hold capacitor, buffer and ADC, while
+ADC_BASELINE marks those conversions. The difference of the baseline and the
+signal that the ADC's user forms holds no reset kT/C, no OTA noise frozen
+at release, no auto-zero sample and no pedestal. No analog device is added
+for it. A signal conversion near the top of the range marks the pair as
+over range (datasheet section 6.1).
+
 The variant repeats the core four times and shares the rest, as shown below.
 The legs close one after another, two clock cycles apart, and ADC_CHANNEL[1:0]
 names the channel that the ADC samples. Leg 3 stays closed between frames, so
