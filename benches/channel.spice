@@ -1,4 +1,4 @@
-Biaxel whole channel, five photocurrents at high gain, then a gain change and low gain
+Biaxel whole channel, photocurrents at high gain, a gain change, low gain, then CDS frames
 * ------------------------------------------------------------------------------
 * channel.spice
 * Whole channel with the sequencer in the loop
@@ -35,21 +35,68 @@ VHIGH high 0 pwl(0 0 1u {vddd})
 * Frames 1 to 6 are high gain (power-up, dark, 0.3 to 1.2 nA). GAIN rises in the
 * middle of the integration of frame 7 (0.6 nA), which must still read as high
 * gain. Frames 8 to 10 are low gain (dark, 1.2 nA and 6 nA).
+*
+* Frame 11 is a dark low-gain frame at NINT = 4, read but not used. GAIN falls
+* during it, because the gain select moves at the edge where sample falls and
+* so disturbs the held sample of the frame before.
+*
+* Frames 12 to 20 are CDS frames at high gain, each read as a baseline at
+* cycle 30 of the frame and a signal at cycle 2 of the next.
+* Frame  Start      NINT  Current
+*  12    124.45 us  100   dark
+*  13    136.45 us  100   0.3 nA
+*  14    148.45 us  100   0.6 nA
+*  15    160.45 us  100   1.2 nA
+*  16    172.45 us  100   dark, 2000 electrons from 174.70 to 174.80 us (c = 2.5 to 3.5)
+*  17    184.45 us  100   10 nA
+*  18    196.45 us  100   25 nA
+*  19    208.45 us  100   dark
+*  20    220.45 us   15   1.2 nA, signal read at 224.15 us
 CDET  det 0 100f
 RDET  det 0 1e15
 IPH   det 0 pwl(0 0 27.04u 0 27.05u 0.3n 39.04u 0.3n 39.05u 0.6n
 + 51.04u 0.6n 51.05u 0.9n 63.04u 0.9n 63.05u 1.2n 75.04u 1.2n 75.05u 0.6n
-+ 87.04u 0.6n 87.05u 0 99.04u 0 99.05u 1.2n 111.04u 1.2n 111.05u 6n)
++ 87.04u 0.6n 87.05u 0 99.04u 0 99.05u 1.2n 111.04u 1.2n 111.05u 6n
++ 123.04u 6n 123.05u 0 137.44u 0 137.45u 0.3n 149.44u 0.3n 149.45u 0.6n
++ 161.44u 0.6n 161.45u 1.2n 173.44u 1.2n 173.45u 0 185.44u 0 185.45u 10n
++ 197.44u 10n 197.45u 25n 209.44u 25n 209.45u 0 221.44u 0 221.45u 1.2n)
+IPACKET det 0 pwl(0 0 174.70u 0 174.701u 3.2n 174.80u 3.2n 174.801u 0)
 
-* ---------------------------------------------------------------- gain pin
-VGAIN gain_source 0 pwl(0 0 81.05u 0 81.051u {vddd})
+* ---------------------------------------------------------------- gain and CDS pins
+* GAIN falls and CDS rises between clock edges in the reset phase of frame 11,
+* and both are latched at cycle 0 of frame 12 (124.45 us).
+VGAIN gain_source 0 pwl(0 0 81.05u 0 81.051u {vddd} 123.02u {vddd} 123.021u 0)
 RGAIN gain_source gain_pin 1k
 CGAIN gain_pin 0 20f
+VCDS  cds_source 0 pwl(0 0 123.02u 0 123.021u {vddd})
+RCDS  cds_source cds_pin 1k
+CCDS  cds_pin 0 20f
+
+* ---------------------------------------------------------------- NINT pins
+* NINT is 100 (bits 6, 5 and 2) for frames 1 to 10 and 12 to 19, 4 (bit 2)
+* for frame 11 and 15 (bits 3 to 0) for frame 20. Each value is set between
+* clock edges in the frame before. Bit 2 stays on the high node.
+VNINT6 nint6_source 0 pwl(0 0 1u {vddd} 121.02u {vddd} 121.021u 0 123.02u 0 123.021u {vddd}
++ 214.02u {vddd} 214.021u 0)
+VNINT5 nint5_source 0 pwl(0 0 1u {vddd} 121.02u {vddd} 121.021u 0 123.02u 0 123.021u {vddd}
++ 214.02u {vddd} 214.021u 0)
+VNINT3 nint3_source 0 pwl(0 0 214.02u 0 214.021u {vddd})
+VNINT1 nint1_source 0 pwl(0 0 214.02u 0 214.021u {vddd})
+VNINT0 nint0_source 0 pwl(0 0 214.02u 0 214.021u {vddd})
+RNINT6 nint6_source nint6 1k
+RNINT5 nint5_source nint5 1k
+RNINT3 nint3_source nint3 1k
+RNINT1 nint1_source nint1 1k
+RNINT0 nint0_source nint0 1k
+CNINT6 nint6 0 20f
+CNINT5 nint5 0 20f
+CNINT3 nint3 0 20f
+CNINT1 nint1 0 20f
+CNINT0 nint0 0 20f
 
 * ---------------------------------------------------------------- channel
-* NINT = 100 (bits 6, 5 and 2).
-XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin low
-+ low low low low low low low low low high high low low high low low
+XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin cds_pin
++ low low low low low low low low low nint6 nint5 low nint3 high nint1 nint0
 + vout adc_sample adc_baseline channel
 
 * ---------------------------------------------------------------- ADC input
@@ -58,13 +105,21 @@ XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 .control
 save v(vout) v(adc_cap) v(xchan.sho) v(xchan.out) v(adc_sample) i(vdd) v(det) v(xchan.rst)
 save v(xchan.az) v(xchan.clp) v(xchan.load) v(xchan.smp) v(xchan.rd)
+save v(adc_baseline) v(vdd) v(vddd)
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
 * costs half again as many time points, so the default is restored. With
 * reltol of 1e-3 as well, no figure of this bench moves by a tenth of its
 * margin at any corner.
 set xtrtol=7
 option reltol=1e-3
-tran 1n 124u 0 10n uic
+tran 1n 224.4u 0 10n uic
+
+* wrdata and print keep numdgt + 1 digits, while echo keeps six. meas keeps
+* seven, so readings are interpolated between time points instead, at the
+* instant that meas finds, and a reading stays -1 where that failed.
+set numdgt=9
+set wr_singlescale
+set wr_vecnames
 
 * ---------------------------------------------------------------- readings
 let current = vector(11)
@@ -78,17 +133,125 @@ let current[7] = 0.6e-9
 let current[8] = 0
 let current[9] = 1.2e-9
 let current[10] = 6e-9
-echo "tint = 10e-6" > readings.txt
+let frame_time = vector(10)
+let frame_adc = vector(10)
+let frame_sho = vector(10)
 let k = 1
 while k <= 10
   let t_sample = -1
+  let v_adc = -1
+  let v_sho = -1
   meas tran t_sample when v(adc_sample)=0.5 fall=$&k
-  meas tran v_adc find v(adc_cap) at=$&t_sample
-  meas tran v_sho find v(xchan.sho) at=$&t_sample
-  let i_frame = current[k]
-  echo "frame $&k time = $&t_sample current = $&i_frame adc = $&v_adc sho = $&v_sho" >> readings.txt
+  if t_sample > 0
+    let after = floor(mean(time lt t_sample) * length(time) + 0.5)
+    let before = after - 1
+    let share = (t_sample - time[before]) / (time[after] - time[before])
+    let v_adc = v(adc_cap)[before] + share * (v(adc_cap)[after] - v(adc_cap)[before])
+    let v_sho = v(xchan.sho)[before] + share * (v(xchan.sho)[after] - v(xchan.sho)[before])
+  end
+  let frame_time[k-1] = t_sample
+  let frame_adc[k-1] = v_adc
+  let frame_sho[k-1] = v_sho
   let k = k + 1
 end
+echo "tint = 10e-6" > readings.txt
+setplot new
+let frame = vector(10) + 1
+let time = tran1.frame_time
+let current = tran1.current[1,10]
+let adc = tran1.frame_adc
+let sho = tran1.frame_sho
+setscale frame
+set appendwrite
+wrdata readings.txt time current adc sho
+unset appendwrite
+setplot tran1
+
+* ---------------------------------------------------------------- CDS readings
+* ADC_SAMPLE pulses 12 to 29 read frames 12 to 20, baseline first. The label
+* is ADC_BASELINE at either edge of each pulse.
+let cds_current = vector(9) * 0
+let cds_current[1] = 0.3e-9
+let cds_current[2] = 0.6e-9
+let cds_current[3] = 1.2e-9
+let cds_current[5] = 10e-9
+let cds_current[6] = 25e-9
+let cds_current[8] = 1.2e-9
+let cds_charge = vector(9) * 0
+let cds_charge[4] = 3.2e-16
+let cds_nint = vector(9) * 0 + 100
+let cds_nint[8] = 15
+meas tran vdd_level avg v(vdd) from=124.45u to=224.15u
+meas tran vddd_level avg v(vddd) from=124.45u to=224.15u
+let half = vddd_level / 2
+
+let pulse_frame = vector(18)
+let pulse_current = vector(18)
+let pulse_charge = vector(18)
+let pulse_nint = vector(18)
+let pulse_rise = vector(18)
+let pulse_fall = vector(18)
+let pulse_rise_label = vector(18)
+let pulse_fall_label = vector(18)
+let pulse_adc = vector(18)
+let pulse_sho = vector(18)
+let p = 0
+while p < 18
+  let n = p + 12
+  let f = floor(p / 2)
+  let t_rise = -1
+  let t_fall = -1
+  let label_rise = -1
+  let label_fall = -1
+  let v_adc = -1
+  let v_sho = -1
+  meas tran t_rise when v(adc_sample)=$&half rise=$&n
+  meas tran t_fall when v(adc_sample)=$&half fall=$&n
+  if t_rise > 0
+    let after = floor(mean(time lt t_rise) * length(time) + 0.5)
+    let before = after - 1
+    let share = (t_rise - time[before]) / (time[after] - time[before])
+    let label_rise = v(adc_baseline)[before] + share * (v(adc_baseline)[after] - v(adc_baseline)[before])
+  end
+  if t_fall > 0
+    let after = floor(mean(time lt t_fall) * length(time) + 0.5)
+    let before = after - 1
+    let share = (t_fall - time[before]) / (time[after] - time[before])
+    let label_fall = v(adc_baseline)[before] + share * (v(adc_baseline)[after] - v(adc_baseline)[before])
+    let v_adc = v(adc_cap)[before] + share * (v(adc_cap)[after] - v(adc_cap)[before])
+    let v_sho = v(xchan.sho)[before] + share * (v(xchan.sho)[after] - v(xchan.sho)[before])
+  end
+  let pulse_frame[p] = f + 12
+  let pulse_current[p] = cds_current[f]
+  let pulse_charge[p] = cds_charge[f]
+  let pulse_nint[p] = cds_nint[f]
+  let pulse_rise[p] = t_rise
+  let pulse_fall[p] = t_fall
+  let pulse_rise_label[p] = label_rise
+  let pulse_fall_label[p] = label_fall
+  let pulse_adc[p] = v_adc
+  let pulse_sho[p] = v_sho
+  let p = p + 1
+end
+print vdd_level > cds_readings.txt
+print vddd_level >> cds_readings.txt
+setplot new
+let pulse = vector(18) + 12
+let frame = tran1.pulse_frame
+let current = tran1.pulse_current
+let charge = tran1.pulse_charge
+let nint = tran1.pulse_nint
+let rise = tran1.pulse_rise
+let fall = tran1.pulse_fall
+let rise_label = tran1.pulse_rise_label
+let fall_label = tran1.pulse_fall_label
+let adc = tran1.pulse_adc
+let sho = tran1.pulse_sho
+setscale pulse
+set appendwrite
+wrdata cds_readings.txt frame current charge nint rise fall rise_label fall_label adc sho
+unset appendwrite
+setplot tran1
 
 * ---------------------------------------------------------------- supply current
 meas tran supply_avg avg i(vdd) from=62.05u to=74.05u
@@ -127,8 +290,6 @@ let w_sho = tran1.w_sho
 let w_vout = tran1.w_vout
 let w_adc = tran1.w_adc
 setscale w_time
-set wr_singlescale
-set wr_vecnames
 wrdata frame_waves.txt w_rst w_az w_clp w_load w_smp w_rd w_adc_sample w_det w_out w_sho w_vout w_adc
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biaxel import measure, readings
+from biaxel import cds, measure, readings
 
 FRAMES        = 10
 FRAME_PERIOD  = 12e-6
@@ -23,6 +23,7 @@ LOW_LIT       = slice(8, 10)
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = readings.parse((run_dir / "readings.txt").read_text(), FRAMES, FRAME_PERIOD)
+    pairs = cds.parse((run_dir / "cds_readings.txt").read_text())
 
     # The first frame after power-up is read but not used.
     if data.current[HIGH_DARK] != 0 or data.current[LOW_DARK] != 0:
@@ -49,8 +50,9 @@ def main():
         "low_dark_adc_v": data.adc[LOW_DARK],
         "low_full_adc_v": data.adc[LOW_LIT][-1],
     }
+    figures.update(cds.figures(pairs))
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
     return 0
 
 

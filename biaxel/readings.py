@@ -12,6 +12,10 @@ FRAME_LINE = re.compile(
     r"^frame (\d+) time = (\S+) current = (\S+) adc = (\S+) sho = (\S+)$")
 TINT_LINE  = re.compile(r"^tint = (\S+)$")
 
+# The channel deck writes its readings as a table with wrdata, because echo
+# prints only six digits.
+READING_COLUMNS = ("frame", "time", "current", "adc", "sho")
+
 
 @dataclass
 class Readings:
@@ -53,23 +57,56 @@ def parse_lines(text, pattern):
     return tint, matches
 
 
+def parse_table(text, columns, names):
+    """Named values and the rows under one header line naming the columns.
+    A stray, repeated or missing line fails."""
+    values = {}
+    header = False
+    rows = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            if words[0] not in names or words[0] in values:
+                raise ValueError(f"unreadable line: {line!r}")
+            values[words[0]] = number(words[2], line)
+            continue
+        if tuple(words) == tuple(columns):
+            if header:
+                raise ValueError("the table header appears twice")
+            header = True
+            continue
+        if not header or len(words) != len(columns):
+            raise ValueError(f"unreadable line: {line!r}")
+        rows.append([number(word, line) for word in words])
+    if missing := [name for name in names if name not in values]:
+        raise ValueError(f"missing values: {missing}")
+    if not rows:
+        raise ValueError("the table has no rows")
+    return values, np.array(rows)
+
+
+def frame_numbers(column, first, count):
+    """Checks that a table's frame column runs from first in steps of one."""
+    expected = np.arange(first, first + count)
+    if column.shape != expected.shape or np.any(column != expected):
+        raise ValueError(f"expected frames {first} to {first + count - 1}, found {list(column)}")
+
+
 def parse(text, frames, frame_period):
     """Frame readings in order; any gap, stray line or misplaced sample fails."""
-    tint, matches = parse_lines(text, FRAME_LINE)
-    rows = {}
-    for match, line in matches:
-        index = int(match.group(1))
-        if index in rows:
-            raise ValueError(f"frame {index} is read twice")
-        rows[index] = [number(value, line) for value in match.groups()[1:]]
-    if sorted(rows) != list(range(1, frames + 1)):
-        raise ValueError(f"expected frames 1 to {frames}, found {sorted(rows)}")
+    values, table = parse_table(text, READING_COLUMNS, ["tint"])
+    tint = values["tint"]
+    if tint <= 0:
+        raise ValueError("integration time must be positive")
+    frame_numbers(table[:, 0], 1, frames)
 
-    table = np.array([rows[index] for index in range(1, frames + 1)])
-    time = table[:, 0]
+    time = table[:, 1]
     if np.any(time <= 0):
         raise ValueError("a sampling instant was not found")
     spacing = np.diff(time)
     if np.any(np.abs(spacing - frame_period) > 0.01 * frame_period):
         raise ValueError(f"samples are not one frame apart: {spacing}")
-    return Readings(tint, time, table[:, 1], table[:, 2], table[:, 3])
+    return Readings(tint, time, table[:, 2], table[:, 3], table[:, 4])

@@ -37,10 +37,22 @@ def test_parse_empty_fails():
         readings.parse("", 10, 12e-6)
 
 
+def test_parse_row_without_header_fails():
+    lines = (CASES / "readings_good.txt").read_text().splitlines()
+    with pytest.raises(ValueError, match="unreadable"):
+        readings.parse("\n".join(line for line in lines if "frame" not in line), 10, 12e-6)
+
+
+def test_parse_keeps_every_digit():
+    text = (CASES / "readings_good.txt").read_text().replace("2.450000000e+00", "2.459891234e+00")
+    assert readings.parse(text, 10, 12e-6).adc[5] == 2.459891234
+
+
 def test_channel_post_prints_figures(tmp_path, monkeypatch, capsys):
     from biaxel import channel_post
 
     (tmp_path / "readings.txt").write_text((CASES / "readings_good.txt").read_text())
+    (tmp_path / "cds_readings.txt").write_text((CASES / "cds_good.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert channel_post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -52,6 +64,18 @@ def test_channel_post_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["gain_change_error_pct"]) == pytest.approx(0.232, abs=0.002)
     # Low gain: 0.2996 V above dark at 6 nA for 10 us is 0.8 uV per electron.
     assert float(printed["low_gain_uv_per_e"]) == pytest.approx(0.80, rel=0.01)
+    assert float(printed["cds_recovery_mv"]) == pytest.approx(1.5, rel=1e-6)
+    # Nine digits: six would be 15.2381, 5e-7 away.
+    assert float(printed["cds_gain_uv_per_e"]) == pytest.approx(15.23809299, rel=1e-8)
+
+
+def test_channel_post_fails_without_cds_readings(tmp_path, monkeypatch):
+    from biaxel import channel_post
+
+    (tmp_path / "readings.txt").write_text((CASES / "readings_good.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        channel_post.main()
 
 
 def test_channel_post_fails_on_garbled_readings(tmp_path, monkeypatch):
