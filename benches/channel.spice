@@ -7,13 +7,14 @@ Biaxel whole channel, photocurrents at high gain, a gain change, low gain, then 
 .include $ROOT/design/sequencer.spice
 .include $ROOT/design/channel.spice
 .include $ROOT/benches/adc_input.spice
+.include $ROOT/benches/iref_source.spice
 
 .model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
 
 * ---------------------------------------------------------------- supplies
 VDD   vdd   0 pwl(0 0 1u {vdd})
 VDDD  vddd  0 pwl(0 0 1u {vddd})
-IREF  vdd   iref dc 10u
+XIREF vdd   0 iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 100
 CREF  vref  0 100p

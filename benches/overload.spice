@@ -71,17 +71,45 @@ let current[2] = 0
 let current[3] = 10e-9
 let current[4] = 0
 let current[5] = 0
-echo "tint = 10e-6" > readings.txt
+* wrdata keeps numdgt + 1 digits, while echo and meas keep six or seven, so
+* each reading is interpolated between the time points at the instant that
+* meas finds, and stays -1 where that failed.
+set numdgt=9
+set wr_singlescale
+set wr_vecnames
+let frame_time = vector(5)
+let frame_adc = vector(5)
+let frame_sho = vector(5)
 let k = 1
 while k <= 5
   let t_sample = -1
+  let v_adc = -1
+  let v_sho = -1
   meas tran t_sample when v(adc_sample)=0.5 fall=$&k
-  meas tran v_adc find v(adc_cap) at=$&t_sample
-  meas tran v_sho find v(xchan.sho) at=$&t_sample
-  let i_frame = current[k]
-  echo "frame $&k time = $&t_sample current = $&i_frame adc = $&v_adc sho = $&v_sho" >> readings.txt
+  if t_sample > 0
+    let after = floor(mean(time lt t_sample) * length(time) + 0.5)
+    let before = after - 1
+    let share = (t_sample - time[before]) / (time[after] - time[before])
+    let v_adc = v(adc_cap)[before] + share * (v(adc_cap)[after] - v(adc_cap)[before])
+    let v_sho = v(xchan.sho)[before] + share * (v(xchan.sho)[after] - v(xchan.sho)[before])
+  end
+  let frame_time[k-1] = t_sample
+  let frame_adc[k-1] = v_adc
+  let frame_sho[k-1] = v_sho
   let k = k + 1
 end
+echo "tint = 10e-6" > readings.txt
+setplot new
+let frame = vector(5) + 1
+let time = tran1.frame_time
+let current = tran1.current[1,5]
+let adc = tran1.frame_adc
+let sho = tran1.frame_sho
+setscale frame
+set appendwrite
+wrdata readings.txt time current adc sho
+unset appendwrite
+setplot tran1
 
 * ---------------------------------------------------------------- overload extremes
 meas tran overload_out_max_v max v(xchan.out) from=18.25u to=28.25u

@@ -45,8 +45,13 @@ def reading_times(start, cycles):
     return ends + READ_CYCLE * CYCLE
 
 
-def parse(text, start, cycles, extras=()):
-    """Frame readings of a special bench, each checked against its schedule."""
+# The long frame's deck writes each reading as a line as soon as it has it,
+# so that a run cut short by its time-out keeps them. The others write one
+# table at the end, with ten digits.
+LINE_FORMAT = {"long_frame"}
+
+
+def parse_line_format(text, cycles, extras):
     tint = None
     rows, values = {}, {}
     for line in text.splitlines():
@@ -75,8 +80,23 @@ def parse(text, start, cycles, extras=()):
         raise ValueError(f"expected frames 1 to {len(cycles)}, found {sorted(rows)}")
     if missing := [name for name in extras if name not in values]:
         raise ValueError(f"missing values: {missing}")
+    return tint, np.array([rows[index] for index in range(1, len(cycles) + 1)]), values
 
-    table = np.array([rows[index] for index in range(1, len(cycles) + 1)])
+
+def parse_table_format(text, cycles, extras):
+    values, rows = readings.parse_table(text, readings.READING_COLUMNS, ["tint", *extras])
+    readings.frame_numbers(rows[:, 0], 1, len(cycles))
+    tint = values.pop("tint")
+    if tint <= 0:
+        raise ValueError("integration time must be positive")
+    return tint, rows[:, 1:], values
+
+
+def parse(text, start, cycles, extras=(), line_format=False):
+    """Frame readings of a special bench, each checked against its schedule."""
+    reader = parse_line_format if line_format else parse_table_format
+    tint, table, values = reader(text, cycles, extras)
+
     expected = reading_times(start, cycles)
     late = np.abs(table[:, 0] - expected) > TIME_TOLERANCE
     if np.any(late):
@@ -216,7 +236,7 @@ def figures(bench, text):
     if bench not in BENCHES:
         raise ValueError(f"unknown bench {bench!r}, expected one of {sorted(BENCHES)}")
     start, cycles = SCHEDULES[bench]
-    data = parse(text, start, cycles, EXTRAS.get(bench, ()))
+    data = parse(text, start, cycles, EXTRAS.get(bench, ()), bench in LINE_FORMAT)
     return BENCHES[bench](data)
 
 
@@ -227,7 +247,7 @@ def main(argv=None):
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     values = figures(argv[0], (run_dir / "readings.txt").read_text())
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
     return 0
 
 

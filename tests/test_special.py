@@ -19,13 +19,14 @@ def figures(bench, name):
 def swap_lines(text, first, second):
     """Exchange the readings of two frames, keeping each frame's number and time."""
     lines = text.splitlines()
-    rows = {int(line.split()[1]): index for index, line in enumerate(lines) if line.startswith("frame ")}
-    head = {}
-    for frame in (first, second):
-        words = lines[rows[frame]].split()
-        head[frame] = words[:5], words[5:]
-    lines[rows[first]] = " ".join(head[first][0] + head[second][1])
-    lines[rows[second]] = " ".join(head[second][0] + head[first][1])
+    rows = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 5 and words[0] != "frame":
+            rows[int(float(words[0]))] = index
+    words = {frame: lines[rows[frame]].split() for frame in (first, second)}
+    lines[rows[first]] = " ".join(words[first][:2] + words[second][2:])
+    lines[rows[second]] = " ".join(words[second][:2] + words[first][2:])
     return "\n".join(lines)
 
 
@@ -106,7 +107,7 @@ def test_nint_clip_worst_in_either_order():
 
 def test_nint_needs_a_dark_reference():
     text = (CASES / "special_nint_good.txt").read_text().replace(
-        "current = 0 adc = 1.2900", "current = 6E-10 adc = 1.2900")
+        "0.000000000e+00  1.290000000e+00", "6.000000000e-10  1.290000000e+00")
     with pytest.raises(ValueError):
         special_post.figures("nint", text)
 
@@ -130,7 +131,7 @@ def test_powerup_without_first_reset_maximum_fails():
 
 def test_powerup_pulse_in_first_reset_phase_fails():
     # An ADC_SAMPLE pulse in the first reset phase makes every reading one frame early.
-    text = (CASES / "special_powerup_good.txt").read_text().replace("5.45112E-06", "3.25E-06")
+    text = (CASES / "special_powerup_good.txt").read_text().replace("5.451120000e-06", "3.250000000e-06")
     with pytest.raises(ValueError, match="frame 1"):
         special_post.figures("powerup", text)
 
