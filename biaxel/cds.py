@@ -37,10 +37,11 @@ TIME_TOLERANCE = 20e-9
 
 # ---------------------------------------------------------------- judgement
 # A signal conversion above VDD less this margin flags the pair as over
-# range: 2.85 V at 3.0 V, 3.15 V at 3.3 V and 3.45 V at 3.6 V. Full scale
-# (1.2 nA for 10 us at high gain) reads at most about 2.75 V, at ss_cold,
-# and SHO clips at 2.94 V or more at 3.0 V and about 3.55 V at 3.6 V.
-OVER_RANGE_MARGIN = 0.15
+# range: 2.82 V at 3.0 V, 3.12 V at 3.3 V and 3.42 V at 3.6 V. Full scale
+# (1.2 nA for 10 us at high gain) reads at most about 2.73 V, at ss_cold. A
+# clipped signal reads about 45 mV below SHO, which clips at 2.94 V or more
+# at 3.0 V and at VDD at 3.3 and 3.6 V.
+OVER_RANGE_MARGIN = 0.18
 LABEL_HIGH        = 0.7
 LABEL_LOW         = 0.3
 

@@ -55,7 +55,7 @@ def test_known_answer():
     assert values["cds_misjudged_pairs"] == 0
     # 1.01 times 7/92 of the 1.05 V line at NINT = 15.
     assert values["cds_floor_pct"] == pytest.approx(1.0, rel=1e-6)
-    assert values["cds_over_range_v"] == pytest.approx(3.15)
+    assert values["cds_over_range_v"] == pytest.approx(3.12)
     assert values["cds_top_in_range_v"] == pytest.approx(2.35)
     assert values["cds_least_bright_v"] == pytest.approx(3.25)
 
@@ -101,9 +101,9 @@ def test_packet_that_does_not_raise_the_signal_fails():
 # ---------------------------------------------------------------- over range
 
 def test_over_range_threshold():
-    assert list(cds.over_range([3.149, 3.151], 3.3)) == [False, True]
-    assert list(cds.over_range([2.849, 2.851], 3.0)) == [False, True]
-    assert list(cds.over_range([3.449, 3.451], 3.6)) == [False, True]
+    assert list(cds.over_range([3.119, 3.121], 3.3)) == [False, True]
+    assert list(cds.over_range([2.819, 2.821], 3.0)) == [False, True]
+    assert list(cds.over_range([3.419, 3.421], 3.6)) == [False, True]
 
 
 @pytest.mark.parametrize("frame", cds.BRIGHT)
