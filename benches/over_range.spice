@@ -143,8 +143,14 @@ let residue_c0_mv = 1e3*(reading[8] - reading[0])
 let residue_c1_mv = 1e3*(reading[9] - reading[1])
 let residue_c2_mv = 1e3*(reading[10] - reading[2])
 let residue_c3_mv = 1e3*(reading[11] - reading[3])
-let residues = abs(1e3*(reading[4,11] - reading[0,7]))
-let residues[1] = 0
+let residues = vector(7)
+let residues[0] = abs(residue_b0_mv)
+let residues[1] = abs(residue_b2_mv)
+let residues[2] = abs(residue_b3_mv)
+let residues[3] = abs(residue_c0_mv)
+let residues[4] = abs(residue_c1_mv)
+let residues[5] = abs(residue_c2_mv)
+let residues[6] = abs(residue_c3_mv)
 let residue_mv = vecmax(residues)
 print clip_v residue_b0_mv residue_b2_mv residue_b3_mv
 print residue_c0_mv residue_c1_mv residue_c2_mv residue_c3_mv residue_mv

@@ -22,8 +22,8 @@ CREF  vref  0 100p
 
 * ---------------------------------------------------------------- logic inputs
 * The clock rises at 50.5 ns plus whole periods, and cycle 0 of frame 1 is the
-* edge at 2.05 us. Frames start at 2.05, 5.05, 17.05, 29.05, 41.05, 53.05,
-* 65.05, 77.05 and 81.15 us.
+* edge at 2.05 us. Frames start at 2.05, 5.05, 17.05, 29.05, 41.05, 45.15,
+* 57.15, 69.15 and 73.25 us.
 VCLK  clk_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 RCLK  clk_source clk 50
 CCLK  clk 0 20f
@@ -35,15 +35,20 @@ VLOW  low  0 0
 * latches them for the next. High gain throughout, and CDS from frame 5.
 VCDS  cds   0 pwl(0 0 40.05u 0 40.051u {vddd})
 
-* NINT = 10 for frame 1, 100 for frames 2 to 7, and 21 for frames 8 and 9
-* (bits 3 and 1, then 6, 5 and 2, then 4, 2 and 0).
-VN6   nint6 0 pwl(0 0 3.05u 0 3.051u {vddd} 66.05u {vddd} 66.051u 0)
-VN5   nint5 0 pwl(0 0 3.05u 0 3.051u {vddd} 66.05u {vddd} 66.051u 0)
-VN4   nint4 0 pwl(0 0 66.05u 0 66.051u {vddd})
+* NINT = 10 for frame 1, 100 for frames 2 to 4, 6 and 7, and 21 for frames
+* 5, 8 and 9 (bits 3 and 1, 6, 5 and 2, or 4, 2 and 0). The dark CDS frame
+* is the shortest, to save run time.
+VN6   nint6 0 pwl(0 0 3.05u 0 3.051u {vddd} 30.05u {vddd} 30.051u 0
++ 42.05u 0 42.051u {vddd} 58.15u {vddd} 58.151u 0)
+VN5   nint5 0 pwl(0 0 3.05u 0 3.051u {vddd} 30.05u {vddd} 30.051u 0
++ 42.05u 0 42.051u {vddd} 58.15u {vddd} 58.151u 0)
+VN4   nint4 0 pwl(0 0 30.05u 0 30.051u {vddd} 42.05u {vddd} 42.051u 0
++ 58.15u 0 58.151u {vddd})
 VN3   nint3 0 pwl(0 0 1u {vddd} 3.05u {vddd} 3.051u 0)
 VN2   nint2 0 pwl(0 0 3.05u 0 3.051u {vddd})
 VN1   nint1 0 pwl(0 0 1u {vddd} 3.05u {vddd} 3.051u 0)
-VN0   nint0 0 pwl(0 0 66.05u 0 66.051u {vddd})
+VN0   nint0 0 pwl(0 0 30.05u 0 30.051u {vddd} 42.05u {vddd} 42.051u 0
++ 58.15u 0 58.151u {vddd})
 
 * ---------------------------------------------------------------- detectors
 * The currents move at cycle 10, while the clamps hold the detectors at VREF.
@@ -52,29 +57,30 @@ VN0   nint0 0 pwl(0 0 66.05u 0 66.051u {vddd})
 * every channel at 1.2 nA.
 CDET0 det0 0 100f
 RDET0 det0 0 1e15
-IPH0  det0 0 pwl(0 0 54.04u 0 54.05u 0.3n 66.04u 0.3n 66.05u 0.9n
-+ 78.04u 0.9n 78.05u 1.2n)
+IPH0  det0 0 pwl(0 0 46.14u 0 46.15u 0.3n 58.14u 0.3n 58.15u 0.9n
++ 70.14u 0.9n 70.15u 1.2n)
 CDET1 det1 0 100f
 RDET1 det1 0 1e15
 IPH1  det1 0 pwl(0 0 18.04u 0 18.05u 10n 30.04u 10n 30.05u 0
-+ 54.04u 0 54.05u 0.6n 66.04u 0.6n 66.05u 1.2n)
++ 46.14u 0 46.15u 0.6n 58.14u 0.6n 58.15u 1.2n)
 CDET2 det2 0 100f
 RDET2 det2 0 1e15
-IPH2  det2 0 pwl(0 0 54.04u 0 54.05u 0.9n 66.04u 0.9n 66.05u 0.3n
-+ 78.04u 0.3n 78.05u 1.2n)
+IPH2  det2 0 pwl(0 0 46.14u 0 46.15u 0.9n 58.14u 0.9n 58.15u 0.3n
++ 70.14u 0.3n 70.15u 1.2n)
 CDET3 det3 0 100f
 RDET3 det3 0 1e15
-IPH3  det3 0 pwl(0 0 54.04u 0 54.05u 1.2n 66.04u 1.2n 66.05u 0.6n
-+ 78.04u 0.6n 78.05u 1.2n)
+IPH3  det3 0 pwl(0 0 46.14u 0 46.15u 1.2n 58.14u 1.2n 58.15u 0.6n
++ 70.14u 0.6n 70.15u 1.2n)
 
 * ---------------------------------------------------------------- step limit
-* The reads of frames 2 to 4 are stepped at 1 ns or less, because with the
-* whole-channel tolerances the solver left the read after the over-range
-* channel several millivolts high as the buffer came off its top rail. Each
-* source puts a corner every nanosecond from the first leg to the last sample.
-VSTEP3 step3 0 pulse(0 0.1 17.14u 1n 1n 0 2n 360)
-VSTEP4 step4 0 pulse(0 0.1 29.14u 1n 1n 0 2n 360)
-VSTEP5 step5 0 pulse(0 0.1 41.14u 1n 1n 0 2n 360)
+* The reads of frames 2 to 4 are stepped at 2 ns or less, because with the
+* whole-channel tolerances and 10 ns steps the read after the over-range
+* channel came out 1.3 mV (tt) to 3.4 mV (ff_hot) high as the buffer left
+* its top rail, against 0.3 mV with 2 ns steps. Each source puts a corner
+* every 2 ns from the first leg to the last sample of the frame's reads.
+VSTEP3 step3 0 pulse(0 0.1 17.14u 2n 2n 2n 8n 90)
+VSTEP4 step4 0 pulse(0 0.1 29.14u 2n 2n 2n 8n 90)
+VSTEP5 step5 0 pulse(0 0.1 41.14u 2n 2n 2n 8n 90)
 RSTEP3 step3 0 1k
 RSTEP4 step4 0 1k
 RSTEP5 step5 0 1k
@@ -99,7 +105,7 @@ save v(xquad.sho0) v(xquad.sho1) v(xquad.sho2) v(xquad.sho3)
 * default is restored, with reltol of 1e-3 as in the whole-channel benches.
 set xtrtol=7
 option reltol=1e-3
-tran 1n 82.05u 0 10n uic
+tran 1n 74.15u 0 10n uic
 
 * ---------------------------------------------------------------- reads
 * Twelve groups of four reads in time order, each a frame's signals (0) or

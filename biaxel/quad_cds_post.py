@@ -21,7 +21,7 @@ RANGE_TOP_V     = 2.8
 
 # frames as the testbench runs them, with the cycle 0 of each
 FRAME_START     = {1: 2.05e-6, 2: 5.05e-6, 3: 17.05e-6, 4: 29.05e-6, 5: 41.05e-6,
-                   6: 53.05e-6, 7: 65.05e-6, 8: 77.05e-6, 9: 81.15e-6}
+                   6: 45.15e-6, 7: 57.15e-6, 8: 69.15e-6, 9: 73.25e-6}
 SIGNAL, BASELINE = 0, 1
 GROUPS          = ((1, SIGNAL), (2, SIGNAL), (3, SIGNAL), (4, SIGNAL),
                    (5, BASELINE), (5, SIGNAL), (6, BASELINE), (6, SIGNAL),
