@@ -94,7 +94,10 @@ XQUAD vdd 0 vddd iref vref det0 det1 det2 det3 clk rstn run low cds
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 CLAB1   adc_channel1 0 20f
 CLAB0   adc_channel0 0 20f
-CLABB   adc_baseline 0 20f
+
+* ADC_BASELINE is left unloaded, as in the quad bench. With 20 fF on it the
+* run stopped at ss_cold with a timestep too small on IREF during the supply
+* ramp, the edge of the step control met before on the channel.
 
 .csparam logic = {vddd}
 
