@@ -31,8 +31,8 @@ VRSTN rstn 0 pwl(0 0 1.96u 0 1.961u {vddd})
 VRUN  run  0 pwl(0 0 1u {vddd})
 VLOW  low  0 0
 
-* Inputs move one microsecond into a frame, well clear of the edge that
-* latches them for the next. High gain throughout, and CDS from frame 5.
+* CDS and NINT move at least a microsecond away from the frame edges that
+* latch them. High gain throughout, and CDS from frame 5.
 VCDS  cds   0 pwl(0 0 40.05u 0 40.051u {vddd})
 
 * NINT = 10 for frame 1, 100 for frames 2 to 4, 6 and 7, and 21 for frames
