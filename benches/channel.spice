@@ -63,6 +63,21 @@ IPH   det 0 pwl(0 0 27.04u 0 27.05u 0.3n 39.04u 0.3n 39.05u 0.6n
 + 197.44u 10n 197.45u 25n 209.44u 25n 209.45u 0 221.44u 0 221.45u 1.2n)
 IPACKET det 0 pwl(0 0 174.70u 0 174.701u 3.2n 174.80u 3.2n 174.801u 0)
 
+* ---------------------------------------------------------------- step limit
+* The baseline and signal reads of the clean dark frame 12 and of the dark
+* frame 19 after the 25 nA frame are stepped at 2 ns or less. With the
+* whole-channel tolerances and 10 ns steps the read after a clipped signal
+* carries the solver's error across the buffer's recovery from its top rail
+* (doc/failures.rst). Each source puts a corner every 2 ns through one read.
+VSTEP12B step12b 0 pulse(0 0.1 127.34u 2n 2n 2n 8n 15)
+VSTEP12S step12s 0 pulse(0 0.1 136.54u 2n 2n 2n 8n 15)
+VSTEP19B step19b 0 pulse(0 0.1 211.34u 2n 2n 2n 8n 15)
+VSTEP19S step19s 0 pulse(0 0.1 220.54u 2n 2n 2n 8n 15)
+RSTEP12B step12b 0 1k
+RSTEP12S step12s 0 1k
+RSTEP19B step19b 0 1k
+RSTEP19S step19s 0 1k
+
 * ---------------------------------------------------------------- gain and CDS pins
 * GAIN falls and CDS rises between clock edges in the reset phase of frame 11,
 * and both are latched at cycle 0 of frame 12 (124.45 us).

@@ -8,6 +8,7 @@ Biaxel four channels, an over-range frame in normal mode, then CDS frames at two
 .include $ROOT/design/mux.spice
 .include $ROOT/design/quad.spice
 .include $ROOT/benches/adc_input.spice
+.include $ROOT/benches/iref_source.spice
 
 .model sequencer_quad_model d_cosim simulation="$ROOT/build/sequencer_quad_cosim.so" delay=10p
 
@@ -15,7 +16,7 @@ Biaxel four channels, an over-range frame in normal mode, then CDS frames at two
 * VREF's source is the largest that the datasheet allows.
 VDD   vdd   0 pwl(0 0 1u {vdd})
 VDDD  vddd  0 pwl(0 0 1u {vddd})
-IREF  vdd   iref dc 10u
+XIREF vdd   0 iref iref_source
 VREF  vref_source 0 0.5
 RREF  vref_source vref 300
 CREF  vref  0 100p
@@ -95,9 +96,7 @@ XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 CLAB1   adc_channel1 0 20f
 CLAB0   adc_channel0 0 20f
 
-* ADC_BASELINE is left unloaded, as in the quad bench. With 20 fF on it the
-* run stopped at ss_cold with a timestep too small on IREF during the supply
-* ramp, the edge of the step control met before on the channel.
+* ADC_BASELINE is left unloaded, as in the quad bench.
 
 .csparam logic = {vddd}
 

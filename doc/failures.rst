@@ -426,6 +426,33 @@ both settings, and each of the 16 runs reaches the first frame's reset
 phase with OUT, SHO and IREF at their operating points (datasheet section
 14.5).
 
+10.5 Read after an over-range channel
+-------------------------------------
+
+With 10 nA on channel 1 of the variant beside dark channels (normal mode,
+high gain, NINT = 100), channel 2, which is read next, came out 1.26 mV
+(tt) and 3.42 mV (ff_hot) above its all-dark reading, against 2 mV. The
+clipped core's follower is cut off, so SHO1 and the buffer's input stand
+at VDD while VOUT clips 45 to 50 mV below it and STAGE1 falls to about
+0.3 V. When leg 1 opens, its charge lifts the floating input 90 mV above
+VDD. After leg 2 closes, VOUT starts to fall only about 30 ns later, as
+STAGE1 slews back, and settles about 85 ns after the leg, within the
+100 ns read. A short deck of four followers from held levels with the
+multiplexer, the buffer and the ADC input (``benches/over_range.spice``,
+which no row uses) read 0.24 mV at ff_hot and 0.02 mV at tt with 0.1 ns
+steps and reltol of 1e-4, but 4.1 and 1.6 mV with the whole-channel
+settings (reltol of 1e-3 and steps up to 10 ns). A 1 ns step limit alone
+gave 0.25 mV at ff_hot, 2 ns gave 0.29 mV and 3 ns 0.54 mV, while reltol of
+1e-4 alone gave 0.60 mV. The residue was therefore the solver's step
+across the buffer's recovery from its top rail, as in 10.2, and the design
+is unchanged. The quad_cds testbench puts a breakpoint every 2 ns across
+the reads of its normal-mode frames. The channel testbench met the same
+error in CDS mode, where the baseline of the dark frame after the 25 nA
+frame is read 2.8 us after the clipped signal, and it steps the reads of
+its two dark CDS frames in the same way. The recovery leaves 10 to 15 ns of
+the read, so a clamp on STAGE1 or on SHO would widen that margin, but no
+row asks for it.
+
 11 Logic flow
 =============
 
