@@ -86,6 +86,9 @@ compose current values 0 0 0 0 0 0 0 0 0.3e-9 0.6e-9 0.9e-9 1.2e-9 0.6e-9 0.9e-9
 * ---------------------------------------------------------------- readings
 * Reads run in channel order, four to a frame, and each is taken at the fall
 * of its ADC_SAMPLE pulse, with the channel label that the pins show then.
+* The levels are interpolated from the waveforms and printed, because echo
+* and meas keep six or seven digits where print keeps nine.
+set numdgt=9
 echo "tint = 10e-6" > readings.txt
 let half = logic/2
 let frame = 1
@@ -95,13 +98,18 @@ while frame <= 7
   while channel <= 3
     let t_sample = -1
     meas tran t_sample when v(adc_sample)=$&half fall=$&read
-    meas tran v_adc find v(adc_cap) at=$&t_sample
-    meas tran v_sho find v(xquad.sho$&channel) at=$&t_sample
     meas tran v_label1 find v(adc_channel1) at=$&t_sample
     meas tran v_label0 find v(adc_channel0) at=$&t_sample
     let label = 2*(v_label1 gt half) + (v_label0 gt half)
-    let i_read = current[read - 1]
-    echo "frame $&frame channel $&channel label = $&label time = $&t_sample current = $&i_read adc = $&v_adc sho = $&v_sho" >> readings.txt
+    let sample_time = t_sample
+    let photocurrent = current[read - 1]
+    let after = floor(mean(time lt t_sample) * length(time) + 0.5)
+    let before = after - 1
+    let share = (t_sample - time[before]) / (time[after] - time[before])
+    let adc = v(adc_cap)[before] + share * (v(adc_cap)[after] - v(adc_cap)[before])
+    let sho = v(xquad.sho$&channel)[before] + share * (v(xquad.sho$&channel)[after] - v(xquad.sho$&channel)[before])
+    echo "frame $&frame channel $&channel" >> readings.txt
+    print label sample_time photocurrent adc sho >> readings.txt
     let channel = channel + 1
     let read = read + 1
   end

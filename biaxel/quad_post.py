@@ -23,9 +23,11 @@ LIT           = slice(2, 6)
 CROSSTALK     = 6
 GAIN_CENTRE   = 15.2
 
-READ_LINE = re.compile(
-    r"^frame (\d+) channel (\d+) label = (\S+) time = (\S+) current = (\S+)"
-    r" adc = (\S+) sho = (\S+)$")
+# Each read is a header line and one line a value, because ngspice's print
+# keeps nine digits where echo keeps six.
+READ_HEADER = re.compile(r"^frame (\d+) channel (\d+)$")
+READ_VALUE  = re.compile(r"^(\w+) = (\S+)$")
+READ_FIELDS = ("label", "sample_time", "photocurrent", "adc", "sho")
 
 
 @dataclass
@@ -40,21 +42,43 @@ class QuadReadings:
 def parse(text):
     """Reads of every frame and channel; a gap, a stray line, a wrong label or
     a misplaced sample fails."""
-    tint, matches = readings.parse_lines(text, READ_LINE)
-    rows = {}
-    for match, line in matches:
-        frame, channel = int(match.group(1)), int(match.group(2))
-        if (frame, channel) in rows:
-            raise ValueError(f"frame {frame} channel {channel} is read twice")
-        label = number(match.group(3), line)
-        if label != channel:
-            raise ValueError(f"channel {channel} of frame {frame} is labelled {label:g}")
-        rows[(frame, channel)] = [number(value, line) for value in match.groups()[3:]]
+    tint = None
+    rows, key = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        match = readings.TINT_LINE.match(line)
+        if match:
+            tint = number(match.group(1), line)
+            continue
+        match = READ_HEADER.match(line)
+        if match:
+            key = (int(match.group(1)), int(match.group(2)))
+            if key in rows:
+                raise ValueError(f"frame {key[0]} channel {key[1]} is read twice")
+            rows[key] = {}
+            continue
+        match = READ_VALUE.match(line)
+        if not match or key is None or match.group(1) not in READ_FIELDS:
+            raise ValueError(f"unreadable line: {line!r}")
+        if match.group(1) in rows[key]:
+            raise ValueError(f"{match.group(1)} is given twice for frame {key[0]} channel {key[1]}")
+        rows[key][match.group(1)] = number(match.group(2), line)
+    if tint is None or tint <= 0:
+        raise ValueError("integration time is missing")
+
     expected = [(frame, channel) for frame in range(1, FRAMES + 1) for channel in range(CHANNELS)]
     if sorted(rows) != expected:
         missing = sorted(set(expected) - set(rows))
         stray = sorted(set(rows) - set(expected))
         raise ValueError(f"reads missing {missing}, not expected {stray}")
+    for (frame, channel), fields in rows.items():
+        if absent := [name for name in READ_FIELDS if name not in fields]:
+            raise ValueError(f"frame {frame} channel {channel} is missing {absent}")
+        if fields["label"] != channel:
+            raise ValueError(f"channel {channel} of frame {frame} is labelled {fields['label']:g}")
+    rows = {key: [fields[name] for name in READ_FIELDS[1:]] for key, fields in rows.items()}
 
     table = np.array([rows[key] for key in expected]).reshape(FRAMES, CHANNELS, 4)
     time = table[:, :, 0]
@@ -109,7 +133,7 @@ def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = parse((run_dir / "readings.txt").read_text())
     for name, value in figures(data).items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
     return 0
 
 

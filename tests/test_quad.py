@@ -35,10 +35,12 @@ def readout(adc=None, sho=None, labels=None, drop=None, extra="", tint="10e-6"):
                 continue
             label = channel if labels is None else labels[frame][channel]
             time = 14.25e-6 + 12e-6 * frame + 200e-9 * channel
-            lines.append(
-                f"frame {frame + 1} channel {channel} label = {label} time = {time:.6e}"
-                f" current = {CURRENTS[frame, channel]:.6e}"
-                f" adc = {adc[frame, channel]:.9e} sho = {sho[frame, channel]:.9e}")
+            lines += [f"frame {frame + 1} channel {channel}",
+                      f"label = {float(label):.9e}",
+                      f"sample_time = {time:.9e}",
+                      f"photocurrent = {CURRENTS[frame, channel]:.9e}",
+                      f"adc = {adc[frame, channel]:.9e}",
+                      f"sho = {sho[frame, channel]:.9e}"]
     return "\n".join(lines) + "\n" + extra
 
 
@@ -117,6 +119,16 @@ def test_missing_integration_time_fails():
 
 
 def test_failed_sample_instant_fails():
-    text = readout().replace("time = 1.425000e-05", "time = -1", 1)
+    text = readout().replace("sample_time = 1.425000000e-05", "sample_time = -1", 1)
     with pytest.raises(ValueError, match="sampling instant"):
         quad_post.parse(text)
+
+
+def test_missing_value_of_a_read_fails():
+    text = readout().replace("sho = ", "shoo = ", 1)
+    with pytest.raises(ValueError, match="unreadable"):
+        quad_post.parse(text)
+    lines = readout().splitlines()
+    del lines[5]
+    with pytest.raises(ValueError, match="missing"):
+        quad_post.parse("\n".join(lines))
