@@ -1256,13 +1256,23 @@ ss_cold, but no row holds read_error_mv.
 =============
 
 Every row of the specification is met at every locked corner, and nothing
-is waived. The stretch rows are printed and missed, as section 6 gives.
-The four-channel variant of the specification's later work is built and
-signed off (section 15). ``signoff/pending``, which CI prints, lists the
-parts not built yet: the correlated double sampling mode in both variants,
-and the drawn buffer, legs and bias cells with the variant's top-level
-layout. Review cases C1, C4 and Q5 (``doc/design_review.rst``) are covered
-by them.
+is waived. The stretch rows are printed and missed, as sections 6 and 7.1
+give. The four-channel variant of the specification's later work and the
+CDS mode of both variants are built and signed off (sections 4.1, 6.1 and
+15). ``signoff/pending``, which CI prints, lists the part not built yet:
+the drawn buffer, legs and bias cells with the variant's top-level layout.
+Review cases C4, D1 and D4 to D6 (``doc/design_review.rst``) are covered
+by it.
+
+GAIN's strobe follows its latch at cycle 0, the edge at which sample falls
+and the hold capacitor keeps the frame before. When GAIN changes, the gain
+switches move while that sample is taken: switching from low to high gain
+before frame 11 of the channel testbench moved the low-gain reading of
+frame 10 by -0.28 mV at tt, and the gain_change frame carries the same
+disturbance in its 0.21 to 0.22% (section 6). Moving the gain strobe to
+cycle 0.5, with autozero, clamp and load, would remove it. The channel
+testbench therefore changes GAIN one short frame (NINT = 4, not used)
+before the CDS frames, and the sequencer is unchanged in this release.
 
 The long_frame testbench (``make long``, outside CI) integrates a dark
 frame and then a 1 pA frame of 6.5 ms each at high gain, with the core
