@@ -1268,8 +1268,10 @@ GAIN's strobe follows its latch at cycle 0, the edge at which sample falls
 and the hold capacitor keeps the frame before. When GAIN changes, the gain
 switches move while that sample is taken: switching from low to high gain
 before frame 11 of the channel testbench moved the low-gain reading of
-frame 10 by -0.28 mV at tt, and the gain_change frame carries the same
-disturbance in its 0.21 to 0.22% (section 6). Moving the gain strobe to
+frame 10 by -0.28 mV at tt. The gain_change frame, whose gain strobe
+also moves at its sample edge, reads 0.21 to 0.22% off the high-gain line
+(section 6), which is likely the same disturbance, though the two were not
+separated by a run. Moving the gain strobe to
 cycle 0.5, with autozero, clamp and load, would remove it. The channel
 testbench therefore changes GAIN one short frame (NINT = 4, not used)
 before the CDS frames, and the sequencer is unchanged in this release.
