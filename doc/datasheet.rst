@@ -287,6 +287,55 @@ settling is 35.6 to 48.4 ns against 40 ns. Faster buffers tried on the
 schematic settled in 45 ns but kept only 55 to 59 degrees of margin, so the
 stretch needs more output current than the supply row leaves.
 
+6.1 CDS mode
+------------
+
+The channel testbench runs its CDS frames after the normal ones, in the
+same run. Once GAIN has returned to high gain (through a short frame at
+NINT = 4 that is not used), CDS is raised and nine frames follow at high
+gain: dark, 0.3, 0.6 and 1.2 nA at NINT = 100, a dark frame with a charge
+packet of 2000 electrons put onto DET by a 3.2 nA pulse at c = 2.5 to 3.5,
+10 and 25 nA frames, a dark frame, and a 1.2 nA frame at NINT = 15. Each
+frame gives a baseline and a signal conversion, and the testbench fails if
+ADC_BASELINE is wrong at either edge of any ADC_SAMPLE pulse. The CDS
+difference is the signal less the baseline. The rows are the project's
+own, each at every corner on the extracted core, as listed in the following
+table from the same sign-off run as section 6.
+
+====================  ================  =========  =========  =========  =========
+Row                   Limit             tt         ss_cold    ss_hot     ff_hot
+====================  ================  =========  =========  =========  =========
+cds_function          at most 2 %       @cds_function@
+cds_dark              within 2 mV       @cds_dark@
+cds_rejection         at most 2 %       @cds_rejection@
+cds_over_range        within 2 mV       @cds_over_range@
+cds_over_range_flags  0 misjudged       @cds_over_range_flags@
+cds_floor             at most 2 %       @cds_floor@
+====================  ================  =========  =========  =========  =========
+
+cds_function is the largest deviation of the 0.3 to 1.2 nA differences from
+their line through zero, in % of the 1.2 nA difference. cds_dark is the
+dark difference, which holds no pedestal. cds_rejection is the shift of the
+packet frame's difference from the dark difference, in % of the shift of
+its signal conversion, which is what normal mode would read. cds_floor
+compares the NINT = 15 frame with the NINT = 100 line scaled by (15 - 8)/92.
+The CDS gain over the 92-cycle window is @cds_gain@ uV per electron at tt.
+
+Above full scale the difference is not monotonic, because the baseline
+already holds the current of the first eight cycles: at 10 nA the signal
+clips while the baseline does not, so the difference reads as an in-range
+current, and from about 16 to 23 nA the baseline clips too and the frame
+reads as dark. The ADC's user must therefore apply the following test to
+each pair: a pair whose signal conversion lies above VDD less 0.18 V is
+over range and is discarded. The threshold is 2.82 V at 3.0 V, 3.12 V at
+3.3 V and 3.42 V at 3.6 V. The in-range 1.2 nA signal reads at most
+@cds_top@ V over the corners, and a clipped signal at least @cds_bright@ V
+(cds_over_range_flags counts the pairs that the test misjudges).
+cds_over_range is the difference of the dark frame after the 10 and 25 nA
+frames against the clean dark difference. The reads of those two dark
+frames are stepped at 2 ns, because the baseline read after a clipped
+signal settles from the buffer's top rail (``doc/failures.rst`` 10.5).
+
 7 Noise
 =======
 
@@ -1217,6 +1266,35 @@ the buffer's own tail (buffer_step reads 48.4 ns there with one leg). The
 testbench also prints read_error_mv, the largest difference between a read
 and its own SHO, which is the buffer's offset and no row (5.7, 3.2, 6.4 and
 9.2 mV at the four corners).
+
+The quad_cds testbench (``benches/quad_cds.spice``) runs the variant's CDS
+mode and its over-range case, with VREF through 300 ohm and 100 pF. After
+power-up and a discarded frame it runs three normal-mode frames at NINT =
+100: all dark, 10 nA on channel 1 with dark neighbours, and all dark. CDS
+frames follow at high gain: a dark frame, two frames at NINT = 100 that put
+0.3, 0.6, 0.9 and 1.2 nA on the channels in two orders, and a frame at
+NINT = 21 with 1.2 nA on every channel. The testbench fails on a wrong
+ADC_CHANNEL or ADC_BASELINE label at either edge of any of its 48 ADC_SAMPLE
+pulses, and on a pulse more. Each row takes the worst channel, and all are
+the project's own, at every corner. The results from the same sign-off run
+are listed in the following table.
+
+===================  ================  =========  =========  =========  =========
+Row                  Limit             tt         ss_cold    ss_hot     ff_hot
+===================  ================  =========  =========  =========  =========
+quad_over_range      within 2 mV       @quad_over_range@
+quad_cds_function    at most 2 %       @quad_cds_function@
+quad_cds_dark        within 2 mV       @quad_cds_dark@
+quad_cds_floor       at most 2 %       @quad_cds_floor@
+===================  ================  =========  =========  =========  =========
+
+quad_over_range holds every dark channel of the over-range frame and of the
+frame after it within 2 mV of its all-dark reading. The channel read right
+after the clipped one settles from the buffer's top rail within the read
+(``doc/failures.rst`` 10.5), and the reads of those frames are stepped at
+2 ns. At ss_cold all three dark channels of the over-range frame move
+together by about 1.2 mV, and the read after the clipped channel adds less
+than 0.01 mV to that.
 
 ``doc/plots/quad_reads.png`` shows the reset phase in which frame 6 of the
 quad testbench (1.2, 0.3, 0.6 and 0.9 nA on channels 0 to 3) is read, at tt

@@ -590,12 +590,23 @@ leaves, which are not built yet (``signoff/pending``).
      - Readings printed with six significant digits put nint_change and
        powerup_order on one 10 uV step.
      - minor
-     - The testbenches write their readings with ngspice's wrdata, which
-       keeps ten digits, and the figures are printed with nine.
-     - The readings' tests, and the figures of section 10.
+     - The whole-channel testbenches write their readings as wrdata tables
+       and the variant's testbenches with print, both with ten significant
+       digits, each interpolated from the waveforms at the sampling instant
+       because meas keeps seven. The figures are printed with nine. The
+       long_frame testbench, outside CI, still writes six.
+     - The readings' tests (``tests/test_readings.py``,
+       ``tests/test_special.py``, ``tests/test_quad.py``,
+       ``tests/test_cds.py``, ``tests/test_quad_cds.py``), and the figures
+       of datasheet section 10.
    * - D13
      - In the variant, the channel read right after an over-range channel
        carried the buffer's settling from SHO's clip, 3.4 mV at ff_hot.
      - moderate
-     - See ``doc/failures.rst``.
-     - quad_over_range on quad_cds at every corner.
+     - None to the circuit. A short deck showed the residue to be the
+       solver's step across the buffer's recovery from its top rail: 0.24 mV
+       at ff_hot with 0.1 ns steps against 4.1 mV with the whole-channel
+       settings. quad_cds and the channel testbench step those reads at
+       2 ns (``doc/failures.rst`` 10.5).
+     - quad_over_range on quad_cds at every corner, and cds_over_range on
+       the channel testbench.
