@@ -6,9 +6,18 @@
 BUILD          := build
 COSIM          := $(BUILD)/sequencer_cosim.so $(BUILD)/sequencer_quad_cosim.so
 LAYOUT         := $(BUILD)/gds/ctia_core.gds
-# Longest runs first: the variant's whole-transient bench, then the channel's
-# many benches, then the drawn core alone.
+# Longest runs first: the variant's whole-transient benches, then the
+# channel's many benches, then the drawn core alone.
 CONFIGS        := signoff/quad.toml signoff/biaxel.toml signoff/ctia_core.toml
+# The cores are shared out rather than each configuration taking all of them.
+# With three configurations on every core, each ngspice run took about a fifth
+# more CPU time than beside a few others. The variant's eight long runs take
+# two waves on half the cores, the channel's many shorter ones the rest, and
+# the drawn core one.
+CORES          := $(shell nproc)
+JOBS_quad      := $(shell echo $$(( ($(CORES) + 1) / 2 )))
+JOBS_biaxel    := $(shell echo $$(( $(CORES) / 2 + 1 )))
+JOBS_ctia_core := 1
 ALL_CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The kit's PCell library writes its preprocessed modules under one fixed
 # name in the temporary folder and deletes them after loading, so two KLayout
@@ -55,7 +64,9 @@ signoff: build
 	mkdir -p $(BUILD)/logs
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		name=$$(basename $$config .toml); \
+		case $$name in quad) jobs=$(JOBS_quad) ;; biaxel) jobs=$(JOBS_biaxel) ;; *) jobs=$(JOBS_ctia_core) ;; esac; \
+		signoff run -j $$jobs $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "==== $$config"; cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \

@@ -49,7 +49,7 @@ RDET     det  0 1e15
 CSHO     sho  0 300f
 
 .control
-tran 0.5n 4u uic
+tran 0.5n 4u 0 5n uic
 let out_offset = v(out)-v(vref)
 let det_offset = v(det)-v(vref)
 
