@@ -31,34 +31,40 @@ CCLK  clk 0 20f
 VRSTN rstn 0 pwl(0 0 1.96u 0 1.961u {vddd})
 VRUN  run  0 pwl(0 0 1u {vddd})
 VLOW  low  0 0
-VHIGH high 0 pwl(0 0 1u {vddd})
+
+* ---------------------------------------------------------------- NINT pins
+* The first frame is read out but not used, so it runs at NINT = 2 to keep
+* the run short. NINT = 100 follows, set between clock edges.
+VNINT_A nint_a 0 pwl(0 0 1u {vddd} 3.02u {vddd} 3.021u 0)
+VNINT_B nint_b 0 pwl(0 0 3.02u 0 3.021u {vddd})
 
 * ---------------------------------------------------------------- detectors
-* Frames start at 2.05 us and last 12 us (20 reset cycles and NINT = 100). The
-* currents move at cycle 10, while the clamps hold the detectors at VREF.
+* The first frame starts at 2.05 us and lasts 2.2 us, and the others last
+* 12 us (20 reset cycles and NINT = 100) from 4.25 us. The currents move at
+* cycle 10, while the clamps hold the detectors at VREF.
 * Frames 1 and 2 are dark, frames 3 to 6 rotate 0.3 to 1.2 nA over the
 * channels, and frame 7 lights channels 0 and 2 with 1.2 nA.
 CDET0 det0 0 100f
 RDET0 det0 0 1e15
-IPH0  det0 0 pwl(0 0 27.04u 0 27.05u 0.3n 39.04u 0.3n 39.05u 0.6n
-+ 51.04u 0.6n 51.05u 0.9n 63.04u 0.9n 63.05u 1.2n)
+IPH0  det0 0 pwl(0 0 17.24u 0 17.25u 0.3n 29.24u 0.3n 29.25u 0.6n
++ 41.24u 0.6n 41.25u 0.9n 53.24u 0.9n 53.25u 1.2n)
 CDET1 det1 0 100f
 RDET1 det1 0 1e15
-IPH1  det1 0 pwl(0 0 27.04u 0 27.05u 0.6n 39.04u 0.6n 39.05u 0.9n
-+ 51.04u 0.9n 51.05u 1.2n 63.04u 1.2n 63.05u 0.3n 75.04u 0.3n 75.05u 0)
+IPH1  det1 0 pwl(0 0 17.24u 0 17.25u 0.6n 29.24u 0.6n 29.25u 0.9n
++ 41.24u 0.9n 41.25u 1.2n 53.24u 1.2n 53.25u 0.3n 65.24u 0.3n 65.25u 0)
 CDET2 det2 0 100f
 RDET2 det2 0 1e15
-IPH2  det2 0 pwl(0 0 27.04u 0 27.05u 0.9n 39.04u 0.9n 39.05u 1.2n
-+ 51.04u 1.2n 51.05u 0.3n 63.04u 0.3n 63.05u 0.6n 75.04u 0.6n 75.05u 1.2n)
+IPH2  det2 0 pwl(0 0 17.24u 0 17.25u 0.9n 29.24u 0.9n 29.25u 1.2n
++ 41.24u 1.2n 41.25u 0.3n 53.24u 0.3n 53.25u 0.6n 65.24u 0.6n 65.25u 1.2n)
 CDET3 det3 0 100f
 RDET3 det3 0 1e15
-IPH3  det3 0 pwl(0 0 27.04u 0 27.05u 1.2n 39.04u 1.2n 39.05u 0.3n
-+ 51.04u 0.3n 51.05u 0.6n 63.04u 0.6n 63.05u 0.9n 75.04u 0.9n 75.05u 0)
+IPH3  det3 0 pwl(0 0 17.24u 0 17.25u 1.2n 29.24u 1.2n 29.25u 0.3n
++ 41.24u 0.3n 41.25u 0.6n 53.24u 0.6n 53.25u 0.9n 65.24u 0.9n 65.25u 0)
 
 * ---------------------------------------------------------------- variant
-* High gain, NINT = 100 (bits 6, 5 and 2).
+* High gain, NINT = 2 (bit 1) and then 100 (bits 6, 5 and 2).
 XQUAD vdd 0 vddd iref vref det0 det1 det2 det3 clk rstn run low low
-+ low low low low low low low low low high high low low high low low
++ low low low low low low low low low nint_b nint_b low low nint_b nint_a low
 + vout adc_sample adc_channel1 adc_channel0 adc_baseline quad
 
 * ---------------------------------------------------------------- ADC input
@@ -77,7 +83,7 @@ save v(xquad.xmux.rd0) v(xquad.xmux.rd1) v(xquad.xmux.rd2) v(xquad.xmux.rd3)
 * reltol of 1e-3 as in the channel's whole-channel benches.
 set xtrtol=7
 option reltol=1e-3
-tran 1n 86.95u 0 10n uic
+tran 1n 77.15u 0 10n uic
 
 * ---------------------------------------------------------------- currents
 * One value a read, frames in order and channels 0 to 3 in each.
@@ -118,14 +124,14 @@ end
 
 * ---------------------------------------------------------------- supply current
 * Frame 6, in which every channel is lit.
-meas tran supply_avg avg i(vdd) from=62.05u to=74.05u
+meas tran supply_avg avg i(vdd) from=52.25u to=64.25u
 let supply_ma = -1000 * supply_avg
 echo "supply_ma = $&supply_ma"
 
 * ---------------------------------------------------------------- reads of frame 6 for the timing diagram
 * The window is copied to a plot of its own, whose scale is the window's time.
-let first = floor(mean(time lt 73.95u) * length(time))
-let last = floor(mean(time lt 75.05u) * length(time))
+let first = floor(mean(time lt 64.15u) * length(time))
+let last = floor(mean(time lt 65.25u) * length(time))
 let w_time = time[first,last]
 let w_rd0 = v(xquad.xmux.rd0)[first,last]
 let w_rd1 = v(xquad.xmux.rd1)[first,last]

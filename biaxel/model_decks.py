@@ -287,7 +287,7 @@ echo "done = 1" > values.txt
 """
 
 # ---------------------------------------------------------------- channel frame pair
-# The whole channel as in the channel bench: a power-up frame, a dark frame
+# The whole channel as in the channel bench: a short power-up frame, a dark frame
 # and a 1.2 nA frame at high gain, NINT = 100.
 CHANNEL_PAIR = """Biaxel model, whole channel through a dark and a lit frame
 .include "{header}"
@@ -312,18 +312,22 @@ CCLK  clk 0 20f
 VRSTN rstn 0 pwl(0 0 1.96u 0 1.961u {{vddd}})
 VRUN  run  0 pwl(0 0 1u {{vddd}})
 VLOW  low  0 0
-VHIGH high 0 pwl(0 0 1u {{vddd}})
+
+* The first frame is read out but not used, so it runs at NINT = 2, and
+* NINT = 100 follows, set between clock edges.
+VNINT_A nint_a 0 pwl(0 0 1u {{vddd}} 3.02u {{vddd}} 3.021u 0)
+VNINT_B nint_b 0 pwl(0 0 3.02u 0 3.021u {{vddd}})
 
 CDET  det 0 100f
 RDET  det 0 1e15
-IPH   det 0 pwl(0 0 27.04u 0 27.05u {current})
+IPH   det 0 pwl(0 0 17.24u 0 17.25u {current})
 
 VGAIN gain_source 0 0
 RGAIN gain_source gain_pin 1k
 CGAIN gain_pin 0 20f
 
 XCHAN vdd 0 vddd iref vref det clk rstn run gain_pin low
-+ low low low low low low low low low high high low low high low low
++ low low low low low low low low low nint_b nint_b low low nint_b nint_a low
 + vout adc_sample adc_baseline channel
 
 XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
@@ -339,7 +343,7 @@ save v(adc_cap) v(adc_sample)
 * margin at any corner.
 set xtrtol=7
 option reltol=1e-3
-tran 1n 38.6u 0 10n uic
+tran 1n 28.8u 0 10n uic
 echo "current = {current}" > values.txt
 meas tran t_dark when v(adc_sample)=0.5 fall=2
 meas tran t_lit when v(adc_sample)=0.5 fall=3

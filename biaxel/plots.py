@@ -92,7 +92,7 @@ QUAD_STROBES = (("w_rd0", "leg 0"), ("w_rd1", "leg 1"), ("w_rd2", "leg 2"), ("w_
                 ("w_adc_channel0", "ADC_CHANNEL0"))
 QUAD_ANALOG  = (("w_sho0", "SHO0"), ("w_sho1", "SHO1"), ("w_sho2", "SHO2"), ("w_sho3", "SHO3"),
                 ("w_adc", "ADC input"))
-READS_START  = 74.05e-6
+READS_START  = 64.25e-6
 
 
 def quad_plot(run_dir, output):
