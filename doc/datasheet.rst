@@ -1088,6 +1088,36 @@ The variant's configuration took 50.2 CPU minutes, of which the quad
 testbench took 37.5. The rest, builds included, took 91.6 minutes, against
 96.4 in the CI before the variant.
 
+14.5 Power-up under both time-step settings
+-------------------------------------------
+
+The testbenches of the whole channel and the variant take IREF from
+``benches/iref_source.spice``, a reference of real compliance with the
+1 pF of a pin (``doc/failures.rst`` 10.4). ``make startup`` (outside CI)
+ramps VDD and VDDD over 1 us and runs each variant into the first frame's
+reset phase, at the four corners, once with the configuration's own
+time-step control (gear, reltol 1e-4) and once with the testbenches'
+settings added (xtrtol 7, reltol 1e-3). Every one of the 16 runs reached
+4.2 us, with the reset strobe rising at 3.70 us as the timing table gives.
+The levels at 4.2 us are listed in the following table, printed by
+``signoff sim signoff/startup/startup.toml startup`` and ``signoff sim
+signoff/startup/quad_startup.toml quad_startup`` with the cores extracted
+(channel 0 of the variant), and the two settings agree to within 0.5 mV.
+
+==============================  ======  =======  ======  ======
+Figure                          tt      ss_cold  ss_hot  ff_hot
+==============================  ======  =======  ======  ======
+IREF (V), both variants         1.278   1.352    1.359   1.207
+DET less VREF (mV), channel     -1.1    -1.9     -1.6    -0.7
+OUT (V), channel                0.500   0.504    0.501   0.500
+SHO (V), channel                1.242   1.361    1.233   1.127
+supply current (mA), channel    1.52    1.47     1.52    1.55
+supply current (mA), variant    1.82    1.76     1.86    1.88
+==============================  ======  =======  ======  ======
+
+The channel reads DET 0.7 to 1.9 mV below VREF at 4.2 us because the
+auto-zero is still settling in that first reset phase, which no row judges.
+
 15 Four-channel variant
 =======================
 
