@@ -1098,7 +1098,8 @@ ramps VDD and VDDD over 1 us and runs each variant into the first frame's
 reset phase, at the four corners, once with the configuration's own
 time-step control (gear, reltol 1e-4) and once with the testbenches'
 settings added (xtrtol 7, reltol 1e-3). Every one of the 16 runs reached
-4.2 us, with the reset strobe rising at 3.70 us as the timing table gives.
+4.2 us, with the reset strobe rising at 3.70 us (cycle 16.5 of the first
+frame) as the timing table gives.
 The levels at 4.2 us are listed in the following table, printed by
 ``signoff sim signoff/startup/startup.toml startup`` and ``signoff sim
 signoff/startup/quad_startup.toml quad_startup`` with the cores extracted
@@ -1115,8 +1116,9 @@ supply current (mA), channel    1.52    1.47     1.52    1.55
 supply current (mA), variant    1.82    1.76     1.86    1.88
 ==============================  ======  =======  ======  ======
 
-The channel reads DET 0.7 to 1.9 mV below VREF at 4.2 us because the
-auto-zero is still settling in that first reset phase, which no row judges.
+DET is 0.7 to 1.9 mV below VREF at 4.2 us because that is 0.15 us after
+the first reset release, and DET settles to 1 mV in about 0.5 us
+(detector_settle, section 6).
 
 15 Four-channel variant
 =======================
