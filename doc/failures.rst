@@ -407,24 +407,33 @@ A whole-variant deck that ramps VDD over 1 us stopped at 0.52 us at tt
 with "Timestep too small" at node IREF under the configuration's own
 time-step control (gear, reltol 1e-4, no xtrtol), as review case D11
 records. That exact stop did not recur on the netlist with the CDS
-sequencer, but the power-up deck of the variant below met it again. The
-testbenches fed IREF
-from an ideal 10 uA source, which has no compliance and no pin behind it. It
-drove IREF to 0.84 V while VDD was at 0.15 V and held the node above VDD
-until 0.4 us, so the 13 cascodes of the bias outputs were powered through
-their gates from the reference. The node then carried only its 5 fF of wire
-and the cascode gates. With a source of real compliance alone (the 10 uA
-falls to zero with the headroom to VDD), the variant at ss_cold still
-stopped at 0.68 us at IREF under the testbenches' settings (xtrtol 7, reltol
-1e-3), and with the ideal source and 1 pF on the pin alone it ran. The
-testbenches of the whole channel and the variant now take IREF from
-``benches/iref_source.spice``: a 10 uA source that delivers only with
-headroom, within 1e-7 of 10 uA above the 1.7 V that the master leaves it,
-and the 1 pF of a reference pin's pad, protection and routing. ``make
-startup`` (outside CI) powers both variants up at the four corners under
-both settings, and each of the 16 runs reaches the first frame's reset
-phase with OUT, SHO and IREF at their operating points (datasheet section
-14.5).
+sequencer, but the power-up deck of the variant below met it again at
+ss_cold, at 0.68 us. The testbenches fed IREF from an ideal 10 uA source,
+which has no compliance and no pin behind it. It drove IREF to 0.84 V while
+VDD was at 0.15 V and held the node above VDD until 0.4 us, so the 13
+cascodes of the bias outputs were powered through their gates from the
+reference. The node then carried only its 5 fF of wire and the cascode
+gates. Three forms of the reference were tried at ss_cold:
+
+- a source whose current falls to zero with its headroom, as
+  10 uA (1 - exp(-V/0.1 V)) above zero headroom, stopped the variant's
+  power-up deck at 0.68 us under the testbenches' settings (xtrtol 7,
+  reltol 1e-3), and with 1 pF on the pin it ran there, but it stopped the
+  nint testbench at 0.68 us in CI;
+- the ideal source with 1 pF on the pin ran both;
+- a smooth step in the headroom, 5 uA (1 + tanh((V - 0.3 V)/0.1 V)), with
+  1 pF on the pin ran both.
+
+The first form has a corner in its slope at zero headroom, and every stop
+fell while VDDD passed 0.73 V at ss_cold, so the cause inside the solver is
+an edge of the step control, as in 10.3, which the pin's capacitance and a
+smooth compliance both move away from. The testbenches of the whole channel
+and the variant now take IREF from ``benches/iref_source.spice``, the third
+form, which is within 1e-12 of 10 uA above the 1.7 V of headroom that the
+master leaves it and so changes no figure in operation. ``make startup``
+(outside CI) powers both variants up at the four corners under both
+settings, and each of the 16 runs reaches the first frame's reset phase
+with OUT, SHO and IREF at their operating points (datasheet section 14.5).
 
 10.5 Read after an over-range channel
 -------------------------------------
