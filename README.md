@@ -163,6 +163,11 @@ Run the block testbenches at the corner crossings, outside CI:
 
     make crossings
 
+Power both variants up at the four corners, under the configuration's own
+time-step control and with the testbenches' settings, outside CI:
+
+    make startup
+
 Make the model's records of linearity and dynamic range at the four
 corners (`doc/records.rst` and two plots), outside CI:
 
