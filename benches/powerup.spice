@@ -7,7 +7,6 @@ Biaxel whole channel, supplies raised one after the other, then RSTN
 .include $ROOT/design/sequencer.spice
 .include $ROOT/design/channel.spice
 .include $ROOT/benches/adc_input.spice
-.include $ROOT/benches/iref_source.spice
 
 .model sequencer_model d_cosim simulation="$ROOT/build/sequencer_cosim.so" delay=10p
 
@@ -20,7 +19,10 @@ Biaxel whole channel, supplies raised one after the other, then RSTN
 * ---------------------------------------------------------------- supplies
 VDD   vdd   0 pwl(0 0 {order * 1u + 1n} 0 {order * 1u + 1u} {vdd})
 VDDD  vddd  0 pwl(0 0 {1u - order * 1u + 1n} 0 {2u - order * 1u} {vddd})
-XIREF vdd   0 iref iref_source
+* IREF is ramped with VDD as part of the supply order, not taken from the
+* bench reference of the other whole-channel testbenches, with which this
+* run met the step-control edge at IREF at tt with VDD first.
+IREF  vdd   iref pwl(0 0 {order * 1u + 1n} 0 {order * 1u + 1u} 10u)
 VREF  vref_source 0 0.5
 RREF  vref_source vref 100
 CREF  vref  0 100p
