@@ -1093,7 +1093,8 @@ testbench took 37.5. The rest, builds included, took 91.6 minutes, against
 
 The testbenches of the whole channel and the variant take IREF from
 ``benches/iref_source.spice``, a reference of real compliance with the
-1 pF of a pin (``doc/failures.rst`` 10.4). ``make startup`` (outside CI)
+1 pF of a pin, except the powerup testbench, whose reference is ramped with
+VDD (``doc/failures.rst`` 10.4). ``make startup`` (outside CI)
 ramps VDD and VDDD over 1 us and runs each variant into the first frame's
 reset phase, at the four corners, once with the configuration's own
 time-step control (gear, reltol 1e-4) and once with the testbenches'

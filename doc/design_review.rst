@@ -581,9 +581,11 @@ leaves, which are not built yet (``signoff/pending``).
      - The variant's power-up stopped with "Timestep too small" at IREF
        under the configuration's own time-step settings.
      - moderate
-     - The testbenches take IREF from a reference with a real compliance
-       and the pin capacitance of a reference output
-       (``benches/iref_source.spice``, ``doc/failures.rst`` 10.4).
+     - The whole-channel and whole-variant testbenches take IREF from a
+       reference with a real compliance and the pin capacitance of a
+       reference output (``benches/iref_source.spice``), except the powerup
+       testbench, which keeps its reference ramped with VDD
+       (``doc/failures.rst`` 10.4).
      - ``make startup``: both variants at the four corners under both
        settings (datasheet section 14.5).
    * - D12

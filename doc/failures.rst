@@ -430,7 +430,11 @@ an edge of the step control, as in 10.3, which the pin's capacitance and a
 smooth compliance both move away from. The testbenches of the whole channel
 and the variant now take IREF from ``benches/iref_source.spice``, the third
 form, which is within 1e-12 of 10 uA above the 1.7 V of headroom that the
-master leaves it and so changes no figure in operation. ``make startup``
+master leaves it and so changes no figure in operation. In CI the third
+form then stopped the powerup testbench at tt with VDD first, at 1.60 us
+with VDDD at 0.71 V, again at IREF. That testbench alone keeps its
+reference ramped with VDD, as part of its supply-order stimulus, with which
+its eight runs pass. ``make startup``
 (outside CI) powers both variants up at the four corners under both
 settings, and each of the 16 runs reaches the first frame's reset phase
 with OUT, SHO and IREF at their operating points (datasheet section 14.5).
