@@ -224,7 +224,7 @@ following table.
 Row                 Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
 ==================  ================  =========  =========  =========  =========  ==============  ============
 inl                 at most 1 %       0.019      0.025      0.017      0.028      extracted core  channel
-function            at most 2 %       0.095      0.118      0.215      0.166      extracted core  channel
+function            at most 2 %       0.095      0.117      0.215      0.166      extracted core  channel
 function_typ        12.8 to 17.6      15.55      17.13      14.27      16.98      extracted core  channel
 supply_current      at most 1.7 mA    1.52       1.48       1.53       1.55       extracted core  channel
 low_gain            0.58 to 0.98      0.779      0.851      0.716      0.840      extracted core  channel
@@ -238,7 +238,7 @@ feedback_cap        9.0 to 12.0 fF    10.09      9.21       10.96      9.21     
 lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       schematic       lvlshift
 bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      schematic       bias
 bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       schematic       bias
-model_agreement     at most 3 %       0.38       0.38       0.33       0.38       extracted core  model
+model_agreement     at most 3 %       0.37       0.39       0.33       0.38       extracted core  model
 model_settle        at most 10 %      5.8        6.2        5.0        7.6        model           model
 model_gain          12.8 to 17.6      15.50      17.08      14.25      16.93      model           model_blocks
 ==================  ================  =========  =========  =========  =========  ==============  ============
@@ -305,12 +305,12 @@ table from the same sign-off run as section 6.
 ====================  ================  =========  =========  =========  =========
 Row                   Limit             tt         ss_cold    ss_hot     ff_hot
 ====================  ================  =========  =========  =========  =========
-cds_function          at most 2 %       @cds_function@
-cds_dark              within 2 mV       @cds_dark@
-cds_rejection         at most 2 %       @cds_rejection@
-cds_over_range        within 2 mV       @cds_over_range@
-cds_over_range_flags  0 misjudged       @cds_over_range_flags@
-cds_floor             at most 2 %       @cds_floor@
+cds_function          at most 2 %       0.111      0.125      0.226      0.169
+cds_dark              within 2 mV       0.026      0.010      0.067      0.074
+cds_rejection         at most 2 %       0.060      0.093      0.082      0.091
+cds_over_range        within 2 mV       0.039      0.005      0.100      0.682
+cds_over_range_flags  0 misjudged       0          0          0          0
+cds_floor             at most 2 %       0.39       0.69       1.15       1.06
 ====================  ================  =========  =========  =========  =========
 
 cds_function is the largest deviation of the 0.3 to 1.2 nA differences from
@@ -620,16 +620,18 @@ installed, so it is not run.
 
 Four whole-channel testbenches run the cases outside a normal frame
 sequence, each with the sequencer in the loop and the core extracted. The
-first three run in CI at every corner with project rows. Their results from
-``signoff run signoff/biaxel.toml`` are listed in the following table.
+first three run in CI at every corner with project rows. Their readings
+are written with ten significant digits, so that figures of a few
+thousandths of a percent are resolved. Their results from ``signoff run
+signoff/biaxel.toml`` are listed in the following table.
 
 ===================  =============  ======  =======  ======  ======  ==============
 Row                  Limit          tt      ss_cold  ss_hot  ff_hot  Bench
 ===================  =============  ======  =======  ======  ======  ==============
-overload_recovery    at most 2 mV   0.11    0.02     0.10    0.80    overload
-nint_change          at most 1 %    0.005   0.036    0.006   0.003   nint
-nint_clip            at most 1 mV   0.01    0.00     0.01    0.02    nint
-powerup_order        at most 1 %    0.029   0.041    0.010   0.003   powerup
+overload_recovery    at most 2 mV   0.101   0.018    0.095   0.790   overload
+nint_change          at most 1 %    0.0064  0.0326   0.0049  0.0035  nint
+nint_clip            at most 1 mV   0.0050  0.0032   0.0080  0.0171  nint
+powerup_order        at most 1 %    0.0284  0.0350   0.0037  0.0033  powerup
 ===================  =============  ======  =======  ======  ======  ==============
 
 ``overload`` integrates 10 nA at high gain for one frame, about eight times
@@ -1315,10 +1317,10 @@ are listed in the following table.
 ===================  ================  =========  =========  =========  =========
 Row                  Limit             tt         ss_cold    ss_hot     ff_hot
 ===================  ================  =========  =========  =========  =========
-quad_over_range      within 2 mV       @quad_over_range@
-quad_cds_function    at most 2 %       @quad_cds_function@
-quad_cds_dark        within 2 mV       @quad_cds_dark@
-quad_cds_floor       at most 2 %       @quad_cds_floor@
+quad_over_range      within 2 mV       0.19       1.23       0.38       0.18
+quad_cds_function    at most 2 %       0.121      0.121      0.255      0.202
+quad_cds_dark        within 2 mV       0.005      0.002      0.010      0.022
+quad_cds_floor       at most 2 %       0.27       0.55       1.01       0.80
 ===================  ================  =========  =========  =========  =========
 
 quad_over_range holds every dark channel of the over-range frame and of the

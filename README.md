@@ -67,7 +67,7 @@ gives every corner.
 | Row | Limit | Figure | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
 | inl | at most 1 % | 0.028 % | ff_hot | extracted core | channel |
-| function | at most 2 % | 0.22 % | ss_hot | extracted core | channel |
+| function | at most 2 % | 0.21 % | ss_hot | extracted core | channel |
 | function_typ | 12.8 to 17.6 uV/e- | 15.55 uV/e- | tt | extracted core | channel |
 | supply_current | at most 1.7 mA | 1.52 mA | tt | extracted core | channel |
 | low_gain (project row) | 0.58 to 0.98 uV/e- | 0.716 uV/e- | ss_hot | extracted core | channel |
@@ -82,19 +82,26 @@ gives every corner.
 | lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
 | bias_current (project row) | 9.5 to 10.5 uA | 10.09 uA | ff_hot | schematic | bias |
 | bias_compliance (project row, node at 0.7 V) | 9.5 to 10.5 uA | 9.95 uA | ss_hot | schematic | bias |
-| model_agreement | at most 3 % | 0.38 % | ss_cold | extracted core against the model | model |
+| model_agreement | at most 3 % | 0.39 % | ss_cold | extracted core against the model | model |
 | model_settle (project row) | at most 10 % | 7.6 % | ff_hot | model against its own transistor step | model |
 | model_gain (project row) | 12.8 to 17.6 uV/e- | 15.50 uV/e- | tt | model | model_blocks |
-| logic_bench | 0 failures | 0 of 1,455,981 checks | tt (RTL) | Verilator | sequencer_bench |
+| logic_bench | 0 failures | 0 of 3,215,758 checks | tt (RTL) | Verilator | sequencer_bench |
 | logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
-| logic_setup_slack | at least 0 ns | 28.64 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
-| logic_hold_slack | at least 0 ns | 0.15 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
+| logic_setup_slack | at least 0 ns | 28.88 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
+| logic_hold_slack | at least 0 ns | 0.11 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
 | logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
 | overload_recovery (project row) | at most 2 mV | 0.79 mV | ff_hot | extracted core | overload |
 | nint_change (project row) | at most 1 % | 0.033 % | ss_cold | extracted core | nint |
-| nint_clip (project row) | at most 1 mV | 0.01 mV | ss_hot | extracted core | nint |
-| powerup_order (project row) | at most 1 % | 0.034 % | ss_cold, both orders | extracted core | powerup |
+| nint_clip (project row) | at most 1 mV | 0.017 mV | ff_hot | extracted core | nint |
+| powerup_order (project row) | at most 1 % | 0.035 % | ss_cold, both orders | extracted core | powerup |
+| cds_function (project row) | at most 2 % | 0.23 % | ss_hot | extracted core | channel |
+| cds_dark (project row) | within 2 mV | 0.074 mV | ff_hot | extracted core | channel |
+| cds_rejection (project row) | at most 2 % | 0.093 % | ss_cold | extracted core | channel |
+| cds_over_range (project row) | within 2 mV | 0.68 mV | ff_hot | extracted core | channel |
+| cds_over_range_flags (project row) | 0 misjudged pairs | 0 | every corner | extracted core | channel |
+| cds_floor (project row) | at most 2 % | 1.15 % | ss_hot | extracted core | channel |
+| cds_noise (project row) | at most 150 e- (estimate) | 86 e- | ss_hot | extracted core | noise |
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all four
 planted faults caught. CI runs it side by side with the variant's and the
@@ -117,16 +124,20 @@ worst of the four channels, with the cores extracted.
 |---|---|---|---|---|---|
 | quad_function | at most 2 % | 0.20 % | ss_hot | extracted cores | quad |
 | quad_function_typ | 12.8 to 17.6 uV/e- | 15.55 uV/e- | tt | extracted cores | quad |
-| quad_inl | at most 1 % | 0.030 % | ff_hot | extracted cores | quad |
-| crosstalk (project row) | at most 1 mV | 0.35 mV | tt | extracted cores | quad |
+| quad_inl | at most 1 % | 0.031 % | ff_hot | extracted cores | quad |
+| crosstalk (project row) | at most 1 mV | 0.27 mV | ff_hot | extracted cores | quad |
 | quad_supply (project row) | at most 2.2 mA | 1.80 mA | tt | extracted cores | quad |
 | quad_settle | at most 60 ns | 49.6 ns | ss_hot | schematic | mux_step |
-| logic_bench | 0 failures | 0 of 2,031,260 checks | tt (RTL) | Verilator | sequencer_bench |
+| logic_bench | 0 failures | 0 of 4,394,340 checks | tt (RTL) | Verilator | sequencer_bench |
 | logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
-| logic_setup_slack | at least 0 ns | 28.03 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
-| logic_hold_slack | at least 0 ns | 0.12 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
+| logic_setup_slack | at least 0 ns | 28.78 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
+| logic_hold_slack | at least 0 ns | 0.09 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
 | logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
+| quad_over_range (project row) | within 2 mV | 1.23 mV | ss_cold | extracted cores | quad_cds |
+| quad_cds_function (project row) | at most 2 % | 0.26 % | ss_hot | extracted cores | quad_cds |
+| quad_cds_dark (project row) | within 2 mV | 0.022 mV | ff_hot | extracted cores | quad_cds |
+| quad_cds_floor (project row) | at most 2 % | 1.01 % | ss_hot | extracted cores | quad_cds |
 
 VREF must come from a source of at most 300 ohm with 100 pF at the pins,
 because each lit channel drives about 19 times its photocurrent into VREF,
