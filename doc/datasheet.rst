@@ -852,19 +852,23 @@ at tt (``build/signoff/quad/spec/quad/tt``).
 CI runs ``.ci/run``, which builds the sequencer's two co-simulation
 libraries and the layout (``make build``), runs the pytest tests of the
 measurements and the model, and then ``signoff run`` on the three
-configurations in ``signoff/`` side by side (``make signoff``), the variant's
-first because its quad testbench is the longest run. Each ended in SIGNOFF
-PASS: every row of sections 6, 9, 10 and 15 met, and every planted fault
-caught. A run of ``.ci/run`` in a fresh clone with an empty HOME, on
-8cb060c, took 20 min 37 s on 8 cores, within the specification's 30
-minutes. Its longest configuration was the channel's, whose rows took
-17 min 49 s and faults 2 min 21 s, while the variant's rows took 15 min 29 s
-and faults 1 min 50 s. ``python3 -m biaxel.cpu_time watch`` recorded 141.8
-CPU minutes beside it (section 14.4), which would take about 71 minutes of
-wall time on 2 cores. Before the variant, the channel's CI on 62ea096 took
-15 min 17 s and 96.4 CPU minutes. The same sign-off on 6cfd92d, before the
-changes of section 14.1, took 35 min 15 s on 5 cores, and an earlier
-fresh-clone CI of 6cfd92d took 49 min 25 s on 8 cores.
+configurations in ``signoff/`` side by side (``make signoff``), the
+variant's first because its quad and quad_cds testbenches are the longest
+runs. The cores are shared out: half to the variant, half and one more to
+the channel, and one to the drawn core (section 14.6). Each ended in
+SIGNOFF PASS: every row of sections 6, 6.1, 7.1, 9, 10 and 15 met, and
+every planted fault caught. A run of ``.ci/run`` in a fresh clone with an
+empty HOME, on @CI_COMMIT@, took @CI_TIME@ on 8 cores, within the
+specification's 30 minutes. The variant's rows took @QUAD_SPEC@ and its
+faults @QUAD_FAULTS@, and the channel's rows @BIAXEL_SPEC@ and faults
+@BIAXEL_FAULTS@. ``python3 -m biaxel.cpu_time watch`` recorded @CPU_TOTAL@
+CPU minutes beside it (section 14.6), which would take about @CPU_HALF@
+minutes of wall time on 2 cores. Before the CDS mode, the fresh-clone CI on
+8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the variant, the
+channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU minutes. The same
+sign-off on 6cfd92d, before the changes of section 14.1, took 35 min 15 s
+on 5 cores, and an earlier fresh-clone CI of 6cfd92d took 49 min 25 s on
+8 cores.
 
 The sign-off's own table labels every row of ``signoff/biaxel.toml`` "met
 on the schematic", although ctia_core is simulated from its extraction in
@@ -1123,6 +1127,48 @@ DET is 0.7 to 1.9 mV below VREF at 4.2 us because that is 0.15 us after
 the first reset release, and DET settles to 1 mV in about 0.5 us
 (detector_settle, section 6).
 
+14.6 Cost of the CDS mode
+-------------------------
+
+The CDS frames of the channel run in the channel testbench after its
+normal frames, because a testbench of their own would repeat the power-up
+and a discarded frame, and the channel testbench then still takes less than
+the variant's. The variant's CDS frames and its over-range frames run in a
+testbench of their own, quad_cds, so that the longest run of CI does not
+grow, and the two variant testbenches start first.
+
+The first fresh-clone CI with the CDS mode, with every configuration on
+every core, took 32 min 20 s and 239.3 CPU minutes. Three configurations on
+8 cores then ran up to 24 ngspice runs at once, and each took about a fifth
+more CPU time than beside a few others (the variant testbench 11.2 minutes
+at tt against 9.4). Three changes followed, and nothing was eased:
+
+- the configurations now share the cores out (4, 5 and 1 on 8 cores, in
+  ``make signoff``), so that about 8 runs are busy at once;
+- the autozero testbench limits its step to 5 ns instead of the 0.5 ns
+  that its transient's step gave by default. Over its 30 samples at tt
+  bias_error moved from -0.352 and -0.018 mV (mean less and plus three
+  sigma) to -0.349 and -0.022 mV, against a tenth of its margin of
+  0.165 mV, and bias_error_raw did not move;
+- the discarded first frame of the variant testbench and of the model's
+  frame pair runs at NINT = 2, as in the powerup and nint testbenches.
+  The dark frame then follows power-up 9.8 us sooner, and at tt crosstalk
+  moved from 0.34 to 0.19 mV, quad_function from 0.090 to 0.096% and
+  quad_inl from 0.021 to 0.023%, and model_agreement read 0.37%.
+
+The CPU minutes of each testbench and fault in the fresh-clone CI on
+@CI_COMMIT@ are listed in the following table, recorded as in section 14.1.
+The other testbenches are ctia_loop in both configurations, noise, bias,
+buffer_loop and the sequencer benches, and the other faults are the layout,
+nulling, C0 and logic faults.
+
+@CPU_TABLE@
+
+The sum would take about @CPU_HALF@ minutes of wall time on 2 cores. The
+drawn leaves come next and add the buffer, legs and bias cells to every
+testbench that holds them, so their first step is the merged extracted
+netlist (review case D1), which also cheapens every testbench of the core.
+
 15 Four-channel variant
 =======================
 
@@ -1258,9 +1304,10 @@ limit.
 ----------------
 
 Every figure below was printed by ``signoff run signoff/quad.toml`` in the
-fresh-clone CI on 8cb060c (section 14), with the four cores extracted and the legs, buffer, bias cells and level shifters as
-schematics. The quad testbench (``benches/quad.spice``, high gain, NINT =
-100) runs power-up, a discarded frame, an all-dark frame, four frames that
+fresh-clone CI on @CI_COMMIT@ (section 14), with the four cores extracted
+and the legs, buffer, bias cells and level shifters as schematics. The quad
+testbench (``benches/quad.spice``, high gain, NINT = 100) runs power-up, a
+discarded frame at NINT = 2, an all-dark frame, four frames that
 rotate 0.3, 0.6, 0.9 and 1.2 nA over the channels, and a crosstalk frame of
 1.2, 0, 1.2 and 0 nA. Each read is taken at the falling edge of its
 ADC_SAMPLE pulse, and the testbench fails if the ADC_CHANNEL label shown then
