@@ -1000,7 +1000,7 @@ testbenches.
 14.2 Planted faults
 -------------------
 
-Four planted faults of the channel are patches in ``tests/faults/``, each
+Five planted faults of the channel are patches in ``tests/faults/``, each
 applied by the sign-off to a copy of the project. The variant's two are in
 section 15.6. Each patch's first lines say that it is
 a deliberate test bug. They are listed in the following table, with what
@@ -1016,7 +1016,9 @@ buffer_nulling_short.patch          Cc wired to STAGE1 in ``buffer_ota.spice``, 
                                     Rz is shorted
 layout_pair_gate.patch              INM's gate strap also contacts an INP finger     LVS of ``signoff/ctia_core.toml``, VREFA and
                                                                                      INM shorted
-sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, 214 failed checks
+sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, @AZ_FAIL@ failed checks
+sequencer_cds_baseline_short.patch  ADC_BASELINE falls at c = 9.5, while the         logic_bench, @CDS_FAIL@ failed checks
+                                    baseline conversion is still being sampled
 ==================================  ===============================================  ==============================================
 
 The C0 fault is rebuilt with ``make build``, so the copy's core is drawn and
@@ -1402,7 +1404,7 @@ mux_leg_complement.patch              leg 1's PMOS gate takes rdb0 instead of rd
                                       in ``mux.spice``, so channel 1 is read through  and ss_hot (41.0 ns at ff_hot, where the NMOS
                                       its NMOS alone                                  alone passes a full level)
 sequencer_quad_last_leg_opens.patch   leg 3 opens at cycle 8.5 like the other legs,   logic_bench of the four-channel sequencer,
-                                      so the buffer's input floats until the next     138,240 failed checks
+                                      so the buffer's input floats until the next     @LEG_FAIL@ failed checks  
                                       frame's reads
 ====================================  ==============================================  ==============================================
 
