@@ -261,6 +261,12 @@ level at the ADC input is 1.18 to 1.41 V and the 1.2 nA level 2.35 to
 ctia_core's own configuration, ``signoff run signoff/ctia_core.toml``, judges
 DRC, LVS and ctia_stability on the drawn core alone and ends in SIGNOFF PASS.
 Its ctia_stability figures equal the ones above (81.0 to 81.9 degrees).
+ctia_stability is the least phase margin of six loop states: auto-zero
+with and without Ch, reset, high-gain and low-gain integration, and high
+gain with neither Ch nor C_rl on OUT, which the CDS mode holds from the
+baseline sample until sample rises again and every frame passes through
+between cycle 0 and 0.5. The sixth state keeps @PM_BARE_ALL@ degrees at the
+four corners, so the auto-zero states still set the row.
 
 The bias error is taken over 30 fixed-seed mismatch samples at the tt corner,
 as mean minus and plus three sigma. The rows that the specification states on

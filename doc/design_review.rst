@@ -37,7 +37,8 @@ in the following table.
        OUT), so phase margin falls to 36 to 55 degrees at tt and ss_cold.
      - serious
      - C_rl (2 pF) is switched onto OUT in auto-zero and reset, and through
-       low-gain integration. Five loop states are checked.
+       low-gain integration. Five loop states are checked (six since the
+       CDS mode).
      - ``ctia_loop`` prints each state's margin; row ctia_stability at every
        corner.
    * - R2
