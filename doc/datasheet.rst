@@ -265,8 +265,9 @@ ctia_stability is the least phase margin of six loop states: auto-zero
 with and without Ch, reset, high-gain and low-gain integration, and high
 gain with neither Ch nor C_rl on OUT, which the CDS mode holds from the
 baseline sample until sample rises again and every frame passes through
-between cycle 0 and 0.5. The sixth state keeps @PM_BARE_ALL@ degrees at the
-four corners, so the auto-zero states still set the row.
+between cycle 0 and 0.5. The sixth state keeps 91.3 to 91.5 degrees at the
+four corners (unity gain at 6.5 to 7.8 MHz), so the auto-zero states
+still set the row.
 
 The bias error is taken over 30 fixed-seed mismatch samples at the tt corner,
 as mean minus and plus three sigma. The rows that the specification states on

@@ -110,7 +110,7 @@ core's configurations, and its run in a fresh clone on @CI_COMMIT@ took
 14). The drawn core has its own configuration, `signoff/ctia_core.toml`,
 which judges DRC, LVS and ctia_stability on the core alone and ends in
 SIGNOFF PASS. The sixth state of ctia_loop, high gain with neither Ch nor
-C_rl on OUT as in the CDS baseline, keeps @PM_BARE@ degrees, so
+C_rl on OUT as in the CDS baseline, keeps 91.3 to 91.5 degrees at 6.5 to 7.8 MHz, so
 ctia_stability stays set by the auto-zero states. The stretch rows are
 missed: noise is 220 e- against 150 e-, CDS noise 86 e- against 65 e-, and
 buffer settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.69
