@@ -326,7 +326,7 @@ dark difference, which holds no pedestal. cds_rejection is the shift of the
 packet frame's difference from the dark difference, in % of the shift of
 its signal conversion, which is what normal mode would read. cds_floor
 compares the NINT = 15 frame with the NINT = 100 line scaled by (15 - 8)/92.
-The CDS gain over the 92-cycle window is @cds_gain@ uV per electron at tt.
+The CDS gain over the 92-cycle window is 15.87 uV per electron at tt.
 
 Above full scale the difference is not monotonic, because the baseline
 already holds the current of the first eight cycles: at 10 nA the signal
@@ -336,7 +336,7 @@ reads as dark. The ADC's user must therefore apply the following test to
 each pair: a pair whose signal conversion lies above VDD less 0.18 V is
 over range and is discarded. The threshold is 2.82 V at 3.0 V, 3.12 V at
 3.3 V and 3.42 V at 3.6 V. The in-range 1.2 nA signal reads at most
-@cds_top@ V over the corners, and a clipped signal at least @cds_bright@ V
+2.69 V over the corners, and a clipped signal at least 2.95 V
 (cds_over_range_flags counts the pairs that the test misjudges).
 cds_over_range is the difference of the dark frame after the 10 and 25 nA
 frames against the clean dark difference. The reads of those two dark
@@ -865,11 +865,11 @@ runs. The cores are shared out: half to the variant, half and one more to
 the channel, and one to the drawn core (section 14.6). Each ended in
 SIGNOFF PASS: every row of sections 6, 6.1, 7.1, 9, 10 and 15 met, and
 every planted fault caught. A run of ``.ci/run`` in a fresh clone with an
-empty HOME, on @CI_COMMIT@, took @CI_TIME@ on 8 cores, within the
-specification's 30 minutes. The variant's rows took @QUAD_SPEC@ and its
-faults @QUAD_FAULTS@, and the channel's rows @BIAXEL_SPEC@ and faults
-@BIAXEL_FAULTS@. ``python3 -m biaxel.cpu_time watch`` recorded @CPU_TOTAL@
-CPU minutes beside it (section 14.6), which would take about @CPU_HALF@
+empty HOME, on 8c640a8, took 23 min 48 s on 8 cores, within the
+specification's 30 minutes. The variant's rows took 21 min 9 s and its
+faults 2 min 12 s, and the channel's rows 19 min 17 s and faults
+2 min 15 s. ``python3 -m biaxel.cpu_time watch`` recorded 159.7
+CPU minutes beside it (section 14.6), which would take about 80
 minutes of wall time on 2 cores. Before the CDS mode, the fresh-clone CI on
 8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the variant, the
 channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU minutes. The same
@@ -1023,8 +1023,8 @@ buffer_nulling_short.patch          Cc wired to STAGE1 in ``buffer_ota.spice``, 
                                     Rz is shorted
 layout_pair_gate.patch              INM's gate strap also contacts an INP finger     LVS of ``signoff/ctia_core.toml``, VREFA and
                                                                                      INM shorted
-sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, @AZ_FAIL@ failed checks
-sequencer_cds_baseline_short.patch  ADC_BASELINE falls at c = 9.5, while the         logic_bench, @CDS_FAIL@ failed checks
+sequencer_autozero_late.patch       autozero falls at cycle 17 instead of 16         logic_bench, 448 failed checks
+sequencer_cds_baseline_short.patch  ADC_BASELINE falls at c = 9.5, while the         logic_bench, 469 failed checks
                                     baseline conversion is still being sampled
 ==================================  ===============================================  ==============================================
 
@@ -1166,14 +1166,38 @@ at tt against 9.4). Three changes followed, and nothing was eased:
   quad_inl from 0.021 to 0.023%, and model_agreement read 0.37%.
 
 The CPU minutes of each testbench and fault in the fresh-clone CI on
-@CI_COMMIT@ are listed in the following table, recorded as in section 14.1.
+8c640a8 are listed in the following table, recorded as in section 14.1.
 The other testbenches are ctia_loop in both configurations, noise, bias,
 buffer_loop and the sequencer benches, and the other faults are the layout,
 nulling, C0 and logic faults.
 
-@CPU_TABLE@
+==================================  ======  =======  ======  ======  ======
+Configuration, testbench            tt      ss_cold  ss_hot  ff_hot  all
+==================================  ======  =======  ======  ======  ======
+quad, quad_cds                      8.6     8.8      8.5     8.6     34.4
+quad, quad                          7.3     7.5      7.2     7.4     29.3
+biaxel, channel                     6.2     6.4      6.4     6.3     25.4
+biaxel, model                       2.9     3.2      2.9     2.9     12.0
+biaxel, powerup (both orders)       2.6     2.7      2.8     2.6     10.6
+biaxel, overload                    2.3     2.4      2.2     2.2     9.0
+biaxel, nint                        1.6     1.6      1.6     1.5     6.2
+biaxel, buffer_step                 1.0     1.1      1.1     1.1     4.3
+quad, mux_step                      1.0     1.2      1.0     1.0     4.3
+fault mux_leg_complement            1.0     1.2      1.0     1.0     4.2
+biaxel, autozero (30 samples)       3.2                              3.2
+biaxel, reset                       0.6     0.6      0.6     0.7     2.6
+biaxel, sequencer_flow              2.3                              2.3
+biaxel, model_blocks                2.1                              2.1
+fault c0_double_model               2.1                              2.1
+biaxel, lvlshift (both supplies)    0.4     0.4      0.4     0.4     1.8
+quad, sequencer_flow                1.6                              1.6
+the other testbenches                                                1.6
+the other faults                                                     1.4
+builds, DRC, LVS, extraction                                         1.3
+total                                                                159.7
+==================================  ======  =======  ======  ======  ======
 
-The sum would take about @CPU_HALF@ minutes of wall time on 2 cores. The
+The sum would take about 80 minutes of wall time on 2 cores. The
 drawn leaves come next and add the buffer, legs and bias cells to every
 testbench that holds them, so their first step is the merged extracted
 netlist (review case D1), which also cheapens every testbench of the core.
@@ -1313,7 +1337,7 @@ limit.
 ----------------
 
 Every figure below was printed by ``signoff run signoff/quad.toml`` in the
-fresh-clone CI on @CI_COMMIT@ (section 14), with the four cores extracted
+fresh-clone CI on 8c640a8 (section 14), with the four cores extracted
 and the legs, buffer, bias cells and level shifters as schematics. The quad
 testbench (``benches/quad.spice``, high gain, NINT = 100) runs power-up, a
 discarded frame at NINT = 2, an all-dark frame, four frames that
@@ -1327,10 +1351,10 @@ are listed in the following table.
 ===================  ================  =========  =========  =========  =========  ==============  ============
 Row                  Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
 ===================  ================  =========  =========  =========  =========  ==============  ============
-quad_function        at most 2 %       0.090      0.088      0.197      0.150      extracted core  quad
-quad_function_typ    12.8 to 17.6      15.55      17.14      14.28      16.99      extracted core  quad
-quad_inl             at most 1 %       0.021      0.026      0.018      0.030      extracted core  quad
-crosstalk            at most 1 mV      0.35       0.24       0.15       0.30       extracted core  quad
+quad_function        at most 2 %       0.096      0.092      0.196      0.153      extracted core  quad
+quad_function_typ    12.8 to 17.6      15.55      17.14      14.28      16.98      extracted core  quad
+quad_inl             at most 1 %       0.023      0.029      0.018      0.031      extracted core  quad
+crosstalk            at most 1 mV      0.19       0.23       0.16       0.27       extracted core  quad
 quad_supply          at most 2.2 mA    1.80       1.75       1.82       1.84       extracted core  quad
 quad_settle          at most 60 ns     39.2       39.3       49.6       39.2       schematic       mux_step
 ===================  ================  =========  =========  =========  =========  ==============  ============
@@ -1411,7 +1435,7 @@ mux_leg_complement.patch              leg 1's PMOS gate takes rdb0 instead of rd
                                       in ``mux.spice``, so channel 1 is read through  and ss_hot (41.0 ns at ff_hot, where the NMOS
                                       its NMOS alone                                  alone passes a full level)
 sequencer_quad_last_leg_opens.patch   leg 3 opens at cycle 8.5 like the other legs,   logic_bench of the four-channel sequencer,
-                                      so the buffer's input floats until the next     @LEG_FAIL@ failed checks  
+                                      so the buffer's input floats until the next     277,298 failed checks
                                       frame's reads
 ====================================  ==============================================  ==============================================
 

@@ -105,8 +105,8 @@ gives every corner.
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all five
 planted faults caught. CI runs it side by side with the variant's and the
-core's configurations, and its run in a fresh clone on @CI_COMMIT@ took
-@CI_TIME@ on 8 cores and @CPU_TOTAL@ minutes of CPU time (datasheet section
+core's configurations, and its run in a fresh clone on 8c640a8 took
+23 min 48 s on 8 cores and 159.7 minutes of CPU time (datasheet section
 14). The drawn core has its own configuration, `signoff/ctia_core.toml`,
 which judges DRC, LVS and ctia_stability on the core alone and ends in
 SIGNOFF PASS. The sixth state of ctia_loop, high gain with neither Ch nor
