@@ -1360,7 +1360,7 @@ quad_settle          at most 60 ns     39.2       39.3       49.6       39.2    
 ===================  ================  =========  =========  =========  =========  ==============  ============
 
 quad_function_typ and quad_supply are judged at tt alone. The four channels
-agree to within 0.003% in function, 0.001 uV/e- in gain and 0.006% in INL at
+agree to within 0.006% in function, 0.002 uV/e- in gain and 0.008% in INL at
 each corner, because their cores are the same extracted netlist and the
 testbench has no mismatch. Crosstalk is the shift of channels 1 and 3, dark
 in the crosstalk frame, from their all-dark reading. The two channels differ
