@@ -103,22 +103,21 @@ gives every corner.
 | cds_floor (project row) | at most 2 % | 1.15 % | ss_hot | extracted core | channel |
 | cds_noise (project row) | at most 150 e- (estimate) | 86 e- | ss_hot | extracted core | noise |
 
-`signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all five
-planted faults caught. CI runs it side by side with the variant's and the
-core's configurations, and its run in a fresh clone on 8c640a8 took
-23 min 48 s on 8 cores and 159.7 minutes of CPU time (datasheet section
-14). The drawn core has its own configuration, `signoff/ctia_core.toml`,
-which judges DRC, LVS and ctia_stability on the core alone and ends in
-SIGNOFF PASS. The sixth state of ctia_loop, high gain with neither Ch nor
-C_rl on OUT as in the CDS baseline, keeps 91.3 to 91.5 degrees at 6.5 to 7.8 MHz, so
-ctia_stability stays set by the auto-zero states. The stretch rows are
-missed: noise is 220 e- against 150 e-, CDS noise 86 e- against 65 e-, and
-buffer settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.69
-to +8.72 mV over the same samples. The bank's units are drawn smaller by
-what the extraction adds, so that the effective capacitances are 10.09 and
-200.9 fF at tt and the gain ratio is 19.95 (datasheet section 11.1). In CDS
-mode a pair whose signal conversion lies above VDD less 0.18 V is over range
-(datasheet section 6.1).
+`signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all five planted
+faults caught. CI runs it side by side with the variant's and the core's
+configurations, and its run in a fresh clone on 8c640a8 took 23 min 48 s on 8
+cores and 159.7 minutes of CPU time (datasheet section 14). The drawn core has
+its own configuration, `signoff/ctia_core.toml`, which judges DRC, LVS and
+ctia_stability on the core alone and ends in SIGNOFF PASS. The sixth state of
+ctia_loop, high gain with neither Ch nor C_rl on OUT as in the CDS baseline,
+keeps 91.3 to 91.5 degrees at 6.5 to 7.8 MHz, so ctia_stability stays set by
+the auto-zero states. The stretch rows are missed: noise is 220 e- against 150
+e-, CDS noise 86 e- against 65 e-, and buffer settling 48.4 ns against 40 ns.
+Bias error before auto-zero is -6.69 to +8.72 mV over the same samples. The
+bank's units are drawn smaller by what the extraction adds, so that the
+effective capacitances are 10.09 and 200.9 fF at tt and the gain ratio is
+19.95 (datasheet section 11.1). In CDS mode a pair whose signal conversion
+lies above VDD less 0.18 V is over range (datasheet section 6.1).
 
 The four-channel variant's rows are printed by `signoff run signoff/quad.toml`,
 which ends in SIGNOFF PASS with both of its planted faults caught, and are
