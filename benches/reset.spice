@@ -4,9 +4,9 @@ Detector settling after reset release
 * Detector node settling after reset release
 * ------------------------------------------------------------------------------
 
-* frame origin and photocurrent
+* frame origin, photocurrent, gain and load release
 .param t0=0.3u cyc=100n edge=1n
-.param iph=0
+.param iph=0 s_gain=0 t_load={t0+24*cyc}
 
 * ------------------------------------------------------------ supplies and bias
 VDD      vdd    0 pwl(0 0 200n {vdd})
@@ -23,10 +23,10 @@ XBSF2    0 iref bgate ib_sf  bias_output
 * Auto-zero, clamp and load start high, as the sequencer holds them in its reset.
 VAZ      az_s   0 pwl(0 0 200n {vddd} {t0+16*cyc} {vddd} {t0+16*cyc+edge} 0)
 VCLP     clp_s  0 pwl(0 0 200n {vddd} {t0+17*cyc} {vddd} {t0+17*cyc+edge} 0)
-VLOAD    load_s 0 pwl(0 0 200n {vddd} {t0+24*cyc} {vddd} {t0+24*cyc+edge} 0)
+VLOAD    load_s 0 pwl(0 0 200n {vddd} {t_load} {vddd} {t_load+edge} 0)
 VRST     rst_s  0 pwl(0 0 {t0+16.5*cyc} 0 {t0+16.5*cyc+edge} {vddd} {t0+20*cyc} {vddd} {t0+20*cyc+edge} 0)
 VSMP     smp_s  0 pwl(0 0 {t0+3*cyc} 0 {t0+3*cyc+edge} {vddd})
-VGAIN    gain_s 0 dc 0
+VGAIN    gain_s 0 dc {s_gain*vddd}
 RAZ      az_s   az_i   1k
 RCLP     clp_s  clp_i  1k
 RLOAD    load_s load_i 1k
@@ -53,7 +53,7 @@ CSHO     sho  0 300f
 .control
 let trel = 2.3e-6
 
-* dark and lit runs
+* high gain, dark and lit
 * The last sample outside 1 mV after release marks the settling time, and a run
 * that ends outside counts as unsettled up to its end.
 foreach current 0 1.2e-9
@@ -74,14 +74,56 @@ foreach current 0 1.2e-9
   end
 end
 
+* low gain at half and full scale, NINT = 100
+* DET is read from release to the end of integration at cycle 120, because
+* in low gain OUT's ramp loads the OTA for the whole frame. Load stays high
+* through low-gain integration.
+alterparam s_gain = 1
+alterparam t_load = 20u
+foreach current 12e-9 24e-9
+  alterparam iph = $current
+  reset
+  tran 5n 12.3u uic
+  let err = abs(v(det)-v(vref))
+  let outside = (err gt 1e-3) * (time gt trel)
+  let tlast = vecmax(time * outside)
+  let settle = (tlast - trel)*1e6
+  if settle < 0
+    let settle = 0
+  end
+  let late = time gt (trel + 1e-6)
+  let late_mv = vecmax(err * late)*1e3
+  if $current = 12e-9
+    set settle_half = $&settle
+    set error_half = $&late_mv
+  else
+    set settle_full = $&settle
+    set error_full = $&late_mv
+  end
+end
+
 let settle_dark_us = $settle_dark
 let settle_lit_us = $settle_lit
+let settle_low_half_us = $settle_half
+let settle_low_full_us = $settle_full
+let error_low_half_mv = $error_half
+let error_low_full_mv = $error_full
 let settle_us = settle_dark_us
 if settle_lit_us > settle_us
   let settle_us = settle_lit_us
 end
+if settle_low_half_us > settle_us
+  let settle_us = settle_low_half_us
+end
+if settle_low_full_us > settle_us
+  let settle_us = settle_low_full_us
+end
 echo "settle_dark_us = $&settle_dark_us"
 echo "settle_lit_us = $&settle_lit_us"
+echo "settle_low_half_us = $&settle_low_half_us"
+echo "settle_low_full_us = $&settle_low_full_us"
+echo "error_low_half_mv = $&error_low_half_mv"
+echo "error_low_full_mv = $&error_low_full_mv"
 echo "settle_us = $&settle_us"
 .endc
 
