@@ -1,4 +1,4 @@
-CTIA loop gain in six states
+CTIA loop gain in seven states
 * ------------------------------------------------------------------------------
 * ctia_loop.spice
 * Integrator loop gain and phase margin
@@ -196,11 +196,35 @@ echo "pm_bare_deg = $&pm_bare_deg"
 echo "ugf_bare_mhz = $&ugf_bare_mhz"
 set pm_bare = $&pm_bare_deg
 
-* low-gain integration
+* low-gain integration before load falls
+* Load falls at c = 4 of the count, and short frames keep C_rl on OUT throughout.
 alterparam s_rst=0
 alterparam s_az=0
 alterparam s_clp=0
 alterparam s_load=1
+alterparam s_smp=1
+alterparam s_gain=1
+alterparam out_level=0.5
+reset
+ac dec 40 10 1g
+let t = v(inm)/(v(vrefa)-v(inm))
+let tmag = abs(t)
+let tphase = 180/PI*cph(t)
+let ugf_lg_load = 0
+let phase_lg_load = -180
+meas ac ugf_lg_load when tmag=1
+meas ac phase_lg_load find tphase when tmag=1
+let pm_lg_load_deg = 180 + phase_lg_load
+let ugf_lg_load_mhz = ugf_lg_load/1e6
+echo "pm_lg_load_deg = $&pm_lg_load_deg"
+echo "ugf_lg_load_mhz = $&ugf_lg_load_mhz"
+set pm_lg_load = $&pm_lg_load_deg
+
+* low-gain integration
+alterparam s_rst=0
+alterparam s_az=0
+alterparam s_clp=0
+alterparam s_load=0
 alterparam s_smp=1
 alterparam s_gain=1
 alterparam out_level=0.5
@@ -229,6 +253,9 @@ if $pm_reset < pm_deg
 end
 if $pm_hg < pm_deg
   let pm_deg = $pm_hg
+end
+if $pm_lg_load < pm_deg
+  let pm_deg = $pm_lg_load
 end
 if $pm_lg < pm_deg
   let pm_deg = $pm_lg

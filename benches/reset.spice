@@ -4,9 +4,9 @@ Detector settling after reset release
 * Detector node settling after reset release
 * ------------------------------------------------------------------------------
 
-* frame origin, photocurrent, gain and load release
+* frame origin, photocurrent and gain
 .param t0=0.3u cyc=100n edge=1n
-.param iph=0 s_gain=0 t_load={t0+24*cyc}
+.param iph=0 s_gain=0
 
 * ------------------------------------------------------------ supplies and bias
 VDD      vdd    0 pwl(0 0 200n {vdd})
@@ -23,7 +23,7 @@ XBSF2    0 iref bgate ib_sf  bias_output
 * Auto-zero, clamp and load start high, as the sequencer holds them in its reset.
 VAZ      az_s   0 pwl(0 0 200n {vddd} {t0+16*cyc} {vddd} {t0+16*cyc+edge} 0)
 VCLP     clp_s  0 pwl(0 0 200n {vddd} {t0+17*cyc} {vddd} {t0+17*cyc+edge} 0)
-VLOAD    load_s 0 pwl(0 0 200n {vddd} {t_load} {vddd} {t_load+edge} 0)
+VLOAD    load_s 0 pwl(0 0 200n {vddd} {t0+24*cyc} {vddd} {t0+24*cyc+edge} 0)
 VRST     rst_s  0 pwl(0 0 {t0+16.5*cyc} 0 {t0+16.5*cyc+edge} {vddd} {t0+20*cyc} {vddd} {t0+20*cyc+edge} 0)
 VSMP     smp_s  0 pwl(0 0 {t0+3*cyc} 0 {t0+3*cyc+edge} {vddd})
 VGAIN    gain_s 0 dc {s_gain*vddd}
@@ -53,13 +53,19 @@ CSHO     sho  0 300f
 .control
 let trel = 2.3e-6
 
-* high gain, dark and lit
+* high gain, dark and at full scale
 * The last sample outside 1 mV after release marks the settling time, and a run
-* that ends outside counts as unsettled up to its end.
+* that ends outside counts as unsettled up to its end. Lit runs are read to the
+* end of integration at cycle 120 (NINT = 100), because OUT's ramp current and
+* its swing from the auto-zero level stand at DET for the whole frame.
 foreach current 0 1.2e-9
   alterparam iph = $current
   reset
-  tran 0.5n 3.5u uic
+  if $current = 0
+    tran 0.5n 3.5u uic
+  else
+    tran 5n 12.3u uic
+  end
   let err = abs(v(det)-v(vref))
   let outside = (err gt 1e-3) * (time gt trel)
   let tlast = vecmax(time * outside)
@@ -70,16 +76,15 @@ foreach current 0 1.2e-9
   if $current = 0
     set settle_dark = $&settle
   else
+    let late = time gt (trel + 1e-6)
+    let late_mv = vecmax(err * late)*1e3
     set settle_lit = $&settle
+    set error_lit = $&late_mv
   end
 end
 
-* low gain at half and full scale, NINT = 100
-* DET is read from release to the end of integration at cycle 120, because
-* in low gain OUT's ramp loads the OTA for the whole frame. Load stays high
-* through low-gain integration.
+* low gain at half and full scale
 alterparam s_gain = 1
-alterparam t_load = 20u
 foreach current 12e-9 24e-9
   alterparam iph = $current
   reset
@@ -106,6 +111,7 @@ let settle_dark_us = $settle_dark
 let settle_lit_us = $settle_lit
 let settle_low_half_us = $settle_half
 let settle_low_full_us = $settle_full
+let error_lit_mv = $error_lit
 let error_low_half_mv = $error_half
 let error_low_full_mv = $error_full
 let settle_us = settle_dark_us
@@ -122,6 +128,7 @@ echo "settle_dark_us = $&settle_dark_us"
 echo "settle_lit_us = $&settle_lit_us"
 echo "settle_low_half_us = $&settle_low_half_us"
 echo "settle_low_full_us = $&settle_low_full_us"
+echo "error_lit_mv = $&error_lit_mv"
 echo "error_low_half_mv = $&error_low_half_mv"
 echo "error_low_full_mv = $&error_low_full_mv"
 echo "settle_us = $&settle_us"

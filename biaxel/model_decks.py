@@ -60,7 +60,7 @@ INTEGRATOR = """Biaxel model, integrator at one gain
 .include "{header}"
 .include "{netlist}"
 
-.param s_rst=0 s_az=0 s_clp=0 s_load={gain} s_smp=1 s_rd=1 s_gain={gain}
+.param s_rst=0 s_az=0 s_clp=0 s_load=0 s_smp=1 s_rd=1 s_gain={gain}
 .param v_set=0.5 a_det=1 a_hold=0
 
 """ + STATIC_CHANNEL + """

@@ -26,12 +26,12 @@ XSCLP    DET  CLP  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 * The INM device is kept small and carries a dummy on AZB, because its channel
 * charge lands on C_az and shifts the detector bias. Both series devices open
 * together, so the small middle node sends most of the charge to INM and the
-* dummy is 0.9 times the switch, not half.
+* dummy is 0.865 times the switch, not half, which centres the residue at tt.
 XSAZ1    INM  AZ   AZM  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XSAZ2    AZM  AZ   OUT  VSS  sg13_hv_nmos w=4u   l=0.45u ng=1
 * the OUT-side device is wider for a low on-resistance in the unity-gain loop
 XSAZS    AZM  AZB  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
-XSAZD    INM  AZB  INM  VSS  sg13_hv_nmos w=0.9u l=0.45u ng=1
+XSAZD    INM  AZB  INM  VSS  sg13_hv_nmos w=0.865u l=0.45u ng=1
 
 * ------------------------------------------------------------ reset T-switch and taper
 * Minimum devices keep the island small. A few kohm on at 2.8 V of drive still
@@ -41,7 +41,7 @@ XSRST2   RSTM GRST OUT  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 XSRSTS   RSTM GSH  VREF VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
 
 * taper current, 1.25 uA from the OTA master
-XMTP     TBN  IB_OTA VDD VDD sg13_hv_pmos w=2u   l=1u    ng=1
+XMTP     TBN  IB_OTA VDD VDD sg13_hv_pmos w=1.5u l=1u    ng=1
 XMTD     TBN  TBN  VSS  VSS  sg13_hv_nmos w=1u   l=2u    ng=1
 XMTS     TSK  TBN  VSS  VSS  sg13_hv_nmos w=1u   l=2u    ng=1
 

@@ -110,14 +110,16 @@ Cycle      Edge   Event
 16.5       fall   reset rises, and the loop holds DET through S_rst
 17         rise   clamp falls
 20         rise   reset falls, the taper starts, and integration is counted from here
-24         rise   load falls (high gain with NINT above 4 only)
+24         rise   load falls (NINT above 4 only)
 20 + NINT  rise   sample falls
 =========  =====  =====================================================================
 
 Load falls at cycle 24, not 21, because the tapered reset switch conducts
 for 150 to 210 ns after reset falls, and C_rl must stay on OUT while the
-loop runs at unity feedback. With NINT of 4 or less, and in low gain, load
-stays high through integration. NINT below 2 is taken as 2.
+loop runs at unity feedback. It falls in both gains, because in low gain
+the ramp current that C_rl would draw from OUT stands across the OTA's
+input and shifts DET by up to 2 mV at full scale. With NINT of 4 or less
+load stays high through integration. NINT below 2 is taken as 2.
 
 GAIN and NINT are latched at cycle 0, so a change takes effect in the next
 frame. RSTN low holds autozero, clamp and load high and every other strobe
@@ -151,7 +153,7 @@ cycles from reset falling (cycle 20).
 =========  =====  =====================================================================
 c          Edge   Event
 =========  =====  =====================================================================
-4          rise   load falls (high gain), as in normal mode
+4          rise   load falls, as in normal mode
 8          rise   sample falls, so the hold capacitor keeps the baseline
 8.5        fall   ADC_BASELINE rises
 9          rise   read and ADC_SAMPLE rise

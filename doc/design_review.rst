@@ -36,9 +36,8 @@ in the following table.
      - Reset is the fastest integrator loop (feedback factor 0.95, 0.8 pF on
        OUT), so phase margin falls to 36 to 55 degrees at tt and ss_cold.
      - serious
-     - C_rl (2 pF) is switched onto OUT in auto-zero and reset, and through
-       low-gain integration. Five loop states are checked (six since the
-       CDS mode).
+     - C_rl (2 pF) is switched onto OUT in auto-zero and reset until cycle
+       24. Seven loop states are checked (case D14).
      - ``ctia_loop`` prints each state's margin; row ctia_stability at every
        corner.
    * - R2
@@ -129,7 +128,7 @@ in the following table.
    * - M8
      - Every switch at 0.5 V is NMOS only, so nothing cancels its charge.
      - minor
-     - S_az carries a dummy of 0.9 times its size. A half-size dummy left
+     - S_az carries a dummy of 0.865 times its size. A half-size dummy left
        2.4 to 4.4 mV, because the T-switch sends about 90% of its channel
        charge to INM.
      - ``autozero`` (row bias_error).
@@ -515,8 +514,9 @@ load.
 
 The landed variant was read and its CI rerun, and the plans for the CDS
 mode and the drawn leaves were read by one reviewer who had no part in them.
-The cases of the CDS mode and of the variant's repairs, and the tests or
-runs that cover them, are listed below. D1 and D4 to D6 belong to the drawn
+The cases of the CDS mode and of the variant's repairs, and D14, found
+later in a low-gain run of the landed channel, are listed below with the
+tests or runs that cover them. D1 and D4 to D6 belong to the drawn
 leaves, which are not built yet (``signoff/pending``).
 
 .. list-table::
@@ -613,3 +613,9 @@ leaves, which are not built yet (``signoff/pending``).
        2 ns (``doc/failures.rst`` 10.5).
      - quad_over_range on quad_cds at every corner, and cds_over_range on
        the channel testbench.
+   * - D14
+     - Low gain, 24 nA: C_rl's ramp current held DET 2 mV below VREF.
+     - serious
+     - Load falls at c = 4 in both gains, with more OTA gm and a re-centred
+       dummy.
+     - detector_settle at 12 and 24 nA in low gain.

@@ -54,8 +54,8 @@ at VREF, which also removes the kick on OUT when C_rl returns.
 A half-size dummy on S_az left 4.4 mV of bias error with a 2u switch and
 2.35 mV with a 1u switch. Both series devices of the T-switch open together,
 and the small middle node sends about 90% of the channel charge to INM, not
-half of it. S_az is now a 1u switch with a dummy of 0.9 times its size, which
-gives 0.2 mV as mean and three sigma.
+half of it. S_az is now a 1u switch with a dummy of 0.865 times its size
+(section 2.5).
 
 2.4 Follower headroom at ss_cold
 --------------------------------
@@ -63,6 +63,47 @@ gives 0.2 mV as mean and three sigma.
 A 10u/1u follower had 0.91 V of source-gate voltage, so SHO reached 2.84 V at
 a hold level of 1.93 V and the follower's gain fell to 0.989. It is now
 40u/1u, which gives 0.81 V and 2.74 V.
+
+2.5 Detector node in low-gain integration
+-----------------------------------------
+
+In low gain load stayed high through integration, so C_rl and Ch sat on
+OUT while it ramped at up to 0.12 V/us. At 24 nA the OTA delivered about
+0.3 uA through its 180 uS, and DET stood off VREF by the input that this
+took for the whole integration. The reset testbench read only high gain,
+dark and at 1.2 nA up to 1.2 us after release, so no testbench saw it. It
+now reads low gain at 12 and 24 nA and the 1.2 nA run to the end of
+integration (NINT = 100). With the old timing it read DET 1.27 mV (12 nA)
+and 2.33 mV (24 nA) below VREF at tt on the extracted core.
+
+Without C_rl three sources remain, each pulling DET below VREF: the auto-zero
+residue (0.09 to 0.22 mV), the ramp current into Ch and OUT's junctions and
+wiring (about 0.5 pF) across gm (0.41 to 0.53 mV at 24 nA), and the OTA's
+finite gain over OUT's 1.1 to 1.2 V of swing (0.27 to 0.35 mV). The steps
+are listed below, each as the largest DET error at 24 nA from 1 us after
+release to the end of integration, printed by ``signoff sim
+signoff/biaxel.toml reset --corner CORNER`` on the extracted core.
+
+1. Load falls at cycle 24 in both gains: tt 0.92, ss_cold 0.97, ss_hot
+   1.03 and ff_hot 0.91 mV. The row is missed at ss_hot. Low-gain
+   integration without C_rl keeps 68.5 to 74.3 degrees of loop margin at
+   26.5 to 34.3 MHz.
+2. The OTA's bias raised by a third (master of three units, taper source
+   narrowed to keep 1.25 uA): tt 0.87 and ss_hot 0.99 mV. gm rose by 20%
+   and the finite-gain term by 0.03 mV.
+3. The input pair widened from 24u to 36u a side (gm 250 uS at 20 uA, Cin
+   41 fF): tt 0.80 and ss_hot 0.92 mV, with low-gain integration at 68.8
+   degrees or more.
+4. The auto-zero dummy narrowed from 0.9u to 0.865u, which brought the
+   residue at tt from -0.17 to +0.005 mV: tt 0.63, ss_cold 0.70, ss_hot
+   0.80 and ff_hot 0.58 mV.
+
+Two other ways were measured and left. NMOS cascodes of 2 um length cut the
+finite-gain term by a third, but took low-gain integration from 70.8 to
+59.5 degrees at ff_hot on the schematic, because the folding nodes carry
+their gates. Doubling the OTA's bias gave 55% more gm, but the mirror at
+45 uA lost headroom and the finite-gain term of the OTA alone grew from
+0.24 to 0.31 mV at tt, so it gained little over the step by a third.
 
 3 Output buffer
 ===============

@@ -270,7 +270,7 @@ def draw_ota(c, x0, y0):
     c.rect("thickgateox", x0 + 0.1, y0 + 0.1, x0 + 47.0, y0 + 39.3)
     c.rect("nwell", x0 + 0.18, y0 + 25.38, x0 + 43.52, y0 + 39.62)
     # The input pair sits in its own well on TAIL, 15 um clear of the VDD well.
-    c.rect("nwell", x0 + 34.98, y0 + 1.6, x0 + 46.82, y0 + 9.6)
+    c.rect("nwell", x0 + 34.98, y0 + 1.6, x0 + 46.82, y0 + 12.6)
 
     # guard rings
     # The ptap ring stops 0.68 um below the VDD well (NW.f1 asks 0.62 inside thick oxide).
@@ -301,7 +301,7 @@ def draw_ota(c, x0, y0):
     # Fingers read dummy, P P M M M M P P, dummy. Pairs of fingers share a
     # drain strip, so TAIL lands on both outer strips and the dummies can sit
     # on the same diffusion, and each side gets two drain strips.
-    pair = c.mos("pmosHV", x0 + 37.6, y0 + 2.6, 60, 0.45, 10)
+    pair = c.mos("pmosHV", x0 + 37.6, y0 + 2.6, 90, 0.45, 10)
     tie_dummy(c, pair, 0, 0, "below")
     tie_dummy(c, pair, 9, 10, "below")
     inm = c.gate_strap(fingers(pair, 3, 6), "below")
@@ -342,7 +342,7 @@ def draw_ota(c, x0, y0):
     c.via(fr_x, y0 + 10.4, "metal2", "metal3")
 
     # ------------------------------------------------------------------ PMOS sources and bias
-    master = c.mos("pmosHV", x0 + 3.0, y0 + 27.9, 16, 1, 4)
+    master = c.mos("pmosHV", x0 + 3.0, y0 + 27.9, 12, 1, 3)
     bn = c.mos("pmosHV", x0 + 9.8, y0 + 27.9, 4, 1, 1)
     pl = c.mos("pmosHV", x0 + 12.5, y0 + 27.9, 12, 1, 3)
     pr = c.mos("pmosHV", x0 + 18.2, y0 + 27.9, 12, 1, 3)
@@ -470,7 +470,7 @@ def draw_switches(d, x0=0.0, y0=0.0):
     # The DET and INM devices take the lower row and the OUT devices the upper
     # one, which keeps OUT 3 um from DET and INM.
     row1, row2 = 2.5, 4.9
-    sazd = side_switch(d, 2.0, row1, 0.9, "right")
+    sazd = side_switch(d, 2.0, row1, 0.865, "right")
     saz1 = side_switch(d, 4.2, row1, 1.0, "right")
     sazs = side_switch(d, 1.9, row2, 1.0, "right")
     saz2 = side_switch(d, 6.0, row2, 4.0, "left")
@@ -579,7 +579,7 @@ def draw_switches(d, x0=0.0, y0=0.0):
     # PMOS in the NWell
     # XMTU's gate is placed over XMTW's, so one RSTB line reaches both.
     p0 = 14.3
-    mtp = d.mos("pmosHV", 6.8, p0, 2, 1)
+    mtp = d.mos("pmosHV", 6.8, p0, 1.5, 1)
     mtu = d.mos("pmosHV", 13.025, p0, 2, 0.4)
     mshp = d.mos("pmosHV", 14.9, p0, 0.5, 4)
     ib = d.gate_strap(mtp, "above")

@@ -198,7 +198,7 @@ module sequencer #(
         end else begin
             autozero_rise <= (mode_next == PARK) || (mode_next == RESET_PHASE && cycle_next < 5'd16);
             clamp_rise    <= (mode_next == PARK) || (mode_next == RESET_PHASE && cycle_next < 5'd17);
-            load_rise     <= (mode_next != INTEGRATE) || gain_latched || short_frame || early_count_next;
+            load_rise     <= (mode_next != INTEGRATE) || short_frame || early_count_next;
             reset_rise    <= (mode_next == RESET_PHASE) && cycle_next >= 5'd16;
             for (int k = 0; k < CHANNELS; k++)
                 read_rise[k] <= (reading_next && cycle_next == 5'(2 * k + 1))
@@ -225,7 +225,7 @@ module sequencer #(
         end else begin
             autozero_fall <= in_park || (in_reset && cycle < 5'd16);
             clamp_fall    <= in_park || (in_reset && cycle < 5'd17);
-            load_fall     <= !in_integrate || gain_latched || short_frame || early_count;
+            load_fall     <= !in_integrate || short_frame || early_count;
             reset_fall    <= in_reset && cycle >= 5'd16;
             for (int k = 0; k < CHANNELS; k++) begin
                 if (READ_HELD[k])

@@ -66,6 +66,7 @@ module sequencer_tb #(
     localparam int      MIN_CDS_FIRST    = 8;
     localparam int      MIN_CDS_TURNS    = 25;
     localparam int      MIN_CDS_LOADS    = 40;
+    localparam int      MIN_LOW_LOADS    = 40;
 
     // -------------------------------------------------------------------------
     // Device under test
@@ -169,6 +170,7 @@ module sequencer_tb #(
     int                 frames_read = 0;
     int                 leg_reads [CHANNELS];
     int                 load_falls = 0;
+    int                 low_gain_load_falls = 0;
     int                 short_frames = 0;
     int                 nint_frames [6];
     int                 long_frames = 0;
@@ -293,7 +295,7 @@ module sequencer_tb #(
         frame_read = !first;
         if (!frame_cds) begin
             if (int'(nint_in) < 6) nint_frames[int'(nint_in)]++;
-            if (!frame_gain && frame_nint < LOAD_MIN_NINT) short_frames++;
+            if (frame_nint < LOAD_MIN_NINT) short_frames++;
             if (frame_nint == 65535) long_frames++;
         end
         state = FRAME;
@@ -380,8 +382,9 @@ module sequencer_tb #(
                 expected[RESET] = 1'b0;
                 count_cds_frame();
             end
-            POS_LOAD_OFF: if (!frame_gain && frame_nint >= LOAD_MIN_NINT) begin
+            POS_LOAD_OFF: if (frame_nint >= LOAD_MIN_NINT) begin
                 expected[LOAD] = 1'b0;
+                if (frame_gain) low_gain_load_falls++;
                 if (frame_cds) cds_load_falls++;
                 else load_falls++;
             end
@@ -697,7 +700,8 @@ module sequencer_tb #(
             need("adc_channel moves", channel_moves, MIN_FRAMES_READ * CHANNELS);
         need("edges checked in park or rstn", held_edges, 700);
         need("load falls at cycle 24", load_falls, 30);
-        need("high-gain frames with load held", short_frames, 12);
+        need("frames with load held", short_frames, 12);
+        need("load falls in low-gain frames", low_gain_load_falls, MIN_LOW_LOADS);
         need("frames of 65535 cycles", long_frames, 1);
         need("parks after readout", parks, 15);
         need("frame starts from park", starts, 20);
@@ -719,11 +723,10 @@ module sequencer_tb #(
         need("baseline conversions", base_conversions, MIN_CDS_FRAMES * CHANNELS);
         need("signal conversions", signal_conversions, MIN_FRAMES_READ * CHANNELS);
         need("adc_baseline moves", baseline_moves, 2 * MIN_CDS_FRAMES);
-        need("CDS frames with load held", cds_frames - cds_load_falls, MIN_CDS_LOADS);
         $display("checks made: %0d (frames read out %0d, reads by leg%s, adc_sample falls %0d,",
                  checks, frames_read, per_leg(leg_reads), samples_checked);
-        $display("  adc_channel moves %0d, park and rstn edges %0d, load falls %0d, high-gain frames with load held %0d,",
-                 channel_moves, held_edges, load_falls, short_frames);
+        $display("  adc_channel moves %0d, park and rstn edges %0d, load falls %0d (low gain %0d), frames with load held %0d,",
+                 channel_moves, held_edges, load_falls + cds_load_falls, low_gain_load_falls, short_frames);
         $display("  NINT 0 to 5 %0d %0d %0d %0d %0d %0d, 65535-cycle frames %0d, parks %0d, starts from park %0d,",
                  nint_frames[0], nint_frames[1], nint_frames[2], nint_frames[3], nint_frames[4],
                  nint_frames[5], long_frames, parks, starts);
