@@ -74,11 +74,10 @@ XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 .control
 save v(adc_cap) v(xchan.sho) v(adc_sample)
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
-* costs half again as many time points, so the default is restored. With
-* reltol of 1e-3 as well, no figure of this bench moves by a tenth of its
-* margin at any corner.
+* costs half again as many time points, so the default is restored. reltol
+* stays at the configuration's 1e-4, because with 1e-3 the step fell below
+* its floor at node IREF (ss_cold in the power-up, ff_hot in frame 4).
 set xtrtol=7
-option reltol=1e-3
 tran 1n 56.4u 0 10n uic
 
 * ---------------------------------------------------------------- readings
