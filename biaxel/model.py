@@ -27,6 +27,17 @@ def feedback_factor(cf, c_island, k_az):
     return k_az * cf / c_island
 
 
+def low_gain_island(c_island_high, cf_high, cf_low):
+    """Island plus Cf in low gain, the high-gain one with C1 added.
+
+    In low-gain integration OUT carries only Ch, so the island that .ac reads
+    at DET holds C1 in series with OUT's load. C1 is Cf_low less Cf_high, and
+    in high gain it hangs from OUT to VREF and does not load DET."""
+    if not 0 < cf_high < cf_low or c_island_high <= cf_high:
+        raise ValueError("low-gain island needs 0 < Cf_high < Cf_low and Cf_high < island")
+    return c_island_high + (cf_low - cf_high)
+
+
 def finite_gain_factor(a0, beta):
     """Closed-loop integrator gain against an ideal one, 1 / (1 + 1/(A0 beta))."""
     if a0 <= 0 or beta <= 0:

@@ -201,6 +201,8 @@ def block_model(folder, fill, netlist_text, temp_c):
         states[label] = noise_state(work, values, netlist_text)
         if label == "high":
             _, ota_out, ota_inm = columns(work / "ota_dc.txt", 3)
+    states["low"]["c_island"] = model.low_gain_island(
+        states["high"]["c_island"], states["high"]["cf"], states["low"]["cf"])
 
     # core through a dark and a lit frame
     frames = {}

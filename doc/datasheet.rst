@@ -164,7 +164,7 @@ NINT       rise   sample falls, and the signal is read in the next reset phase
 =========  =====  =====================================================================
 
 The baseline waits until c = 8 because DET is within 1 mV of VREF only
-0.49 to 0.54 us after reset falls, and after load falls at c = 4 OUT settles
+0.42 to 0.47 us after reset falls, and after load falls at c = 4 OUT settles
 with a time constant of about 50 ns. NINT below 15 is taken as 15, so that
 Ch has four cycles to pull OUT back before the signal is sampled. The
 signal window, and so the difference, spans NINT less 8 cycles.
@@ -183,7 +183,7 @@ typical corner, from the testbenches named in section 14.
 ============  ========================  ==============================================================  ===========
 Block         File                      Contents                                                        Current
 ============  ========================  ==============================================================  ===========
-ctia_ota      design/ctia_ota.spice     folded cascode, PMOS pair 24u/0.45u (180 uS, 29 fF)             62 uA
+ctia_ota      design/ctia_ota.spice     folded cascode, PMOS pair 36u/0.45u (250 uS, 41 fF)             79 uA
 fb_bank       design/fb_bank.spice      C0 as 2 and C1 as 38 cap_cmim units, gain switches              0
 follower      design/follower.spice     PMOS source follower from HOLD to SHO                           10 uA
 ctia_core     design/ctia_core.spice    OTA, bank, C_az, C_rl, T-switches, taper, hold, follower        21 uA
@@ -199,7 +199,10 @@ sequencer     rtl/sequencer.sv          strobes, Gray-coded integration counter 
 four-channel variant can reuse them: one read_leg in front of buffer_ota,
 and bias_master with four bias_output instances, two of which make the
 follower's 20 uA. A bias_output delivers its current to its consumer, whose
-figure holds it.
+figure holds it. The OTA's figures are from an operating point of ctia_ota
+alone at tt with 10 uA into IB, in a deck that is not kept. Its input pair
+is wide so that it runs near weak inversion, because in low-gain
+integration OUT's ramp current stands across gm at DET (section 6).
 
 The buffer's output stage runs at 1.1 mA, and its two bias diodes that carry
 the output devices' gates run at 40 uA, so a step does not leave a slow tail
@@ -225,24 +228,24 @@ following table.
 ==================  ================  =========  =========  =========  =========  ==============  ============
 Row                 Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
 ==================  ================  =========  =========  =========  =========  ==============  ============
-inl                 at most 1 %       0.019      0.025      0.017      0.028      extracted core  channel
-function            at most 2 %       0.095      0.117      0.215      0.166      extracted core  channel
-function_typ        12.8 to 17.6      15.55      17.13      14.27      16.98      extracted core  channel
-supply_current      at most 1.7 mA    1.52       1.48       1.53       1.55       extracted core  channel
-low_gain            0.58 to 0.98      0.779      0.851      0.716      0.840      extracted core  channel
-gain_change         at most 2 %       0.22       0.20       0.21       0.21       extracted core  channel
+inl                 at most 1 %       0.020      0.027      0.018      0.029      extracted core  channel
+function            at most 2 %       0.105      0.130      0.241      0.191      extracted core  channel
+function_typ        12.8 to 17.6      15.56      17.14      14.28      16.98      extracted core  channel
+supply_current      at most 1.7 mA    1.54       1.49       1.54       1.57       extracted core  channel
+low_gain            0.58 to 0.98      0.785      0.857      0.721      0.846      extracted core  channel
+gain_change         at most 2 %       0.23       0.21       0.23       0.23       extracted core  channel
 buffer_settle       at most 60 ns     38.1       39.0       48.4       35.6       schematic       buffer_step
 buffer_stability    at least 60 deg   73.2       67.5       79.9       68.1       schematic       buffer_loop
-ctia_stability      at least 60 deg   81.7       81.0       81.9       81.0       extracted core  ctia_loop
-detector_settle     at most 1.0 us    0.51       0.49       0.54       0.52       extracted core  reset
-noise               at most 250 e-    200        178        218        220        extracted core  noise
-feedback_cap        9.0 to 12.0 fF    10.09      9.21       10.96      9.21       extracted core  noise
+ctia_stability      at least 60 deg   70.4       68.8       75.6       68.9       extracted core  ctia_loop
+detector_settle     at most 1.0 us    0.45       0.44       0.47       0.46       extracted core  reset
+noise               at most 250 e-    203        180        221        224        extracted core  noise
+feedback_cap        9.0 to 12.0 fF    10.09      9.21       10.97      9.22       extracted core  noise
 lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       schematic       lvlshift
 bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      schematic       bias
 bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       schematic       bias
-model_agreement     at most 3 %       0.37       0.39       0.33       0.38       extracted core  model
+model_agreement     at most 3 %       0.34       0.36       0.32       0.36       extracted core  model
 model_settle        at most 10 %      5.8        6.2        5.0        7.6        model           model
-model_gain          12.8 to 17.6      15.50      17.08      14.25      16.93      model           model_blocks
+model_gain          12.8 to 17.6      15.52      17.09      14.26      16.94      model           model_blocks
 ==================  ================  =========  =========  =========  =========  ==============  ============
 
 function_typ and supply_current are judged at tt alone, and their figures at
@@ -255,21 +258,51 @@ testbench reads (section 7). Its window is C0's drawn 10 fF at the MIM's
 couple from DET and INM to OUT. The low-gain window is the high-gain window
 divided by the bank's ratio of 20 and widened by the MIM's 0.9 and 1.1 at the
 bcs and wcs corners. The ratio of the two gains (function_typ over
-low_gain) is 19.95 at tt and 19.93 to 20.21 over the corners, because the
+low_gain) is 19.83 at tt and 19.81 to 20.08 over the corners, because the
 bank is drawn smaller by what its extraction adds (section 11). The dark
 level at the ADC input is 1.18 to 1.41 V and the 1.2 nA level 2.35 to
 2.69 V over the corners.
 
 ctia_core's own configuration, ``signoff run signoff/ctia_core.toml``, judges
 DRC, LVS and ctia_stability on the drawn core alone and ends in SIGNOFF PASS.
-Its ctia_stability figures equal the ones above (81.0 to 81.9 degrees).
-ctia_stability is the least phase margin of six loop states: auto-zero
-with and without Ch, reset, high-gain and low-gain integration, and high
-gain with neither Ch nor C_rl on OUT, which the CDS mode holds from the
-baseline sample until sample rises again and every frame passes through
-between cycle 0 and 0.5. The sixth state keeps 91.3 to 91.5 degrees at the
-four corners (unity gain at 6.5 to 7.8 MHz), so the auto-zero states
-still set the row.
+Its ctia_stability figures equal the ones above (68.8 to 75.6 degrees).
+ctia_stability is the least phase margin of seven loop states, listed in
+the following table with their unity-gain frequencies from the same run.
+The state with neither Ch nor C_rl on OUT is held by the CDS mode from the
+baseline sample until sample rises again, and every frame passes through
+it between cycle 0 and 0.5. Low-gain integration with C_rl on OUT lasts
+from reset falling until load falls, and through frames of NINT of 4 or
+less. Low-gain integration without C_rl, the fastest loop, sets the row.
+
+=======================================  ===========  ===========  ===========  ===========
+State, degrees at MHz                    tt           ss_cold      ss_hot       ff_hot
+=======================================  ===========  ===========  ===========  ===========
+auto-zero before sample rises            79.9 at 11   79.1 at 14   80.2 at 9    79.2 at 12
+auto-zero with Ch                        80.2 at 10   79.4 at 13   80.5 at 8    79.5 at 11
+reset, high gain                         81.4 at 14   80.2 at 16   82.5 at 11   80.4 at 14
+high-gain integration                    96.4 at 4.5  96.4 at 4.9  96.5 at 3.9  96.4 at 4.1
+high gain, neither Ch nor C_rl           93.7 at 10   93.8 at 11   93.6 at 9    93.9 at 9
+low-gain integration with C_rl           89.9 at 8.9  89.7 at 10   90.8 at 7.4  89.6 at 8.7
+low-gain integration                     70.4 at 40   68.8 at 45   75.6 at 35   68.9 at 37
+=======================================  ===========  ===========  ===========  ===========
+
+detector_settle is the latest time after reset release at which DET lies
+outside 1 mV of VREF, over four runs of the reset testbench: high gain
+dark and at 1.2 nA, and low gain at 12 and 24 nA (half and full scale).
+The lit runs are read to the end of integration at NINT = 100, because
+OUT's ramp current and its swing from the auto-zero level stand at DET for
+the whole frame. The largest distance of DET from VREF from 1 us after
+release to the end of integration is listed in the following table, in mV,
+from the same run. DET lies below VREF in every lit run.
+
+=======================================  ======  =======  ======  ======
+Run                                      tt      ss_cold  ss_hot  ff_hot
+=======================================  ======  =======  ======  ======
+high gain, 1.2 nA                        0.60    0.68     0.73    0.54
+low gain, 12 nA                          0.33    0.40     0.48    0.25
+low gain, 24 nA                          0.63    0.70     0.80    0.58
+settling time, slowest run (us)          0.45    0.44     0.47    0.46
+=======================================  ======  =======  ======  ======
 
 The bias error is taken over 30 fixed-seed mismatch samples at the tt corner,
 as mean minus and plus three sigma. The rows that the specification states on
@@ -290,7 +323,7 @@ The schematic channel testbench at ss_cold stopped at 4.18 us with
 "Timestep too small", during the first frame's reset taper, so it gave no
 schematic inl there (``doc/failures.rst``).
 
-The stretch rows are missed. The noise is 178 to 221 e- against 150 e-,
+The stretch rows are missed. The noise is 180 to 224 e- against 150 e-,
 because the sum counts the hard-reset island term (section 7). Buffer
 settling is 35.6 to 48.4 ns against 40 ns. Faster buffers tried on the
 schematic settled in 45 ns but kept only 55 to 59 degrees of margin, so the
@@ -314,12 +347,12 @@ table from the same sign-off run as section 6.
 ====================  ================  =========  =========  =========  =========
 Row                   Limit             tt         ss_cold    ss_hot     ff_hot
 ====================  ================  =========  =========  =========  =========
-cds_function          at most 2 %       0.111      0.125      0.226      0.169
-cds_dark              within 2 mV       0.026      0.010      0.067      0.074
-cds_rejection         at most 2 %       0.060      0.093      0.082      0.091
-cds_over_range        within 2 mV       0.039      0.005      0.100      0.682
+cds_function          at most 2 %       0.121      0.136      0.255      0.196
+cds_dark              within 2 mV       0.012      0.003      0.032      0.041
+cds_rejection         at most 2 %       0.090      0.089      0.008      0.148
+cds_over_range        within 2 mV       0.041      0.007      0.101      0.709
 cds_over_range_flags  0 misjudged       0          0          0          0
-cds_floor             at most 2 %       0.39       0.69       1.15       1.06
+cds_floor             at most 2 %       0.47       0.75       1.30       1.19
 ====================  ================  =========  =========  =========  =========
 
 cds_function is the largest deviation of the 0.3 to 1.2 nA differences from
@@ -328,7 +361,7 @@ dark difference, which holds no pedestal. cds_rejection is the shift of the
 packet frame's difference from the dark difference, in % of the shift of
 its signal conversion, which is what normal mode would read. cds_floor
 compares the NINT = 15 frame with the NINT = 100 line scaled by (15 - 8)/92.
-The CDS gain over the 92-cycle window is 15.87 uV per electron at tt.
+The CDS gain over the 92-cycle window is 15.86 uV per electron at tt.
 
 Above full scale the difference is not monotonic, because the baseline
 already holds the current of the first eight cycles: at 10 nA the signal
@@ -362,23 +395,23 @@ following table.
 ======================================  =====  =======  ======  ======
 Term                                    tt     ss_cold  ss_hot  ff_hot
 ======================================  =====  =======  ======  ======
-reset switch, kT (island + Cf)          163    143      179     178
-OTA on DET at reset release             101    93       108     115
-OTA and sample switch at HOLD           51     45       57      55
+reset switch, kT (island + Cf)          166    146      182     181
+OTA on DET at reset release             103    94       110     117
+OTA and sample switch at HOLD           50     44       55      55
 auto-zero sample on C_az                9      7        11      9
-follower, read leg and buffer           19     17       22      20
+follower, read leg and buffer           20     17       22      20
 leakage shot noise                      0.4    0.4      0.8     0.8
-total, root sum of squares              200    178      218     220
+total, root sum of squares              203    180      221     224
 ======================================  =====  =======  ======  ======
 
-The island plus Cf is 164 to 166 fF over the corners. The effective Cf that
-the bench reads on the extracted core is 10.09 fF at tt (9.21 to 10.96 fF
+The island plus Cf is 170 to 172 fF over the corners. The effective Cf that
+the bench reads on the extracted core is 10.09 fF at tt (9.21 to 10.97 fF
 over the corners with the MIM's corner factors). C0 is drawn as 9.32 fF, so
 that the wiring's coupling from DET and INM to OUT brings it to 10 fF
 (section 11). The project row feedback_cap holds it to 9.0 to 12.0 fF
 (section 6). The leakage term takes
 the current of DET at its operating point, which misses the leakage at INM
-(section 8). The 27 fA that the model finds at 85 C would make it 1.3 e-,
+(section 8). The 34 fA that the model finds at ss_hot would make it 1.5 e-,
 which leaves the total unchanged.
 
 7.1 CDS mode
@@ -401,10 +434,10 @@ the following table, printed by ``signoff sim signoff/biaxel.toml noise
 ======================================  =====  =======  ======  ======
 Term                                    tt     ss_cold  ss_hot  ff_hot
 ======================================  =====  =======  ======  ======
-OTA and sample switch at HOLD, twice    73.0   64.3     80.6    79.0
-follower, read leg and buffer, twice    27.6   23.4     31.1    28.4
+OTA and sample switch at HOLD, twice    71.4   62.8     78.6    77.6
+follower, read leg and buffer, twice    27.6   23.4     31.2    28.4
 leakage shot noise over the window      0.4    0.4      0.8     0.8
-total, root sum of squares              78.0   68.4     86.4    84.0
+total, root sum of squares              76.6   67.0     84.6    82.7
 ======================================  =====  =======  ======  ======
 
 The project row cds_noise holds the total to 150 electrons at every corner.
@@ -413,8 +446,8 @@ table of design parameters of "Structure of photosensitive elements and
 readout ICs for UV focal plane arrays" (Applied Physics, 2012), is missed
 at every corner. The term that sets it is the OTA's white noise at HOLD,
 which falls as the square root of OUT's load in integration. Meeting
-65 electrons would take about 1.5 (tt) to 2.0 (ss_hot) times that load,
-for example Ch of 0.45 to 0.6 pF in place of 0.3 pF, or as much less OTA
+65 electrons would take about 1.5 (tt) to 1.9 (ss_hot) times that load,
+for example Ch of 0.45 to 0.57 pF in place of 0.3 pF, or as much less OTA
 noise power. The variant's cores, followers and buffer are the channel's,
 so these rows cover the variant. Its buffer input carries three open legs
 more than the channel's, about 8 fF of the 11 fF that the four legs make,
@@ -478,35 +511,36 @@ extracted core, with the other blocks from their schematics.
 =============================  ======  =======  ======  ======
 Figure                         tt      ss_cold  ss_hot  ff_hot
 =============================  ======  =======  ======  ======
-Cf (fF)                        10.09   9.21     10.96   9.21
-Cf in low gain (fF)            200.9   184.9    217.0   185.0
-C_island (fF)                  164.9   164.0    165.5   164.1
-A0                             4770    4500     4767    4969
-beta                           0.0596  0.0545   0.0647  0.0545
-finite-gain error (%)          0.35    0.41     0.32    0.37
-t_eff for 10 us (us)           9.793   9.834    9.799   9.772
+Cf (fF)                        10.09   9.21     10.97   9.21
+Cf in low gain (fF)            200.2   184.2    216.3   184.2
+C_island (fF)                  171.4   170.4    171.8   170.7
+A0                             5141    4959     4929    5246
+beta                           0.0569  0.0521   0.0620  0.0520
+finite-gain error (%)          0.34    0.39     0.33    0.37
+t_eff for 10 us (us)           9.806   9.847    9.811   9.785
 A_sh                           1.0049  1.0054   1.0041  1.0058
 A_sf                           0.9980  0.9979   0.9978  0.9980
 A_buf                          0.9971  0.9988   0.9963  0.9955
-pedestal at OUT (mV)           50.7    54.6     47.9    56.9
-residual DET offset (mV)       -0.17   -0.22    -0.24   -0.11
-node leakage (fA)              -5.5    -3.0     26.7    23.1
-noise (e-)                     200     178      218     220
-model gain (uV/e-)             15.50   17.08    14.25   16.93
-transistor gain (uV/e-)        15.56   17.14    14.30   16.99
-model_agreement (%)            0.38    0.38     0.33    0.38
+pedestal at OUT (mV)           49.0    53.8     45.7    54.2
+residual DET offset (mV)       0.00    -0.06    -0.12   0.12
+node leakage (fA)              3.1     -2.7     33.3    24.2
+noise (e-)                     203     180      221     224
+model gain (uV/e-)             15.52   17.09    14.26   16.94
+transistor gain (uV/e-)        15.57   17.16    14.30   17.00
+model_agreement (%)            0.34    0.36     0.32    0.36
 =============================  ======  =======  ======  ======
 
 The node leakage is the dark ramp's current less the 0.5 fA of the shunt.
-Over the ramp's 7.5 us it is resolved to a few fA, so the small negative
-figures at tt and ss_cold stand for no measurable leakage. The long_frame run of
-section 16 integrated dark frames of several milliseconds and found
-3.75 fA at tt and 25 fA at ff_hot, against 5.6 and 26.7 fA from the model.
+Over the ramp's 7.5 us it is resolved to a few fA, so the small figures
+at tt and ss_cold stand for no measurable leakage. The long_frame run of
+section 16, on the core before the OTA of section 5 took its present bias,
+integrated dark frames of several milliseconds and found 3.75 fA at tt and
+25 fA at ff_hot, against 3.6 and 24.7 fA from the model now.
 An operating point of DET alone, with INM and DET held by 1 Gohm paths,
 gave 3.4 and -9.8 fA, because it misses the leakage at INM, so the model
 does not use it. The model's conversion gain is 0.3 to 0.4% below
 the transistors' at every corner, against the 3% of model_agreement. The
-model's gain at tt, 15.50 uV/e-, is also held to the function_typ window by
+model's gain at tt, 15.52 uV/e-, is also held to the function_typ window by
 the project row model_gain in the model_blocks testbench, so that the C0
 fault moves a model figure out of its window (section 14).
 
@@ -610,8 +644,8 @@ sequencer_flow.
 Figure                   Limit         channel     channel     variant     variant
                                        slow        fast        slow        fast
 =======================  ============  ==========  ==========  ==========  ==========
-setup slack (ns)         at least 0    28.88       29.44       28.78       29.40
-hold slack (ns)          at least 0    0.36        0.11        0.35        0.09
+setup slack (ns)         at least 0    28.89       29.44       28.49       29.29
+hold slack (ns)          at least 0    0.34        0.11        0.35        0.10
 route violations         0             0                       0
 design-rule violators    0             0                       0
 =======================  ============  ==========  ==========  ==========  ==========
@@ -637,10 +671,10 @@ signoff/biaxel.toml`` are listed in the following table.
 ===================  =============  ======  =======  ======  ======  ==============
 Row                  Limit          tt      ss_cold  ss_hot  ff_hot  Bench
 ===================  =============  ======  =======  ======  ======  ==============
-overload_recovery    at most 2 mV   0.101   0.018    0.095   0.790   overload
-nint_change          at most 1 %    0.0064  0.0326   0.0049  0.0035  nint
-nint_clip            at most 1 mV   0.0050  0.0032   0.0080  0.0171  nint
-powerup_order        at most 1 %    0.0284  0.0350   0.0037  0.0033  powerup
+overload_recovery    at most 2 mV   0.103   0.020    0.095   0.797   overload
+nint_change          at most 1 %    0.0003  0.0006   0.0003  0.0000  nint
+nint_clip            at most 1 mV   0.0010  0.0009   0.0031  0.0040  nint
+powerup_order        at most 1 %    0.0157  0.0109   0.0031  0.0075  powerup
 ===================  =============  ======  =======  ======  ======  ==============
 
 ``overload`` integrates 10 nA at high gain for one frame, about eight times
@@ -650,13 +684,13 @@ it, because auto-zero and reset start every frame afresh.
 
 ``nint`` lowers NINT from 100 to 50 during an integration at 0.6 nA. That
 frame still integrates 100 cycles (nint_change) and the next one 50. The
-next frame's signal is 1.9 to 2.8% above half of the first one's, because
-both lose the same 183 to 273 ns to the reset taper. NINT of 0 and 1 read
-exactly as NINT of 2 (nint_clip). A frame at NINT of 2 collects only 3 to
-17 ns of effective integration, 91 to 99% less than two hundredths of a
+next frame's signal is 1.8 to 2.7% above half of the first one's, because
+both lose the same 174 to 262 ns to the reset taper. NINT of 0 and 1 read
+exactly as NINT of 2 (nint_clip). A frame at NINT of 2 collects only 4 to
+21 ns of effective integration, 90 to 98% less than two hundredths of a
 100-cycle frame, because the tapered reset switch still conducts for most
 of its two cycles. The effective integration time is therefore NINT times
-100 ns less 0.18 to 0.27 us (1.8 to 2.7 cycles), which the model takes as
+100 ns less 0.17 to 0.26 us (1.7 to 2.6 cycles), which the model takes as
 t_eff, so readings of short frames must have that offset taken out, and a
 frame of NINT = 2 carries almost no signal. This is recorded in
 ``doc/failures.rst``.
@@ -731,7 +765,7 @@ the net in ``build/extracted/ctia_core.spice`` from
 Net      Estimate    Extracted   Note
 =======  ==========  ==========  ===========================================
 DET      13 fF       30.3 fF     2.6 fF of it is to INM across C_az's edge
-INM      8 fF        12.3 fF
+INM      8 fF        13.2 fF
 OUT      33 fF       60.3 fF     includes 28.7 fF to X in the bank
 HOLD     5 fF        17.8 fF     6.5 fF of it is to SHO, which the follower bootstraps
 =======  ==========  ==========  ===========================================
@@ -765,10 +799,10 @@ table, in fF.
 Capacitor          tt      ss_cold  ss_hot  ff_hot
 =================  ======  =======  ======  ======
 C0 drawn           9.32    8.44     10.20   8.44
-C0 effective       10.09   9.21     10.96   9.21
+C0 effective       10.09   9.21     10.97   9.21
 C1 drawn           161.4   146.2    176.5   146.2
-C1 effective       190.9   175.7    206.1   175.7
-gain ratio         19.95   20.13    19.93   20.21
+C1 effective       190.1   174.9    205.3   175.0
+gain ratio         19.83   20.01    19.81   20.08
 =================  ======  =======  ======  ======
 
 The gain ratio is function_typ over low_gain from the channel testbench, so
@@ -796,8 +830,8 @@ is given.
 ==================  ================  ===========  ==========  ===========  ==========  ======  ======
 Row                 Limit             ss_cold_3v6  ff_hot_3v0  ff_cold_3v6  ss_hot_bcs  tt_bcs  tt_wcs
 ==================  ================  ===========  ==========  ===========  ==========  ======  ======
-ctia_stability      at least 60 deg   81.2         80.7        81.0         80.7        81.0    82.3
-detector_settle     at most 1.0 us    0.49         0.54        0.48         0.55        0.51    0.51
+ctia_stability      at least 60 deg   67.2         70.9        66.0         72.7        69.2    71.6
+detector_settle     at most 1.0 us    0.44         0.47        0.43         0.47        0.45    0.45
 buffer_settle       at most 60 ns     34.7         39.5        31.0         44.6        38.1    43.9
 first read (ns)     reported          30.6         44.1        28.7         49.5        35.8    40.2
 buffer_stability    at least 60 deg   66.3         67.5        66.6         68.9        68.2    76.2
@@ -816,11 +850,11 @@ Its results are listed in the following table.
 ==================  ================  ===========  ==========
 Row                 Limit             ss_cold_3v6  ss_hot_bcs
 ==================  ================  ===========  ==========
-inl                 at most 1 %       0.020        0.026
-function            at most 2 %       0.063        0.213
-function_typ        12.8 to 17.6      17.06        17.06
-low_gain            0.58 to 0.98      0.851        0.843
-gain_change         at most 2 %       0.19         0.21
+inl                 at most 1 %       0.023        0.029
+function            at most 2 %       0.072        0.240
+function_typ        12.8 to 17.6      17.07        17.06
+low_gain            0.58 to 0.98      0.857        0.849
+gain_change         at most 2 %       0.20         0.23
 ==================  ================  ===========  ==========
 
 The 1.2 nA level at the ADC input reaches 2.69 V at ss_cold_3v6 and 2.57 V
@@ -831,7 +865,10 @@ signal range holds at both slow crossings. At the locked ss_cold corner
 alone and is given for information. The first read is the slower of the
 first reads of section 10 (reported, not a row).
 
-No block stopped working and no row was missed at a crossing.
+No block stopped working and no row was missed at a crossing. The least
+integrator margin, 66.0 degrees at ff_cold_3v6, is that of low-gain
+integration, whose unity-gain frequency is highest with fast transistors
+at -40 C.
 
 13 Plots
 ========
@@ -867,12 +904,18 @@ runs. The cores are shared out: half to the variant, half and one more to
 the channel, and one to the drawn core (section 14.6). Each ended in
 SIGNOFF PASS: every row of sections 6, 6.1, 7.1, 9, 10 and 15 met, and
 every planted fault caught. A run of ``.ci/run`` in a fresh clone with an
-empty HOME, on 8c640a8, took 23 min 48 s on 8 cores, within the
-specification's 30 minutes. The variant's rows took 21 min 9 s and its
-faults 2 min 12 s, and the channel's rows 19 min 17 s and faults
-2 min 15 s. ``python3 -m biaxel.cpu_time watch`` recorded 159.7
-CPU minutes beside it (section 14.6), which would take about 80
-minutes of wall time on 2 cores. Before the CDS mode, the fresh-clone CI on
+empty HOME, on 5792aa7, took 56 min 56 s on 8 cores, against the
+specification's 30 minutes. The variant's rows took 51 min 18 s and its
+faults 5 min 0 s, and the channel's rows 49 min 7 s and faults 5 min 0 s.
+``python3 -m biaxel.cpu_time watch`` recorded 393.5 CPU minutes beside it
+(section 14.6). That machine is slower than the one of the earlier runs:
+the testbenches that hold no core (buffer_step, mux_step, lvlshift and
+the channel's flow) took 1.8 to 2.2 times their CPU minutes of the
+fresh-clone CI on 8c640a8, which took 23 min 48 s and 159.7 CPU minutes,
+and the channel testbench at tt took 12.2 minutes on the commit before the
+change of section 6 and 12.3 minutes after it, run side by side there. The
+30 minutes are therefore not shown met on this machine (``signoff/pending``
+lists it). Before the CDS mode, the fresh-clone CI on
 8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the variant, the
 channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU minutes. The same
 sign-off on 6cfd92d, before the changes of section 14.1, took 35 min 15 s
@@ -933,6 +976,9 @@ breakpoint spacing of 2 ns gave the same points.
 
 The channel, nint and powerup testbenches and the model's frame pair
 therefore set ``xtrtol`` to 7 and reltol to 1e-3 before their transient.
+The nint testbench has since gone back to the configuration's reltol of
+1e-4, because the solver stopped at node IREF with 1e-3
+(``doc/failures.rst`` 10.4).
 The clock's edges are the testbenches' stimulus, and the extracted core is
 what the rows are judged on, so both are kept. On the overload testbench
 either setting moved overload_recovery at ff_hot from 0.80 mV to 1.6 or
@@ -1115,27 +1161,32 @@ VDD (``doc/failures.rst`` 10.4). ``make startup`` (outside CI)
 ramps VDD and VDDD over 1 us and runs each variant into the first frame's
 reset phase, at the four corners, once with the configuration's own
 time-step control (gear, reltol 1e-4) and once with the testbenches'
-settings added (xtrtol 7, reltol 1e-3). Every one of the 16 runs reached
-4.2 us, with the reset strobe rising at 3.70 us (cycle 16.5 of the first
-frame) as the timing table gives.
-The levels at 4.2 us are listed in the following table, printed by
-``signoff sim signoff/startup/startup.toml startup`` and ``signoff sim
-signoff/startup/quad_startup.toml quad_startup`` with the cores extracted
-(channel 0 of the variant), and the two settings agree to within 0.5 mV.
+settings added (xtrtol 7, reltol 1e-3). Under the configuration's own
+control all eight runs reached 4.2 us, with the reset strobe rising at
+3.70 us (cycle 16.5 of the first frame) as the timing table gives. Under
+the testbenches' settings seven did, and the variant at ss_cold stopped
+at 0.67 us with "Timestep too small" at node IREF (``doc/failures.rst``
+10.4). The quad and quad_cds testbenches, which use the same settings,
+ran through at ss_cold in CI. The levels at 4.2 us under the
+configuration's own control are listed in the following table, printed
+by ``signoff sim signoff/startup/startup.toml startup`` and ``signoff sim
+signoff/startup/quad_startup.toml quad_startup`` (``make startup``) with
+the cores extracted (channel 0 of the variant). The seven runs under the
+testbenches' settings agree with them to within 0.5 mV.
 
 ==============================  ======  =======  ======  ======
 Figure                          tt      ss_cold  ss_hot  ff_hot
 ==============================  ======  =======  ======  ======
 IREF (V), both variants         1.278   1.352    1.359   1.207
-DET less VREF (mV), channel     -1.1    -1.9     -1.6    -0.7
-OUT (V), channel                0.500   0.504    0.501   0.500
-SHO (V), channel                1.242   1.361    1.233   1.127
-supply current (mA), channel    1.52    1.47     1.52    1.55
-supply current (mA), variant    1.82    1.76     1.86    1.88
+DET less VREF (mV), channel     -0.9    -1.5     -1.3    -0.4
+OUT (V), channel                0.501   0.505    0.502   0.500
+SHO (V), channel                1.243   1.363    1.234   1.127
+supply current (mA), channel    1.53    1.49     1.54    1.57
+supply current (mA), variant    1.89    1.83     1.93    1.95
 ==============================  ======  =======  ======  ======
 
-DET is 0.7 to 1.9 mV below VREF at 4.2 us because that is 0.15 us after
-the first reset release, and DET settles to 1 mV in about 0.5 us
+DET is 0.4 to 1.5 mV below VREF at 4.2 us because that is 0.15 us after
+the first reset release, and DET settles to 1 mV in about 0.45 us
 (detector_settle, section 6).
 
 14.6 Cost of the CDS mode
@@ -1168,41 +1219,48 @@ at tt against 9.4). Three changes followed, and nothing was eased:
   quad_inl from 0.021 to 0.023%, and model_agreement read 0.37%.
 
 The CPU minutes of each testbench and fault in the fresh-clone CI on
-8c640a8 are listed in the following table, recorded as in section 14.1.
+5792aa7 are listed in the following table, recorded as in section 14.1.
 The other testbenches are ctia_loop in both configurations, noise, bias,
 buffer_loop and the sequencer benches, and the other faults are the layout,
-nulling, C0 and logic faults.
+nulling, C0 core and logic faults.
 
 ==================================  ======  =======  ======  ======  ======
 Configuration, testbench            tt      ss_cold  ss_hot  ff_hot  all
 ==================================  ======  =======  ======  ======  ======
-quad, quad_cds                      8.6     8.8      8.5     8.6     34.4
-quad, quad                          7.3     7.5      7.2     7.4     29.3
-biaxel, channel                     6.2     6.4      6.4     6.3     25.4
-biaxel, model                       2.9     3.2      2.9     2.9     12.0
-biaxel, powerup (both orders)       2.6     2.7      2.8     2.6     10.6
-biaxel, overload                    2.3     2.4      2.2     2.2     9.0
-biaxel, nint                        1.6     1.6      1.6     1.5     6.2
-biaxel, buffer_step                 1.0     1.1      1.1     1.1     4.3
-quad, mux_step                      1.0     1.2      1.0     1.0     4.3
-fault mux_leg_complement            1.0     1.2      1.0     1.0     4.2
-biaxel, autozero (30 samples)       3.2                              3.2
-biaxel, reset                       0.6     0.6      0.6     0.7     2.6
-biaxel, sequencer_flow              2.3                              2.3
-biaxel, model_blocks                2.1                              2.1
-fault c0_double_model               2.1                              2.1
-biaxel, lvlshift (both supplies)    0.4     0.4      0.4     0.4     1.8
-quad, sequencer_flow                1.6                              1.6
-the other testbenches                                                1.6
-the other faults                                                     1.4
-builds, DRC, LVS, extraction                                         1.3
-total                                                                159.7
+quad, quad_cds                      22.4    22.9     22.3    22.7    90.4
+quad, quad                          15.4    15.4     15.4    15.4    61.6
+biaxel, channel                     14.3    14.4     14.3    14.2    57.2
+biaxel, powerup (both orders)       7.7     7.4      7.2     6.5     28.7
+biaxel, model                       6.9     7.4      6.7     6.8     27.8
+biaxel, nint                        6.8     6.9      6.8     6.7     27.2
+biaxel, overload                    6.2     6.6      6.1     6.2     25.1
+fault mux_leg_complement            2.3     2.6      2.3     2.4     9.6
+quad, mux_step                      2.2     2.6      2.2     2.3     9.3
+biaxel, buffer_step                 1.8     2.0      2.0     2.1     7.9
+biaxel, reset                       1.8     2.1      2.0     1.7     7.6
+biaxel, autozero (30 samples)       7.3                              7.3
+biaxel, model_blocks                5.7                              5.7
+quad, sequencer_flow                5.2                              5.2
+fault c0_double_model               4.8                              4.8
+biaxel, sequencer_flow              4.6                              4.6
+biaxel, lvlshift (both supplies)    0.9     1.0      0.9     0.9     3.7
+the other testbenches                                                3.4
+the other faults                                                     2.8
+builds, DRC, LVS, extraction                                         3.8
+total                                                                393.5
 ==================================  ======  =======  ======  ======  ======
 
-The sum would take about 80 minutes of wall time on 2 cores. The
-drawn leaves come next and add the buffer, legs and bias cells to every
-testbench that holds them, so their first step is the merged extracted
-netlist (review case D1), which also cheapens every testbench of the core.
+On 2 cores of the same machine the sum would take about 200 minutes of
+wall time, past the 120 minutes that CI may take there. At the speed of
+the earlier runs it is about 180 CPU minutes, or 90 minutes on 2 cores.
+On this machine the nint testbench took 6.8 CPU minutes at tt and ss_hot
+with the configuration's reltol, against 3.9 with reltol of 1e-3 in a CI
+run just before (``doc/failures.rst`` 10.4), and the reset testbench took
+2.1 minutes at tt alone against 1.2 minutes before its lit runs were read
+to the end of integration (section 6). The drawn leaves come next and add the
+buffer, legs and bias cells to every testbench that holds them, so their
+first step is the merged extracted netlist (review case D1), which also
+cheapens every testbench of the core.
 
 15 Four-channel variant
 =======================
@@ -1313,11 +1371,11 @@ lvlshift      10      six for the shared strobes, and one in ``mux`` for each le
 sequencer     1       ``rtl/sequencer.sv`` with CHANNELS = 4, in d_cosim
 ============  ======  ==============================================================
 
-The supply current is 1.80 mA at 3.3 V and tt in the quad testbench (frame 6,
-every channel lit), against the project's 2.2 mA row. That is 0.28 mA more
-than the channel's 1.52 mA, so each added channel (core, follower and three
-bias outputs) takes 0.095 mA, and the shared buffer's 1.42 mA is most of the
-total. The supply current is 1.75 to 1.84 mA over the corners.
+The supply current is 1.87 mA at 3.3 V and tt in the quad testbench (frame 6,
+every channel lit), against the project's 2.2 mA row. That is 0.34 mA more
+than the channel's 1.54 mA, so each added channel (core, follower and three
+bias outputs) takes 0.11 mA, and the shared buffer's 1.42 mA is most of the
+total. The supply current is 1.82 to 1.91 mA over the corners.
 
 A shared strobe drives four cores. LOADB, which drives the 8 um switch of
 C_rl, carries about 17 fF of gate and 7.5 fF of extracted wiring in each
@@ -1339,7 +1397,7 @@ limit.
 ----------------
 
 Every figure below was printed by ``signoff run signoff/quad.toml`` in the
-fresh-clone CI on 8c640a8 (section 14), with the four cores extracted
+fresh-clone CI on 5792aa7 (section 14), with the four cores extracted
 and the legs, buffer, bias cells and level shifters as schematics. The quad
 testbench (``benches/quad.spice``, high gain, NINT = 100) runs power-up, a
 discarded frame at NINT = 2, an all-dark frame, four frames that
@@ -1353,11 +1411,11 @@ are listed in the following table.
 ===================  ================  =========  =========  =========  =========  ==============  ============
 Row                  Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
 ===================  ================  =========  =========  =========  =========  ==============  ============
-quad_function        at most 2 %       0.096      0.092      0.196      0.153      extracted core  quad
-quad_function_typ    12.8 to 17.6      15.55      17.14      14.28      16.98      extracted core  quad
-quad_inl             at most 1 %       0.023      0.029      0.018      0.031      extracted core  quad
-crosstalk            at most 1 mV      0.19       0.23       0.16       0.27       extracted core  quad
-quad_supply          at most 2.2 mA    1.80       1.75       1.82       1.84       extracted core  quad
+quad_function        at most 2 %       0.105      0.099      0.222      0.178      extracted core  quad
+quad_function_typ    12.8 to 17.6      15.56      17.15      14.29      16.99      extracted core  quad
+quad_inl             at most 1 %       0.024      0.029      0.019      0.034      extracted core  quad
+crosstalk            at most 1 mV      0.20       0.23       0.16       0.27       extracted core  quad
+quad_supply          at most 2.2 mA    1.87       1.82       1.89       1.91       extracted core  quad
 quad_settle          at most 60 ns     39.2       39.3       49.6       39.2       schematic       mux_step
 ===================  ================  =========  =========  =========  =========  ==============  ============
 
@@ -1399,10 +1457,10 @@ are listed in the following table.
 ===================  ================  =========  =========  =========  =========
 Row                  Limit             tt         ss_cold    ss_hot     ff_hot
 ===================  ================  =========  =========  =========  =========
-quad_over_range      within 2 mV       0.19       1.23       0.38       0.18
-quad_cds_function    at most 2 %       0.121      0.121      0.255      0.202
-quad_cds_dark        within 2 mV       0.005      0.002      0.010      0.022
-quad_cds_floor       at most 2 %       0.27       0.55       1.01       0.80
+quad_over_range      within 2 mV       0.31       0.37       0.32       0.19
+quad_cds_function    at most 2 %       0.132      0.133      0.286      0.232
+quad_cds_dark        within 2 mV       0.007      0.003      0.007      0.013
+quad_cds_floor       at most 2 %       0.31       0.59       1.08       0.87
 ===================  ================  =========  =========  =========  =========
 
 quad_over_range holds every dark channel of the over-range frame and of the
@@ -1410,7 +1468,7 @@ frame after it within 2 mV of its all-dark reading. The channel read right
 after the clipped one settles from the buffer's top rail within the read
 (``doc/failures.rst`` 10.5), and the reads of those frames are stepped at
 2 ns. At ss_cold all three dark channels of the over-range frame move
-together by about 1.2 mV, and the read after the clipped channel adds less
+together by about 0.37 mV, and the read after the clipped channel adds less
 than 0.01 mV to that.
 
 ``doc/plots/quad_reads.png`` shows the reset phase in which frame 6 of the
@@ -1457,7 +1515,10 @@ CDS mode of both variants are built and signed off (sections 4.1, 6.1 and
 15). ``signoff/pending``, which CI prints, lists the part not built yet:
 the drawn buffer, legs and bias cells with the variant's top-level layout.
 Review cases C4, D1 and D4 to D6 (``doc/design_review.rst``) are covered
-by it.
+by it. It also lists two items that are not shown met: CI's 30 minutes,
+which the last fresh-clone CI missed on a slower machine (section 14), and
+the variant's power-up at ss_cold under the testbenches' time-step
+settings (section 14.5).
 
 GAIN's strobe follows its latch at cycle 0, the edge at which sample falls
 and the hold capacitor keeps the frame before. When GAIN changes, the gain
@@ -1473,7 +1534,8 @@ before the CDS frames, and the sequencer is unchanged in this release.
 
 The long_frame testbench (``make long``, outside CI) integrates a dark
 frame and then a 1 pA frame of 6.5 ms each at high gain, with the core
-extracted. One core simulates about 0.5 ms in 11 minutes at tt and in
+extracted. Its runs below predate the bank of section 11.1 and the OTA's
+present bias (``doc/failures.rst`` 2.5), and were not repeated. One core simulates about 0.5 ms in 11 minutes at tt and in
 16 minutes at ff_hot, so the two frames take 5 to 7 hours at each corner.
 The deck ran by ``signoff sim`` at tt and ff_hot, and both runs were stopped
 before their end, so the post script printed no figures. The tt run read
@@ -1501,5 +1563,5 @@ frames would still take about 5 hours at each corner. The deck therefore
 keeps its earlier settings, and it was not run to its end.
 
 A frame of NINT = 2 carries almost no signal, because the tapered reset
-takes 1.8 to 2.7 cycles of it (section 10). No row covers it, and the
+takes 1.7 to 2.6 cycles of it (section 10). No row covers it, and the
 timing table is unchanged in this release.

@@ -477,8 +477,23 @@ with VDDD at 0.71 V, again at IREF. That testbench alone keeps its
 reference ramped with VDD, as part of its supply-order stimulus, with which
 its eight runs pass. ``make startup``
 (outside CI) powers both variants up at the four corners under both
-settings, and each of the 16 runs reaches the first frame's reset phase
-with OUT, SHO and IREF at their operating points (datasheet section 14.5).
+settings (datasheet section 14.5), and with the OTA before 2.5 each of the
+16 runs reached the first frame's reset phase with OUT, SHO and IREF at
+their operating points.
+
+With the OTA of 2.5 the nint testbench stopped once more at node IREF
+under the testbenches' settings, at ss_cold at 0.68 us of the power-up and
+at ff_hot at 30.4 us, in frame 4's integration, where VDD is long settled.
+With trtol still restored to 7 and the configuration's reltol of 1e-4 in
+place of 1e-3, ``signoff sim signoff/biaxel.toml nint`` ran through at both
+corners, and so did trtol of 1 with reltol of 1e-3. The nint testbench now
+keeps reltol at 1e-4, the stricter of the two, at about 1.7 times the CPU
+time. ``make startup`` then stopped the variant at ss_cold under the
+testbenches' settings, at 0.67 us at node IREF, while the other 15 runs,
+the variant at ss_cold under the configuration's own control among them,
+reached the first frame's reset phase. The quad and quad_cds testbenches
+use those settings and ran through at ss_cold in CI, so they are
+unchanged, but they stand on the same edge of the step control.
 
 10.5 Read after an over-range channel
 -------------------------------------

@@ -23,6 +23,16 @@ def test_feedback_factor():
         model.feedback_factor(10e-15, 200e-15, 1.5)
 
 
+def test_low_gain_island():
+    assert model.low_gain_island(170e-15, 10e-15, 200e-15) == pytest.approx(360e-15)
+    with pytest.raises(ValueError):
+        model.low_gain_island(170e-15, 200e-15, 10e-15)
+    with pytest.raises(ValueError):
+        model.low_gain_island(5e-15, 10e-15, 200e-15)
+    with pytest.raises(ValueError):
+        model.low_gain_island(170e-15, 0.0, 200e-15)
+
+
 def test_finite_gain_factor():
     assert model.finite_gain_factor(1000, 0.05) == pytest.approx(50 / 51)
     assert model.finite_gain_factor(2000, 0.05) == pytest.approx(100 / 101)

@@ -66,57 +66,60 @@ gives every corner.
 
 | Row | Limit | Figure | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| inl | at most 1 % | 0.028 % | ff_hot | extracted core | channel |
-| function | at most 2 % | 0.21 % | ss_hot | extracted core | channel |
-| function_typ | 12.8 to 17.6 uV/e- | 15.55 uV/e- | tt | extracted core | channel |
-| supply_current | at most 1.7 mA | 1.52 mA | tt | extracted core | channel |
-| low_gain (project row) | 0.58 to 0.98 uV/e- | 0.716 uV/e- | ss_hot | extracted core | channel |
-| gain_change (project row) | at most 2 % | 0.22 % | tt | extracted core | channel |
+| inl | at most 1 % | 0.029 % | ff_hot | extracted core | channel |
+| function | at most 2 % | 0.24 % | ss_hot | extracted core | channel |
+| function_typ | 12.8 to 17.6 uV/e- | 15.56 uV/e- | tt | extracted core | channel |
+| supply_current | at most 1.7 mA | 1.54 mA | tt | extracted core | channel |
+| low_gain (project row) | 0.58 to 0.98 uV/e- | 0.721 uV/e- | ss_hot | extracted core | channel |
+| gain_change (project row) | at most 2 % | 0.23 % | tt | extracted core | channel |
 | buffer_settle | at most 60 ns | 48.4 ns | ss_hot | schematic | buffer_step |
 | buffer_stability | at least 60 deg | 67.5 deg | ss_cold | schematic | buffer_loop |
-| ctia_stability | at least 60 deg | 81.0 deg | ss_cold | extracted core | ctia_loop |
-| detector_settle | at most 1.0 us | 0.54 us | ss_hot | extracted core | reset |
-| bias_error | within 2 mV, mean and 3 sigma | -0.35 to -0.02 mV | tt, 30 samples | extracted core | autozero |
-| noise | at most 250 e- (estimate) | 220 e- | ff_hot | extracted core | noise |
-| feedback_cap (project row) | 9.0 to 12.0 fF | 9.21 fF | ff_hot | extracted core | noise |
+| ctia_stability | at least 60 deg | 68.8 deg | ss_cold | extracted core | ctia_loop |
+| detector_settle | at most 1.0 us | 0.47 us | ss_hot | extracted core | reset |
+| bias_error | within 2 mV, mean and 3 sigma | -0.18 to +0.17 mV | tt, 30 samples | extracted core | autozero |
+| noise | at most 250 e- (estimate) | 224 e- | ff_hot | extracted core | noise |
+| feedback_cap (project row) | 9.0 to 12.0 fF | 9.21 fF | ss_cold | extracted core | noise |
 | lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
 | bias_current (project row) | 9.5 to 10.5 uA | 10.09 uA | ff_hot | schematic | bias |
 | bias_compliance (project row, node at 0.7 V) | 9.5 to 10.5 uA | 9.95 uA | ss_hot | schematic | bias |
-| model_agreement | at most 3 % | 0.39 % | ss_cold | extracted core against the model | model |
+| model_agreement | at most 3 % | 0.36 % | ss_cold | extracted core against the model | model |
 | model_settle (project row) | at most 10 % | 7.6 % | ff_hot | model against its own transistor step | model |
-| model_gain (project row) | 12.8 to 17.6 uV/e- | 15.50 uV/e- | tt | model | model_blocks |
+| model_gain (project row) | 12.8 to 17.6 uV/e- | 15.52 uV/e- | tt | model | model_blocks |
 | logic_bench | 0 failures | 0 of 3,215,758 checks | tt (RTL) | Verilator | sequencer_bench |
 | logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
-| logic_setup_slack | at least 0 ns | 28.88 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
+| logic_setup_slack | at least 0 ns | 28.89 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
 | logic_hold_slack | at least 0 ns | 0.11 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
 | logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
-| overload_recovery (project row) | at most 2 mV | 0.79 mV | ff_hot | extracted core | overload |
-| nint_change (project row) | at most 1 % | 0.033 % | ss_cold | extracted core | nint |
-| nint_clip (project row) | at most 1 mV | 0.017 mV | ff_hot | extracted core | nint |
-| powerup_order (project row) | at most 1 % | 0.035 % | ss_cold, both orders | extracted core | powerup |
-| cds_function (project row) | at most 2 % | 0.23 % | ss_hot | extracted core | channel |
-| cds_dark (project row) | within 2 mV | 0.074 mV | ff_hot | extracted core | channel |
-| cds_rejection (project row) | at most 2 % | 0.093 % | ss_cold | extracted core | channel |
-| cds_over_range (project row) | within 2 mV | 0.68 mV | ff_hot | extracted core | channel |
+| overload_recovery (project row) | at most 2 mV | 0.80 mV | ff_hot | extracted core | overload |
+| nint_change (project row) | at most 1 % | 0.0006 % | ss_cold | extracted core | nint |
+| nint_clip (project row) | at most 1 mV | 0.0040 mV | ff_hot | extracted core | nint |
+| powerup_order (project row) | at most 1 % | 0.016 % | tt, both orders | extracted core | powerup |
+| cds_function (project row) | at most 2 % | 0.25 % | ss_hot | extracted core | channel |
+| cds_dark (project row) | within 2 mV | 0.041 mV | ff_hot | extracted core | channel |
+| cds_rejection (project row) | at most 2 % | 0.15 % | ff_hot | extracted core | channel |
+| cds_over_range (project row) | within 2 mV | 0.71 mV | ff_hot | extracted core | channel |
 | cds_over_range_flags (project row) | 0 misjudged pairs | 0 | every corner | extracted core | channel |
-| cds_floor (project row) | at most 2 % | 1.15 % | ss_hot | extracted core | channel |
-| cds_noise (project row) | at most 150 e- (estimate) | 86 e- | ss_hot | extracted core | noise |
+| cds_floor (project row) | at most 2 % | 1.30 % | ss_hot | extracted core | channel |
+| cds_noise (project row) | at most 150 e- (estimate) | 85 e- | ss_hot | extracted core | noise |
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all five planted
 faults caught. CI runs it side by side with the variant's and the core's
-configurations, and its run in a fresh clone on 8c640a8 took 23 min 48 s on 8
-cores and 159.7 minutes of CPU time (datasheet section 14). The drawn core has
-its own configuration, `signoff/ctia_core.toml`, which judges DRC, LVS and
-ctia_stability on the core alone and ends in SIGNOFF PASS. The sixth state of
-ctia_loop, high gain with neither Ch nor C_rl on OUT as in the CDS baseline,
-keeps 91.3 to 91.5 degrees at 6.5 to 7.8 MHz, so ctia_stability stays set by
-the auto-zero states. The stretch rows are missed: noise is 220 e- against 150
-e-, CDS noise 86 e- against 65 e-, and buffer settling 48.4 ns against 40 ns.
-Bias error before auto-zero is -6.69 to +8.72 mV over the same samples. The
-bank's units are drawn smaller by what the extraction adds, so that the
-effective capacitances are 10.09 and 200.9 fF at tt and the gain ratio is
-19.95 (datasheet section 11.1). In CDS mode a pair whose signal conversion
+configurations, and its run in a fresh clone on 5792aa7 took 56 min 56 s on 8
+cores and 393.5 minutes of CPU time, on a machine about twice as slow as the
+one of the earlier runs, so CI's 30 minutes are not shown met
+(`signoff/pending`, datasheet section 14). The drawn core has its own
+configuration, `signoff/ctia_core.toml`, which judges DRC, LVS and
+ctia_stability on the core alone and ends in SIGNOFF PASS. ctia_stability is
+set by low-gain integration, whose loop runs at 35 to 45 MHz without C_rl.
+detector_settle covers high gain dark and at 1.2 nA and low gain at 12 and
+24 nA, each lit run read to the end of integration, where DET stays within
+0.80 mV of VREF (low gain at 24 nA, ss_hot). The stretch rows are missed:
+noise is 224 e- against 150 e-, CDS noise 85 e- against 65 e-, and buffer
+settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.65 to
++8.27 mV over the same samples. The bank's units are drawn smaller by what
+the extraction adds, so that the effective capacitances are 10.09 and
+200.2 fF at tt and the gain ratio is 19.83 (datasheet section 11.1). In CDS mode a pair whose signal conversion
 lies above VDD less 0.18 V is over range (datasheet section 6.1).
 
 The four-channel variant's rows are printed by `signoff run signoff/quad.toml`,
@@ -126,22 +129,22 @@ worst of the four channels, with the cores extracted.
 
 | Row | Limit | Figure | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| quad_function | at most 2 % | 0.20 % | ss_hot | extracted cores | quad |
-| quad_function_typ | 12.8 to 17.6 uV/e- | 15.55 uV/e- | tt | extracted cores | quad |
-| quad_inl | at most 1 % | 0.031 % | ff_hot | extracted cores | quad |
+| quad_function | at most 2 % | 0.22 % | ss_hot | extracted cores | quad |
+| quad_function_typ | 12.8 to 17.6 uV/e- | 15.56 uV/e- | tt | extracted cores | quad |
+| quad_inl | at most 1 % | 0.034 % | ff_hot | extracted cores | quad |
 | crosstalk (project row) | at most 1 mV | 0.27 mV | ff_hot | extracted cores | quad |
-| quad_supply (project row) | at most 2.2 mA | 1.80 mA | tt | extracted cores | quad |
+| quad_supply (project row) | at most 2.2 mA | 1.87 mA | tt | extracted cores | quad |
 | quad_settle | at most 60 ns | 49.6 ns | ss_hot | schematic | mux_step |
 | logic_bench | 0 failures | 0 of 4,394,340 checks | tt (RTL) | Verilator | sequencer_bench |
 | logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
-| logic_setup_slack | at least 0 ns | 28.78 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
-| logic_hold_slack | at least 0 ns | 0.09 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
+| logic_setup_slack | at least 0 ns | 28.49 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
+| logic_hold_slack | at least 0 ns | 0.10 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
 | logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
-| quad_over_range (project row) | within 2 mV | 1.23 mV | ss_cold | extracted cores | quad_cds |
-| quad_cds_function (project row) | at most 2 % | 0.26 % | ss_hot | extracted cores | quad_cds |
-| quad_cds_dark (project row) | within 2 mV | 0.022 mV | ff_hot | extracted cores | quad_cds |
-| quad_cds_floor (project row) | at most 2 % | 1.01 % | ss_hot | extracted cores | quad_cds |
+| quad_over_range (project row) | within 2 mV | 0.37 mV | ss_cold | extracted cores | quad_cds |
+| quad_cds_function (project row) | at most 2 % | 0.29 % | ss_hot | extracted cores | quad_cds |
+| quad_cds_dark (project row) | within 2 mV | 0.013 mV | ff_hot | extracted cores | quad_cds |
+| quad_cds_floor (project row) | at most 2 % | 1.08 % | ss_hot | extracted cores | quad_cds |
 
 VREF must come from a source of at most 300 ohm with 100 pF at the pins,
 because each lit channel drives about 19 times its photocurrent into VREF,
