@@ -118,7 +118,8 @@ Load falls at cycle 24, not 21, because the tapered reset switch conducts
 for 150 to 210 ns after reset falls, and C_rl must stay on OUT while the
 loop runs at unity feedback. It falls in both gains, because in low gain
 the ramp current that C_rl would draw from OUT stands across the OTA's
-input and shifts DET by up to 2 mV at full scale. With NINT of 4 or less
+input and held DET 2.3 mV below VREF at full scale (tt, section 6). With
+NINT of 4 or less
 load stays high through integration. NINT below 2 is taken as 2.
 
 GAIN and NINT are latched at cycle 0, so a change takes effect in the next
@@ -313,15 +314,17 @@ following table. The schematic figures were printed by
 ==================  ================  ==============================  ==============================
 Row                 Limit             Extracted core                  Schematic
 ==================  ================  ==============================  ==============================
-inl                 at most 1 %       0.017 to 0.028                  0.030 to 0.047 (no ss_cold)
-detector_settle     at most 1.0 us    0.49 to 0.54                    0.47 to 0.50
-bias_error          within 2 mV       -0.35 to -0.02 mV               -0.15 to +0.24 mV
-bias_error_raw      reported          -6.69 to +8.72 mV               -11.96 to +11.83 mV
+inl                 at most 1 %       0.018 to 0.029                  0.034 to 0.052 (ss_hot, ff_hot)
+detector_settle     at most 1.0 us    0.44 to 0.47                    0.43 to 0.45
+bias_error          within 2 mV       -0.18 to +0.17 mV               +0.07 to +0.45 mV
+bias_error_raw      reported          -6.65 to +8.27 mV               -10.57 to +10.65 mV
 ==================  ================  ==============================  ==============================
 
-The schematic channel testbench at ss_cold stopped at 4.18 us with
-"Timestep too small", during the first frame's reset taper, so it gave no
-schematic inl there (``doc/failures.rst``).
+The schematic channel testbench stopped with "Timestep too small" at node
+IREF at tt (4.23 us, in the first frame's reset taper) and at ss_cold
+(88.2 us), so it gave no schematic inl there (``doc/failures.rst`` 10.4).
+The auto-zero dummy is sized on the extracted core, whose residue it
+centres, so the schematic's bias error sits 0.26 mV higher.
 
 The stretch rows are missed. The noise is 180 to 224 e- against 150 e-,
 because the sum counts the hard-reset island term (section 7). Buffer
@@ -1524,8 +1527,9 @@ GAIN's strobe follows its latch at cycle 0, the edge at which sample falls
 and the hold capacitor keeps the frame before. When GAIN changes, the gain
 switches move while that sample is taken: switching from low to high gain
 before frame 11 of the channel testbench moved the low-gain reading of
-frame 10 by -0.28 mV at tt. The gain_change frame, whose gain strobe
-also moves at its sample edge, reads 0.21 to 0.22% off the high-gain line
+frame 10 by -0.28 mV at tt, in a run before the OTA's present bias
+(``doc/failures.rst`` 2.5). The gain_change frame, whose gain strobe
+also moves at its sample edge, reads 0.21 to 0.23% off the high-gain line
 (section 6), which is likely the same disturbance, though the two were not
 separated by a run. Moving the gain strobe to
 cycle 0.5, with autozero, clamp and load, would remove it. The channel

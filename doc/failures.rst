@@ -493,7 +493,9 @@ testbenches' settings, at 0.67 us at node IREF, while the other 15 runs,
 the variant at ss_cold under the configuration's own control among them,
 reached the first frame's reset phase. The quad and quad_cds testbenches
 use those settings and ran through at ss_cold in CI, so they are
-unchanged, but they stand on the same edge of the step control.
+unchanged, but they stand on the same edge of the step control. Outside
+CI the channel testbench with the core from its schematic stopped at node
+IREF at tt (4.23 us) and at ss_cold (88.2 us).
 
 10.5 Read after an over-range channel
 -------------------------------------
