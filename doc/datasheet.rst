@@ -85,6 +85,11 @@ ADC_SAMPLE      output     1.2 V               the ADC samples VOUT on its falli
 ADC_BASELINE    output     1.2 V               high around the baseline conversions of the CDS mode
 ==============  =========  ==================  ==============================================
 
+buffer_settle holds for steps between the dark and the full-scale level.
+At 3.0 V, 85 C and slow transistors, a 1.2 V step up to 2.8 V does not
+settle to 1 mV within 60 ns, because the output stage runs short of
+headroom at the top.
+
 The drawn core ctia_core has VREFA, the OTA's non-inverting input, as a port
 of its own. It is tied to VREF in ``design/channel.spice`` so that a testbench
 can break the loop there.
@@ -123,7 +128,7 @@ NINT of 4 or less
 load stays high through integration. NINT below 2 is taken as 2.
 
 GAIN and NINT are latched at cycle 0, so a change takes effect in the next
-frame. RSTN low holds autozero, clamp and load high and every other strobe
+frame, and the frame read at that edge is disturbed (section 16). RSTN low holds autozero, clamp and load high and every other strobe
 low. RUN low parks the channel in auto-zero once the current frame has been
 read out, so the last frame reaches the ADC. ADC_SAMPLE pulses only in a
 reset phase that follows an integration, so it stays low in the first reset
@@ -1531,7 +1536,9 @@ frame 10 by -0.28 mV at tt, in a run before the OTA's present bias
 (``doc/failures.rst`` 2.5). The gain_change frame, whose gain strobe
 also moves at its sample edge, reads 0.21 to 0.23% off the high-gain line
 (section 6), which is likely the same disturbance, though the two were not
-separated by a run. Moving the gain strobe to
+separated by a run. The disturbance grows with the held level and is
+largest for a frame near full scale, so the frame read at a gain change is
+to be discarded. Moving the gain strobe to
 cycle 0.5, with autozero, clamp and load, would remove it. The channel
 testbench therefore changes GAIN one short frame (NINT = 4, not used)
 before the CDS frames, and the sequencer is unchanged in this release.

@@ -514,9 +514,9 @@ load.
 
 The landed variant was read and its CI rerun, and the plans for the CDS
 mode and the drawn leaves were read by one reviewer who had no part in them.
-The cases of the CDS mode and of the variant's repairs, and D14, found
-later in a low-gain run of the landed channel, are listed below with the
-tests or runs that cover them. D1 and D4 to D6 belong to the drawn
+The cases of the CDS mode and of the variant's repairs, and D14 and D15,
+found later in the landed channel and its datasheet, are listed below with
+the tests or runs that cover them. D1 and D4 to D6 belong to the drawn
 leaves, which are not built yet (``signoff/pending``).
 
 .. list-table::
@@ -619,3 +619,10 @@ leaves, which are not built yet (``signoff/pending``).
      - Load falls at c = 4 in both gains, with more OTA gm and a re-centred
        dummy.
      - detector_settle at 12 and 24 nA in low gain.
+   * - D15
+     - The datasheet gave VOUT's range with no condition and bounded the
+       gain-change disturbance by a half-scale frame.
+     - minor
+     - It states where buffer_settle holds and that the frame read at a
+       gain change is discarded.
+     - Datasheet sections 3, 4 and 16.
