@@ -123,13 +123,14 @@ Load falls at cycle 24, not 21, because the tapered reset switch conducts
 for 150 to 210 ns after reset falls, and C_rl must stay on OUT while the
 loop runs at unity feedback. It falls in both gains, because in low gain
 the ramp current that C_rl would draw from OUT stands across the OTA's
-input and held DET 2.3 mV below VREF at full scale (tt, section 6). With
-NINT of 4 or less
-load stays high through integration. NINT below 2 is taken as 2.
+input and moves DET off VREF for the whole integration (section 6). With
+NINT of 4 or less load stays high through integration. NINT below 2 is
+taken as 2.
 
 GAIN and NINT are latched at cycle 0, so a change takes effect in the next
-frame, and the frame read at that edge is disturbed (section 16). RSTN low holds autozero, clamp and load high and every other strobe
-low. RUN low parks the channel in auto-zero once the current frame has been
+frame, and the frame read at that edge is disturbed (section 16). RSTN low
+holds autozero, clamp and load high and every other strobe low. RUN low
+parks the channel in auto-zero once the current frame has been
 read out, so the last frame reaches the ADC. ADC_SAMPLE pulses only in a
 reset phase that follows an integration, so it stays low in the first reset
 phase after RSTN or RUN rises.
@@ -1543,15 +1544,16 @@ cycle 0.5, with autozero, clamp and load, would remove it. The channel
 testbench therefore changes GAIN one short frame (NINT = 4, not used)
 before the CDS frames, and the sequencer is unchanged in this release.
 
-The long_frame testbench (``make long``, outside CI) integrates a dark
-frame and then a 1 pA frame of 6.5 ms each at high gain, with the core
-extracted. Its runs below predate the bank of section 11.1 and the OTA's
-present bias (``doc/failures.rst`` 2.5), and were not repeated. One core simulates about 0.5 ms in 11 minutes at tt and in
-16 minutes at ff_hot, so the two frames take 5 to 7 hours at each corner.
-The deck ran by ``signoff sim`` at tt and ff_hot, and both runs were stopped
-before their end, so the post script printed no figures. The tt run read
-the dark frame of NINT = 65535 out, and the deck logs SHO every 500 us,
-which tracks OUT while sample is high. The results are as follows:
+The long_frame testbench (``make long``, outside CI) integrates a dark frame
+and then a 1 pA frame of 6.5 ms each at high gain, with the core extracted.
+Its runs below predate the bank of section 11.1 and the OTA's present bias
+(``doc/failures.rst`` 2.5), and were not repeated. One core simulates about
+0.5 ms in 11 minutes at tt and in 16 minutes at ff_hot, so the two frames
+take 5 to 7 hours at each corner. The deck ran by ``signoff sim`` at tt and
+ff_hot, and both runs were stopped before their end, so the post script
+printed no figures. The tt run read the dark frame of NINT = 65535 out, and
+the deck logs SHO every 500 us, which tracks OUT while sample is high. The
+results are as follows:
 
 - At tt the dark frame of 6.5 ms read 2.24 mV above the dark frame of
   NINT = 100 at the ADC input (1.29391 V against 1.29167 V). With the

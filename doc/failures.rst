@@ -105,6 +105,11 @@ their gates. Doubling the OTA's bias gave 55% more gm, but the mirror at
 45 uA lost headroom and the finite-gain term of the OTA alone grew from
 0.24 to 0.31 mV at tt, so it gained little over the step by a third.
 
+With load falling in low gain, and the model's low-gain island taken as the
+high-gain island plus C1, the model's low-gain noise floor at 10 us rose
+from 554 to 663 e- at tt (``make records``, ``doc/records.rst``). No row
+holds low-gain noise.
+
 3 Output buffer
 ===============
 

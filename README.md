@@ -119,8 +119,9 @@ noise is 224 e- against 150 e-, CDS noise 85 e- against 65 e-, and buffer
 settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.65 to
 +8.27 mV over the same samples. The bank's units are drawn smaller by what
 the extraction adds, so that the effective capacitances are 10.09 and
-200.2 fF at tt and the gain ratio is 19.83 (datasheet section 11.1). In CDS mode a pair whose signal conversion
-lies above VDD less 0.18 V is over range (datasheet section 6.1).
+200.2 fF at tt and the gain ratio is 19.83 (datasheet section 11.1). In CDS
+mode a pair whose signal conversion lies above VDD less 0.18 V is over range
+(datasheet section 6.1).
 
 The four-channel variant's rows are printed by `signoff run signoff/quad.toml`,
 which ends in SIGNOFF PASS with both of its planted faults caught, and are
