@@ -913,19 +913,15 @@ runs. The cores are shared out: half to the variant, half and one more to
 the channel, and one to the drawn core (section 14.6). Each ended in
 SIGNOFF PASS: every row of sections 6, 6.1, 7.1, 9, 10 and 15 met, and
 every planted fault caught. A run of ``.ci/run`` in a fresh clone with an
-empty HOME, on 5792aa7, took 56 min 56 s on 8 cores, against the
-specification's 30 minutes. The variant's rows took 51 min 18 s and its
-faults 5 min 0 s, and the channel's rows 49 min 7 s and faults 5 min 0 s.
-``python3 -m biaxel.cpu_time watch`` recorded 393.5 CPU minutes beside it
-(section 14.6). That machine is slower than the one of the earlier runs:
-the testbenches that hold no core (buffer_step, mux_step, lvlshift and
-the channel's flow) took 1.8 to 2.2 times their CPU minutes of the
-fresh-clone CI on 8c640a8, which took 23 min 48 s and 159.7 CPU minutes,
-and the channel testbench at tt took 12.2 minutes on the commit before the
-change of section 6 and 12.3 minutes after it, run side by side there. The
-30 minutes are therefore not shown met on this machine (``signoff/pending``
-lists it). Before the CDS mode, the fresh-clone CI on
-8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the variant, the
+empty HOME, on e02afc3, took 30 min 56 s on 8 cores and 209.9 CPU minutes
+(user and system time as ``time`` printed them), against the
+specification's 30 minutes. The variant's rows took 27 min 53 s and its
+faults 2 min 19 s, and the channel's rows 24 min 59 s and faults 2 min 28 s.
+The same testbenches took 56 min 56 s and 393.5 CPU minutes in the
+fresh-clone CI on 5792aa7, on a slower machine, and the fresh-clone CI on
+8c640a8, before the change of section 6, took 23 min 48 s and 159.7 CPU
+minutes. The 30 minutes are therefore not shown met (``signoff/pending``
+lists it). Before the CDS mode, the fresh-clone CI on 8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the variant, the
 channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU minutes. The same
 sign-off on 6cfd92d, before the changes of section 14.1, took 35 min 15 s
 on 5 cores, and an earlier fresh-clone CI of 6cfd92d took 49 min 25 s on
@@ -1260,8 +1256,10 @@ total                                                                393.5
 ==================================  ======  =======  ======  ======  ======
 
 On 2 cores of the same machine the sum would take about 200 minutes of
-wall time, past the 120 minutes that CI may take there. At the speed of
-the earlier runs it is about 180 CPU minutes, or 90 minutes on 2 cores.
+wall time, past the 120 minutes that CI may take there. The 209.9 CPU
+minutes of the fresh-clone CI on e02afc3 (section 14) would take at least
+105 minutes on 2 cores as fast as that machine's, inside the 120 minutes
+with little to spare.
 On this machine the nint testbench took 6.8 CPU minutes at tt and ss_hot
 with the configuration's reltol, against 3.9 with reltol of 1e-3 in a CI
 run just before (``doc/failures.rst`` 10.4), and the reset testbench took
@@ -1525,7 +1523,7 @@ CDS mode of both variants are built and signed off (sections 4.1, 6.1 and
 the drawn buffer, legs and bias cells with the variant's top-level layout.
 Review cases C4, D1 and D4 to D6 (``doc/design_review.rst``) are covered
 by it. It also lists two items that are not shown met: CI's 30 minutes,
-which the last fresh-clone CI missed on a slower machine (section 14), and
+which the last fresh-clone CI missed by 56 s (section 14), and
 the variant's power-up at ss_cold under the testbenches' time-step
 settings (section 14.5).
 

@@ -105,9 +105,8 @@ gives every corner.
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all five planted
 faults caught. CI runs it side by side with the variant's and the core's
-configurations, and its run in a fresh clone on 5792aa7 took 56 min 56 s on 8
-cores and 393.5 minutes of CPU time, on a machine about twice as slow as the
-one of the earlier runs, so CI's 30 minutes are not shown met
+configurations, and its run in a fresh clone on e02afc3 took 30 min 56 s on 8
+cores and 209.9 minutes of CPU time, so CI's 30 minutes are not shown met
 (`signoff/pending`, datasheet section 14). The drawn core has its own
 configuration, `signoff/ctia_core.toml`, which judges DRC, LVS and
 ctia_stability on the core alone and ends in SIGNOFF PASS. ctia_stability is
