@@ -513,7 +513,7 @@ load.
 ==================================================
 
 The landed variant was read and its CI rerun, and the plans for the CDS
-mode and the drawn leaves were read by one reviewer who had no part in them.
+mode and the drawn leaves were read apart from their design.
 The cases of the CDS mode and of the variant's repairs, and D14 and D15,
 found later in the landed channel and its datasheet, are listed below with
 the tests or runs that cover them. D1 and D4 to D6 belong to the drawn

@@ -391,6 +391,16 @@ through the error's last crossings of 30 levels. A first try with both
 constants from two crossings each missed by up to 17%, because the
 overshoot falls inside the main window at ff_hot.
 
+9.2 Low-gain island read in series with OUT's load
+--------------------------------------------------
+
+Once C_rl left OUT in low-gain integration (section 2.5), ``make records``
+stopped at the bcs corners, because the island that the .ac read at DET
+took C1 in series with OUT's small load and came out below Cf, which
+``model.feedback_factor`` refuses. The model now takes the low-gain island as the high-gain
+island plus C1, which is Cf in low gain less Cf in high gain
+(``model.low_gain_island``).
+
 
 10 Simulation time
 ==================
