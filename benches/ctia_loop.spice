@@ -1,4 +1,4 @@
-CTIA loop gain in seven states
+CTIA loop gain in eight states
 * ------------------------------------------------------------------------------
 * ctia_loop.spice
 * Integrator loop gain and phase margin
@@ -243,6 +243,31 @@ echo "pm_lg_deg = $&pm_lg_deg"
 echo "ugf_lg_mhz = $&ugf_lg_mhz"
 set pm_lg = $&pm_lg_deg
 
+* low gain with neither Ch nor C_rl
+* Every low-gain frame runs so between cycle 0 and 0.5, and a low-gain CDS
+* frame from the baseline sample until sample rises again.
+alterparam s_rst=0
+alterparam s_az=0
+alterparam s_clp=0
+alterparam s_load=0
+alterparam s_smp=0
+alterparam s_gain=1
+alterparam out_level=0.5
+reset
+ac dec 40 10 1g
+let t = v(inm)/(v(vrefa)-v(inm))
+let tmag = abs(t)
+let tphase = 180/PI*cph(t)
+let ugf_lg_bare = 0
+let phase_lg_bare = -180
+meas ac ugf_lg_bare when tmag=1
+meas ac phase_lg_bare find tphase when tmag=1
+let pm_lg_bare_deg = 180 + phase_lg_bare
+let ugf_lg_bare_mhz = ugf_lg_bare/1e6
+echo "pm_lg_bare_deg = $&pm_lg_bare_deg"
+echo "ugf_lg_bare_mhz = $&ugf_lg_bare_mhz"
+set pm_lg_bare = $&pm_lg_bare_deg
+
 * least margin
 let pm_deg = $pm_az
 if $pm_azch < pm_deg
@@ -262,6 +287,9 @@ if $pm_lg < pm_deg
 end
 if $pm_bare < pm_deg
   let pm_deg = $pm_bare
+end
+if $pm_lg_bare < pm_deg
+  let pm_deg = $pm_lg_bare
 end
 echo "pm_deg = $&pm_deg"
 .endc
