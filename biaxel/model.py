@@ -27,15 +27,20 @@ def feedback_factor(cf, c_island, k_az):
     return k_az * cf / c_island
 
 
-def low_gain_island(c_island_high, cf_high, cf_low):
-    """Island plus Cf in low gain, the high-gain one with C1 added.
+def low_gain_island(c_island_high, grounded_high, grounded_low):
+    """Island plus Cf in low gain: the high-gain one plus what the gain switch
+    adds at DET, which is C1 and the shunt C2.
 
     In low-gain integration OUT carries only Ch, so the island that .ac reads
-    at DET holds C1 in series with OUT's load. C1 is Cf_low less Cf_high, and
-    in high gain it hangs from OUT to VREF and does not load DET."""
-    if not 0 < cf_high < cf_low or c_island_high <= cf_high:
-        raise ValueError("low-gain island needs 0 < Cf_high < Cf_low and Cf_high < island")
-    return c_island_high + (cf_low - cf_high)
+    at DET holds C1 in series with OUT's load, and at 500 MHz C2 hides behind
+    its switch. DET's capacitance with OUT at AC ground, read at 1 MHz in each
+    gain, counts both in full."""
+    values = (c_island_high, grounded_high, grounded_low)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError("low-gain island needs positive, finite capacitances")
+    if grounded_low <= grounded_high:
+        raise ValueError("low-gain island needs DET's low-gain capacitance above its high-gain one")
+    return c_island_high + (grounded_low - grounded_high)
 
 
 def finite_gain_factor(a0, beta):

@@ -179,6 +179,7 @@ def noise_state(work, values, netlist_text):
     return {
         "cf": values["cf"],
         "c_island": values["c_island"],
+        "c_grounded": values["c_grounded"],
         "k_az": values["k_az"],
         "vn_reset_ota": math.sqrt(max(values["vn_reset_det"] ** 2 - share ** 2, 0.0)),
         "vn_az_inm": values["vn_az_inm"],
@@ -202,7 +203,7 @@ def block_model(folder, fill, netlist_text, temp_c):
         if label == "high":
             _, ota_out, ota_inm = columns(work / "ota_dc.txt", 3)
     states["low"]["c_island"] = model.low_gain_island(
-        states["high"]["c_island"], states["high"]["cf"], states["low"]["cf"])
+        states["high"]["c_island"], states["high"]["c_grounded"], states["low"]["c_grounded"])
 
     # core through a dark and a lit frame
     frames = {}

@@ -73,6 +73,8 @@ VSET  nset inm   {{v_set}}
 RDC   det  vref  1e9 noisy=0
 RHOLD hold nhold 1e9 noisy=0
 VHOLD nhold 0    1.2
+* OUT is held at AC ground only while DET's whole capacitance is read.
+CGND  out  0     1e-21
 
 .control
 set num_threads=1
@@ -90,6 +92,14 @@ let c_island = imag(-1 / v(det)) / (2 * pi * 500e6)
 let k_az = mag(v(inm) / v(det))
 echo "c_island = $&c_island" >> values.txt
 echo "k_az = $&k_az" >> values.txt
+
+* DET's capacitance with OUT at AC ground, where the loop is open and the
+* gain switches' resistance is small, so it counts every branch at DET
+alter cgnd = 1
+ac lin 1 1meg 1meg
+let c_grounded = imag(-1 / v(det)) / (2 * pi * 1e6)
+echo "c_grounded = $&c_grounded" >> values.txt
+alter cgnd = 1e-21
 noise v(hold) idet dec 20 1k 1g
 setplot previous
 wrdata hold_noise.txt onoise_spectrum
@@ -338,11 +348,10 @@ set noaskquit
 set numdgt=12
 save v(adc_cap) v(adc_sample)
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
-* costs half again as many time points, so the default is restored. With
-* reltol of 1e-3 as well, no figure of this bench moves by a tenth of its
-* margin at any corner.
+* costs half again as many time points, so the default is restored. reltol
+* stays at the configuration's 1e-4, because with 1e-3 the step fell below
+* its floor at node IREF (ss_cold, 0.67 us into the power-up).
 set xtrtol=7
-option reltol=1e-3
 tran 1n 28.8u 0 10n uic
 echo "current = {current}" > values.txt
 meas tran t_dark when v(adc_sample)=0.5 fall=2

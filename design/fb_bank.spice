@@ -1,6 +1,6 @@
 * ------------------------------------------------------------------------------
 * fb_bank.spice
-* Integration capacitor bank with gain switches
+* Integration capacitor bank, low-gain shunt and gain switches
 * ------------------------------------------------------------------------------
 
 .subckt fb_bank DET OUT VREF GAIN GAINB VSS
@@ -53,9 +53,20 @@ XC1_36   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
 XC1_37   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
 XC1_38   X    OUT  cap_cmim w=1.63u l=1.63u mm_ok=1
 
+* C2, low-gain shunt
+* 0.5 pF on DET in low gain only. It cuts the feedback factor from OUT by
+* half, so with neither Ch nor C_rl on OUT the loop crosses near 40 MHz, not
+* 95 MHz. DET holds still, so C2 draws no ramp current, and high gain never
+* sees it.
+XC2      Y    VREF  cap_cmim w=18.2u l=18.2u
+
 * gain switches
-* NMOS only, because X, DET and VREF all sit at 0.5 V
+* NMOS only, because X, Y, DET and VREF all sit at 0.5 V
 XSG      X    GAIN  DET  VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSGB     X    GAINB VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* Y is parked at VREF in high gain, so XSL holds no voltage and its junction
+* is all that DET carries of C2.
+XSL      Y    GAIN  DET  VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XSLB     Y    GAINB VREF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends fb_bank

@@ -21,12 +21,14 @@ Miller buffer drive the 10 pF sampling capacitor of the on-chip SAR ADC.
 The integrator is a single-stage folded-cascode OTA with no compensation
 capacitor. It stores its own offset on C_az (1 pF) at its inverting input, so
 DET sits at VREF. Every switch that touches DET or C_az sees almost no
-voltage while it is open, because the clamp and the gain switch sit between
+voltage while it is open, because the clamp and the gain switches sit between
 nodes held at VREF and the reset and auto-zero switches are T-switches whose
 middle node is tied to VREF. The reset switch is opened by a gate ramp of
 about 200 ns while the loop holds DET. A 2 pF load C_rl is switched onto OUT
 while the amplifier runs at unity feedback, which keeps those loops stable and
-narrows the noise sampled at reset release.
+narrows the noise sampled at reset release. In low gain the gain switches
+put a 0.5 pF shunt C2 on DET with C1, which halves the loop's feedback factor,
+so the loop keeps its margin while OUT carries neither Ch nor C_rl.
 
 A SystemVerilog sequencer makes every strobe from a 10 MHz clock. Its outputs
 reach the channel through kit buffer cells at VDDD and seven level shifters.
@@ -191,7 +193,7 @@ typical corner, from the testbenches named in section 14.
 Block         File                      Contents                                                        Current
 ============  ========================  ==============================================================  ===========
 ctia_ota      design/ctia_ota.spice     folded cascode, PMOS pair 36u/0.45u (250 uS, 41 fF)             79 uA
-fb_bank       design/fb_bank.spice      C0 as 2 and C1 as 38 cap_cmim units, gain switches              0
+fb_bank       design/fb_bank.spice      C0 as 2 and C1 as 38 cmim units, low-gain shunt C2, switches    0
 follower      design/follower.spice     PMOS source follower from HOLD to SHO                           10 uA
 ctia_core     design/ctia_core.spice    OTA, bank, C_az, C_rl, T-switches, taper, hold, follower        21 uA
 read_leg      design/read_leg.spice     read transmission gate from SHO to the buffer's input           0
@@ -243,7 +245,7 @@ low_gain            0.58 to 0.98      0.785      0.857      0.721      0.846    
 gain_change         at most 2 %       0.23       0.21       0.23       0.23       extracted core  channel
 buffer_settle       at most 60 ns     38.1       39.0       48.4       35.6       schematic       buffer_step
 buffer_stability    at least 60 deg   73.2       67.5       79.9       68.1       schematic       buffer_loop
-ctia_stability      at least 60 deg   70.4       68.8       75.6       68.9       extracted core  ctia_loop
+ctia_stability      at least 60 deg   70.5       68.7       73.5       69.2       extracted core  ctia_loop
 detector_settle     at most 1.0 us    0.45       0.44       0.47       0.46       extracted core  reset
 noise               at most 250 e-    203        180        221        224        extracted core  noise
 feedback_cap        9.0 to 12.0 fF    10.09      9.21       10.97      9.22       extracted core  noise
@@ -272,25 +274,27 @@ level at the ADC input is 1.18 to 1.41 V and the 1.2 nA level 2.35 to
 
 ctia_core's own configuration, ``signoff run signoff/ctia_core.toml``, judges
 DRC, LVS and ctia_stability on the drawn core alone and ends in SIGNOFF PASS.
-Its ctia_stability figures equal the ones above (68.8 to 75.6 degrees).
-ctia_stability is the least phase margin of seven loop states, listed in
+Its ctia_stability figures equal the ones above (68.7 to 73.5 degrees).
+ctia_stability is the least phase margin of eight loop states, listed in
 the following table with their unity-gain frequencies from the same run.
-The state with neither Ch nor C_rl on OUT is held by the CDS mode from the
+The states with neither Ch nor C_rl on OUT are held by the CDS mode from the
 baseline sample until sample rises again, and every frame passes through
-it between cycle 0 and 0.5. Low-gain integration with C_rl on OUT lasts
-from reset falling until load falls, and through frames of NINT of 4 or
-less. Low-gain integration without C_rl, the fastest loop, sets the row.
+one of them between cycle 0 and 0.5. Low-gain integration with C_rl on OUT
+lasts from reset falling until load falls, and through frames of NINT of 4
+or less. In low gain C2 joins DET and halves the feedback factor, and low
+gain with neither Ch nor C_rl, the fastest loop, sets the row.
 
 =======================================  ===========  ===========  ===========  ===========
 State, degrees at MHz                    tt           ss_cold      ss_hot       ff_hot
 =======================================  ===========  ===========  ===========  ===========
-auto-zero before sample rises            79.9 at 11   79.1 at 14   80.2 at 9    79.2 at 12
-auto-zero with Ch                        80.2 at 10   79.4 at 13   80.5 at 8    79.5 at 11
+auto-zero before sample rises            79.9 at 11   79.1 at 14   80.2 at 9.2  79.2 at 12
+auto-zero with Ch                        80.2 at 10   79.4 at 13   80.5 at 8.4  79.5 at 11
 reset, high gain                         81.4 at 14   80.2 at 16   82.5 at 11   80.4 at 14
-high-gain integration                    96.4 at 4.5  96.4 at 4.9  96.5 at 3.9  96.4 at 4.1
-high gain, neither Ch nor C_rl           93.7 at 10   93.8 at 11   93.6 at 9    93.9 at 9
-low-gain integration with C_rl           89.9 at 8.9  89.7 at 10   90.8 at 7.4  89.6 at 8.7
-low-gain integration                     70.4 at 40   68.8 at 45   75.6 at 35   68.9 at 37
+high-gain integration                    96.3 at 4.4  96.4 at 4.8  96.4 at 3.9  96.4 at 4.1
+high gain, neither Ch nor C_rl           93.7 at 9.9  93.8 at 11   93.6 at 8.8  93.9 at 8.9
+low-gain integration with C_rl           91.0 at 3.5  91.0 at 4.3  91.3 at 2.9  90.9 at 3.6
+low-gain integration                     82.5 at 17   81.2 at 20   85.2 at 14   81.1 at 16
+low gain, neither Ch nor C_rl            70.5 at 39   68.7 at 45   73.5 at 33   69.2 at 38
 =======================================  ===========  ===========  ===========  ===========
 
 detector_settle is the latest time after reset release at which DET lies
@@ -498,6 +502,7 @@ testbenches at the corner it is given, on the extracted core:
 Parameter               Testbench
 ======================  ===================================================================
 Cf, C_island, k_az      .ac in high-gain integration at 100 kHz and 500 MHz
+low-gain C_island       .ac of DET with OUT at AC ground at 1 MHz, both gains (section 8.1)
 A0                      DC sweep of OUT against INM, read between the dark and lit levels
 t_eff, A_sh, pedestal   core through one dark and one 1.2 nA frame from the timing table
 A_sf, A_buf             DC sweep of HOLD through the follower, read leg and buffer
@@ -579,7 +584,10 @@ slew and one pole read 79.9 ns at ss_hot (``doc/failures.rst``).
 The records come from ``make records`` (outside CI), which runs the model
 bench at the four corners into ``build/records`` and then
 ``python3 -m biaxel.records``. The low-gain noise floor uses the same terms
-with the low-gain Cf and island, and the integration spectrum is extended
+with the low-gain Cf and island. The low-gain island is the high-gain one
+plus what the gain switch adds at DET, C1 and C2, read as DET's capacitance
+with OUT at AC ground at 1 MHz in each gain, where the loop is open and C2's
+switch is short. The integration spectrum is extended
 below 1 kHz as flicker noise falling as 1/f, because the bench's DC paths
 flatten it there.
 
@@ -756,7 +764,9 @@ interdigitated in two rows with end dummies, inside a ptap ring. C_az lies
 between the OTA and the bank, below the switch block, so INM runs from the
 pair's gates to its top plate in a few microns. The switch block holds the
 T-switches, the clamp and the gain switches in their own ptap ring, with the
-taper driver and its 75 fF cmim above a VSS line. The bank is a 10 by 7
+taper driver and its 75 fF cmim above a VSS line. C2 lies above the bank,
+2.3 um clear of its OUT plates, and Y reaches its top plate on Metal4 from
+the switch block; its bottom plate meets the VREF line below the VDD rail. The bank is a 10 by 7
 array of units at a 3.3 um pitch, with C0's halves at the two ends of the
 middle row, C1's 38 units between them and a ring of dummies, and DET
 leaving through the ring. Every unit is centred under a TopMetal1 plate of
@@ -839,8 +849,8 @@ is given.
 ==================  ================  ===========  ==========  ===========  ==========  ======  ======
 Row                 Limit             ss_cold_3v6  ff_hot_3v0  ff_cold_3v6  ss_hot_bcs  tt_bcs  tt_wcs
 ==================  ================  ===========  ==========  ===========  ==========  ======  ======
-ctia_stability      at least 60 deg   67.2         70.9        66.0         72.7        69.2    71.6
-detector_settle     at most 1.0 us    0.44         0.47        0.43         0.47        0.45    0.45
+ctia_stability      at least 60 deg   68.3         69.8        67.3         70.8        69.3    71.8
+detector_settle     at most 1.0 us    0.44         0.47        0.44         0.47        0.45    0.45
 buffer_settle       at most 60 ns     34.7         39.5        31.0         44.6        38.1    43.9
 first read (ns)     reported          30.6         44.1        28.7         49.5        35.8    40.2
 buffer_stability    at least 60 deg   66.3         67.5        66.6         68.9        68.2    76.2
@@ -851,19 +861,21 @@ bias_compliance     9.5 to 10.5 uA    9.98         9.96        9.98         9.95
 
 The block testbenches were run by ``signoff sim
 signoff/crossings/crossings.toml ctia_loop reset buffer_loop buffer_step
-lvlshift bias --corner CROSSINGS``. The channel testbench ran at the two slow
+lvlshift bias --corner CROSSINGS``. The ctia_loop and reset rows are from a
+rerun of those two testbenches on the core with C2. The other block
+testbenches hold no part of the core. The channel testbench ran at the two slow
 crossings, where the top of SHO's range binds, with ``signoff sim
-signoff/crossings/crossings.toml channel --corner ss_cold_3v6,ss_hot_bcs``.
-Its results are listed in the following table.
+signoff/crossings/crossings.toml channel --corner ss_cold_3v6,ss_hot_bcs``
+on the core with C2. Its results are listed in the following table.
 
 ==================  ================  ===========  ==========
 Row                 Limit             ss_cold_3v6  ss_hot_bcs
 ==================  ================  ===========  ==========
 inl                 at most 1 %       0.023        0.029
-function            at most 2 %       0.072        0.240
-function_typ        12.8 to 17.6      17.07        17.06
-low_gain            0.58 to 0.98      0.857        0.849
-gain_change         at most 2 %       0.20         0.23
+function            at most 2 %       0.073        0.240
+function_typ        12.8 to 17.6      17.08        17.07
+low_gain            0.58 to 0.98      0.852        0.844
+gain_change         at most 2 %       0.18         0.23
 ==================  ================  ===========  ==========
 
 The 1.2 nA level at the ADC input reaches 2.69 V at ss_cold_3v6 and 2.57 V
@@ -875,9 +887,9 @@ alone and is given for information. The first read is the slower of the
 first reads of section 10 (reported, not a row).
 
 No block stopped working and no row was missed at a crossing. The least
-integrator margin, 66.0 degrees at ff_cold_3v6, is that of low-gain
-integration, whose unity-gain frequency is highest with fast transistors
-at -40 C.
+integrator margin, 67.3 degrees at ff_cold_3v6, is that of low gain with
+neither Ch nor C_rl, whose unity-gain frequency is highest with fast
+transistors at -40 C.
 
 13 Plots
 ========

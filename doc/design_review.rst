@@ -37,7 +37,7 @@ in the following table.
        OUT), so phase margin falls to 36 to 55 degrees at tt and ss_cold.
      - serious
      - C_rl (2 pF) is switched onto OUT in auto-zero and reset until cycle
-       24. Seven loop states are checked (case D14).
+       24. Eight loop states are checked (cases D14 and D16).
      - ``ctia_loop`` prints each state's margin; row ctia_stability at every
        corner.
    * - R2
@@ -514,7 +514,7 @@ load.
 
 The landed variant was read and its CI rerun, and the plans for the CDS
 mode and the drawn leaves were read apart from their design.
-The cases of the CDS mode and of the variant's repairs, and D14 and D15,
+The cases of the CDS mode and of the variant's repairs, and D14 to D16,
 found later in the landed channel and its datasheet, are listed below with
 the tests or runs that cover them. D1 and D4 to D6 belong to the drawn
 leaves, which are not built yet (``signoff/pending``).
@@ -626,3 +626,8 @@ leaves, which are not built yet (``signoff/pending``).
      - It states where buffer_settle holds and that the frame read at a
        gain change is discarded.
      - Datasheet sections 3, 4 and 16.
+   * - D16
+     - Low gain with neither Ch nor C_rl on OUT kept 42 degrees.
+     - serious
+     - C2, 0.5 pF, joins DET in low gain.
+     - The eighth state of ctia_loop; row ctia_stability.

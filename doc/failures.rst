@@ -110,6 +110,45 @@ high-gain island plus C1, the model's low-gain noise floor at 10 us rose
 from 554 to 663 e- at tt (``make records``, ``doc/records.rst``). No row
 holds low-gain noise.
 
+2.6 Low gain with neither Ch nor C_rl on OUT
+--------------------------------------------
+
+Once load fell in low gain too, the integrator passed through low gain with
+reset, auto-zero, clamp, load and sample all low: every low-gain frame from
+cycle 0 to 0.5, and a low-gain CDS frame from the baseline sample to c = 11.
+OUT then carried only its junctions and wiring, and in low gain the feedback
+factor from OUT is several times that of high gain, so the loop crossed unity
+at 84 to 101 MHz, where the OTA's own poles left 41.7 to 43.3 degrees
+(``signoff sim signoff/ctia_core.toml ctia_loop --corner
+tt,ss_cold,ss_hot,ff_hot``, extracted core). ctia_loop measured the
+high-gain form of the state but not this one. It now measures both.
+
+The ways tried are listed below. Each was added by hand to the extracted
+core's netlist of that run, and its figures are the state's least and
+largest margin over the four corners.
+
+1. A fixed 0.3 pF on OUT: 64.0 to 66.1 degrees. It was left, because OUT's
+   ramp current into it would stand at DET through every integration, as
+   Ch's does (section 2.5).
+2. A shunt from X to VREF behind the existing gain switch: 52.7 to 54.7
+   degrees with 0.2 pF, 57.3 to 59.8 with 0.3 pF and 61.1 to 63.8 with
+   0.4 pF. With XSG widened to 6u, 0.3 pF gave 58.6 to 61.2. The switch
+   and C1 make a pole at X.
+3. The mirror's fingers shortened from 6u/2u to 3u/1u: the mirror's pole
+   moved up and low-gain integration rose to 80.8 degrees or more, but the
+   crossing rose to 114 to 139 MHz and the state kept only 45.6 to 46.7.
+4. A shunt C2 on DET through its own 2u switch: 59.7 to 62.9 degrees with
+   0.3 pF and 68.6 to 73.4 with 0.5 pF.
+
+C2 of 0.5 pF is drawn, parked at VREF in high gain through XSLB. On the
+extracted core the state keeps 68.7 (ss_cold) to 73.5 degrees at 33 to 45
+MHz. DET draws no ramp current into C2, because it holds still, and the
+high-gain island grows only by XSL's junction and Y's wiring. The low-gain
+island grows from about 0.36 to 0.88 pF at tt, so the model's low-gain noise
+floor at 10 us rose from 663 to 954 e- at tt, and its dynamic range from
+67.3 to 64.2 dB (``make records``, ``doc/records.rst``). No row holds
+low-gain noise.
+
 3 Output buffer
 ===============
 
@@ -397,8 +436,9 @@ overshoot falls inside the main window at ff_hot.
 Once C_rl left OUT in low-gain integration (section 2.5), ``make records``
 stopped at the bcs corners, because the island that the .ac read at DET
 took C1 in series with OUT's small load and came out below Cf, which
-``model.feedback_factor`` refuses. The model now takes the low-gain island as the high-gain
-island plus C1, which is Cf in low gain less Cf in high gain
+``model.feedback_factor`` refuses. The model now takes the low-gain island
+as the high-gain island plus what the gain switch adds at DET, C1 and C2,
+read as DET's capacitance with OUT at AC ground at 1 MHz in each gain
 (``model.low_gain_island``).
 
 
@@ -511,6 +551,13 @@ use those settings and ran through at ss_cold in CI, so they are
 unchanged, but they stand on the same edge of the step control. Outside
 CI the channel testbench with the core from its schematic stopped at node
 IREF at tt (4.23 us) and at ss_cold (88.2 us).
+
+With C2 in the core (section 2.6), the model's whole-channel run stopped at
+node IREF at ss_cold, 0.67 us into the power-up, under the same settings
+(``make records``). Under trtol of 1 with reltol of 1e-3 it ran through in
+70 s of CPU time, and under trtol of 7 with the configuration's reltol of
+1e-4 in 81 s, against 49 s at tt before. It now keeps reltol at 1e-4, as
+the nint testbench does.
 
 10.5 Read after an over-range channel
 -------------------------------------

@@ -480,6 +480,8 @@ def draw_switches(d, x0=0.0, y0=0.0):
     sclp = side_switch(d, 16.4, row1, 1.0, "right")
     sg = side_switch(d, 19.2, row1, 2.0, "left")
     sgb = side_switch(d, 19.2, row2, 2.0, "right")
+    sl = side_switch(d, 23.6, row1, 2.0, "right")
+    slb = side_switch(d, 23.6, row2, 1.0, "left")
 
     # INM runs on Metal2 and keeps almost no Metal1, because Magic gives the
     # dummy XSAZD (drain and source both INM) the Metal1 area of INM as its
@@ -501,8 +503,8 @@ def draw_switches(d, x0=0.0, y0=0.0):
     d.rect("metal1", 6.2, 4.1, 6.6, saz2.bottom.y2)
 
     # DET
-    d.rect("metal1", 12.3, 1.6, 22.15, 1.9)
-    for x in (12.5, 16.9, 20.2):
+    d.rect("metal1", 12.3, 1.6, 24.8, 1.9)
+    for x in (12.5, 16.9, 20.2, 24.6):
         d.rect("metal1", x - 0.2, 1.6, x + 0.2, row1 + 0.23)
     d.via(22.0, 1.75, "metal1", "metal3")
     d.rect("metal3", 21.7, 0.6, 22.3, 2.05)
@@ -522,9 +524,15 @@ def draw_switches(d, x0=0.0, y0=0.0):
     d.rect("metal3", 22.8, 3.95, width - 0.6, 4.55)
     pin("X", width - 0.6, 3.95, width, 4.55)
 
+    # Y, which leaves between X and OUT
+    d.rect("metal1", 24.2, sl.top.y1, 24.6, slb.bottom.y2)
+    d.via(24.4, 5.25, "metal1", "metal3")
+    d.hwire("metal3", 24.2, width - 0.6, 5.25, 0.5)
+    pin("Y", width - 0.6, 5.0, width, 5.5)
+
     # VREF
-    d.rect("metal1", 2.2, 6.4, 20.8, 6.7)
-    for x in (2.4, 14.7, 20.2):
+    d.rect("metal1", 2.2, 6.4, 24.6, 6.7)
+    for x in (2.4, 14.7, 20.2, 24.2):
         d.rect("metal1", x - 0.2, row2 + 0.9, x + 0.2, 6.7)
     d.rect("metal1", 16.7, sclp.top.y1, 17.1, 6.7)
     d.via(20.2, 6.55, "metal1", "metal3")
@@ -554,6 +562,10 @@ def draw_switches(d, x0=0.0, y0=0.0):
     strobe("CLP", 17.8, [sclp.gate])
     strobe("GAIN", 18.8, [sg.gate])
     strobe("GAINB", 21.6, [sgb.gate])
+    # XSL and XSLB take GAIN and GAINB on Metal2 from the same lines.
+    for source, gate in ((sg.gate, sl.gate), (sgb.gate, slb.gate)):
+        d.via(*gate, "metal1", "metal2")
+        d.hwire("metal2", source[0], gate[0], gate[1], 0.3)
 
     # GRST stops below the taper's RSTB line and joins there on Metal2.
     strobe("GRST", 13.4, [srst1.gate, srst2.gate], top=9.6)
@@ -1077,6 +1089,23 @@ def draw_core(c):
     c.vwire("metal3", 80.0, x_sw.cy, x_bank.cy, 0.6)
     c.via(80.0, x_bank.cy, "metal3", "topmetal1")
     c.rect("topmetal1", 79.18, x_bank.y1, x_bank.x2, x_bank.y2)
+
+    # ---------------------------------------------------------------- C2 and Y
+    # C2 lies above the bank, 2.3 um clear of its OUT plates. Y rises on Metal4
+    # in the gap left of the bank, away from DET and X, and reaches the top
+    # plate through a TopMetal1 lead over a Metal5 island. The bottom plate
+    # meets the VREF line on Metal4 below the VDD rail.
+    c2 = c.cmim(84.0, 46.0, 18.2, 18.2)
+    y_sw = pin(sw_pins, "Y")
+    c.hwire("metal3", y_sw.x1, 79.0, y_sw.cy, 0.5)
+    c.via(78.8, y_sw.cy, "metal3", "metal4")
+    c.vwire("metal4", 78.8, y_sw.cy - 0.19, 47.32 + 0.3, 0.6)
+    c.via(80.4, 47.32, "metal4", "topmetal1")
+    c.hwire("metal4", 78.5, 80.4, 47.32, 0.6)
+    c.rect("topmetal1", 79.58, 46.5, c2.top.x1 + 1.0, 48.14)
+    c.rect("metal5", c2.bottom.cx - 0.5, c2.bottom.y2 - 0.05, c2.bottom.cx + 0.5,
+           TOP_EDGE - RAIL_WIDTH - 1.0)
+    c.via(c2.bottom.cx, TOP_EDGE - RAIL_WIDTH - 1.5, "metal4", "metal5")
 
     # ---------------------------------------------------------------- OUT
     out_ota = pin(ota_pins, "OUT")

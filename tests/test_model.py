@@ -24,13 +24,14 @@ def test_feedback_factor():
 
 
 def test_low_gain_island():
-    assert model.low_gain_island(170e-15, 10e-15, 200e-15) == pytest.approx(360e-15)
+    # C1 of 190 fF and C2 of 500 fF join DET in low gain
+    assert model.low_gain_island(170e-15, 290e-15, 980e-15) == pytest.approx(860e-15)
     with pytest.raises(ValueError):
-        model.low_gain_island(170e-15, 200e-15, 10e-15)
+        model.low_gain_island(170e-15, 980e-15, 290e-15)
     with pytest.raises(ValueError):
-        model.low_gain_island(5e-15, 10e-15, 200e-15)
+        model.low_gain_island(0.0, 290e-15, 980e-15)
     with pytest.raises(ValueError):
-        model.low_gain_island(170e-15, 0.0, 200e-15)
+        model.low_gain_island(170e-15, float("nan"), 980e-15)
 
 
 def test_finite_gain_factor():

@@ -13,7 +13,10 @@ their cells:
 
 In each core the photocurrent is integrated on a 10 fF (high gain) or 200 fF
 (low gain) MIM feedback capacitor, the result is sampled at one instant onto
-a hold capacitor, and a PMOS source follower drives SHO. A read leg (a
+a hold capacitor, and a PMOS source follower drives SHO. In low gain a
+0.5 pF shunt C2 also joins the detector node, which halves the integrator's
+feedback factor, so its loop keeps its margin while OUT carries neither the
+hold capacitor nor the 2 pF load. A read leg (a
 transmission gate) connects SHO to a Miller buffer with a rail-to-rail input.
 A SystemVerilog sequencer with a CHANNELS parameter of 1 or 4 makes every
 strobe from a 10 MHz clock and a programmable integration count. The
@@ -74,7 +77,7 @@ gives every corner.
 | gain_change (project row) | at most 2 % | 0.23 % | tt | extracted core | channel |
 | buffer_settle | at most 60 ns | 48.4 ns | ss_hot | schematic | buffer_step |
 | buffer_stability | at least 60 deg | 67.5 deg | ss_cold | schematic | buffer_loop |
-| ctia_stability | at least 60 deg | 68.8 deg | ss_cold | extracted core | ctia_loop |
+| ctia_stability | at least 60 deg | 68.7 deg | ss_cold | extracted core | ctia_loop |
 | detector_settle | at most 1.0 us | 0.47 us | ss_hot | extracted core | reset |
 | bias_error | within 2 mV, mean and 3 sigma | -0.18 to +0.17 mV | tt, 30 samples | extracted core | autozero |
 | noise | at most 250 e- (estimate) | 224 e- | ff_hot | extracted core | noise |
@@ -110,7 +113,8 @@ cores and 209.9 minutes of CPU time, so CI's 30 minutes are not shown met
 (`signoff/pending`, datasheet section 14). The drawn core has its own
 configuration, `signoff/ctia_core.toml`, which judges DRC, LVS and
 ctia_stability on the core alone and ends in SIGNOFF PASS. ctia_stability is
-set by low-gain integration, whose loop runs at 35 to 45 MHz without C_rl.
+set by low gain with neither Ch nor C_rl on OUT, whose loop runs at 33 to
+45 MHz with C2 on DET.
 detector_settle covers high gain dark and at 1.2 nA and low gain at 12 and
 24 nA, each lit run read to the end of integration, where DET stays within
 0.80 mV of VREF (low gain at 24 nA, ss_hot). The stretch rows are missed:
