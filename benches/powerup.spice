@@ -66,11 +66,10 @@ XADC    vdd 0 vddd vout adc_sample adc_cap adc_input
 
 .control
 save v(adc_cap) v(xchan.sho) v(adc_sample)
-* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which
-* costs half again as many time points, so the default is restored. With
-* reltol of 1e-3 as well, no figure of this bench moves by a tenth of its
-* margin at any corner.
-set xtrtol=7
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, and
+* this bench keeps that 1, because with 7 the step fell below its floor at
+* node IREF in the supply ramp (ff_hot, VDD first, 1.48 us), and with 7 and
+* reltol of 1e-4 as well (tt, 1.59 us). reltol is 1e-3.
 option reltol=1e-3
 tran 1n 53.6u 0 10n uic
 

@@ -766,13 +766,13 @@ pair's gates to its top plate in a few microns. The switch block holds the
 T-switches, the clamp and the gain switches in their own ptap ring, with the
 taper driver and its 75 fF cmim above a VSS line. C2 lies above the bank,
 2.3 um clear of its OUT plates, and Y reaches its top plate on Metal4 from
-the switch block; its bottom plate meets the VREF line below the VDD rail. The bank is a 10 by 7
-array of units at a 3.3 um pitch, with C0's halves at the two ends of the
-middle row, C1's 38 units between them and a ring of dummies, and DET
-leaving through the ring. Every unit is centred under a TopMetal1 plate of
-1.65 um. C_rl, Ch, S_rl, S_sh and the follower sit on
-the right. Strobes rise on Metal3 to the top edge, under a Metal4 VDD rail,
-and a Metal4 VSS rail runs along the bottom edge.
+the switch block, and its bottom plate meets the VREF line below the VDD rail.
+The bank is a 10 by 7 array of units at a 3.3 um pitch, with C0's halves at
+the two ends of the middle row, C1's 38 units between them and a ring of
+dummies, and DET leaving through the ring. Every unit is centred under a
+TopMetal1 plate of 1.65 um. C_rl, Ch, S_rl, S_sh and the follower sit on the
+right. Strobes rise on Metal3 to the top edge, under a Metal4 VDD rail, and
+a Metal4 VSS rail runs along the bottom edge.
 
 The extracted wiring capacitance of the nets that matter, against the
 estimates that the schematic carried before the core was drawn, is listed in
@@ -993,9 +993,10 @@ breakpoint spacing of 2 ns gave the same points.
 
 The channel, nint and powerup testbenches and the model's frame pair
 therefore set ``xtrtol`` to 7 and reltol to 1e-3 before their transient.
-The nint testbench has since gone back to the configuration's reltol of
-1e-4, because the solver stopped at node IREF with 1e-3
-(``doc/failures.rst`` 10.4).
+The nint testbench and the model's frame pair have since gone back to the
+configuration's reltol of 1e-4, because the solver stopped at node IREF
+with 1e-3, and the powerup testbench to ngspice's trtol of 1, because it
+stopped there with 7 (``doc/failures.rst`` 10.4).
 The clock's edges are the testbenches' stimulus, and the extracted core is
 what the rows are judged on, so both are kept. On the overload testbench
 either setting moved overload_recovery at ff_hot from 0.80 mV to 1.6 or

@@ -559,6 +559,16 @@ node IREF at ss_cold, 0.67 us into the power-up, under the same settings
 1e-4 in 81 s, against 49 s at tt before. It now keeps reltol at 1e-4, as
 the nint testbench does.
 
+In the fresh-clone CI on the same design the powerup testbench stopped at
+node IREF at ff_hot with VDD first, 1.48 us into the supply ramp, under
+trtol of 7 and reltol of 1e-3, where the other seven runs passed. A copy of
+that deck with reltol of 1e-4 stopped at tt at 1.59 us, and one with
+ngspice's own trtol of 1 for XSPICE circuits ran through at both, in 1.28
+times the CPU time at tt. The powerup testbench now keeps trtol at 1 with
+reltol of 1e-3, and ``signoff sim signoff/biaxel.toml powerup --corner
+tt,ss_cold,ss_hot,ff_hot`` ran all eight runs through, with powerup_order
+at 0.022% or less against 1%.
+
 10.5 Read after an over-range channel
 -------------------------------------
 
