@@ -239,22 +239,22 @@ Row                 Limit             tt         ss_cold    ss_hot     ff_hot   
 ==================  ================  =========  =========  =========  =========  ==============  ============
 inl                 at most 1 %       0.020      0.027      0.018      0.029      extracted core  channel
 function            at most 2 %       0.105      0.130      0.241      0.191      extracted core  channel
-function_typ        12.8 to 17.6      15.56      17.14      14.28      16.98      extracted core  channel
+function_typ        12.8 to 17.6      15.57      17.15      14.29      16.99      extracted core  channel
 supply_current      at most 1.7 mA    1.54       1.49       1.54       1.57       extracted core  channel
-low_gain            0.58 to 0.98      0.785      0.857      0.721      0.846      extracted core  channel
-gain_change         at most 2 %       0.23       0.21       0.23       0.23       extracted core  channel
+low_gain            0.58 to 0.98      0.780      0.851      0.717      0.841      extracted core  channel
+gain_change         at most 2 %       0.22       0.20       0.22       0.21       extracted core  channel
 buffer_settle       at most 60 ns     38.1       39.0       48.4       35.6       schematic       buffer_step
 buffer_stability    at least 60 deg   73.2       67.5       79.9       68.1       schematic       buffer_loop
 ctia_stability      at least 60 deg   70.5       68.7       73.5       69.2       extracted core  ctia_loop
 detector_settle     at most 1.0 us    0.45       0.44       0.47       0.46       extracted core  reset
-noise               at most 250 e-    203        180        221        224        extracted core  noise
-feedback_cap        9.0 to 12.0 fF    10.09      9.21       10.97      9.22       extracted core  noise
+noise               at most 250 e-    204        181        222        225        extracted core  noise
+feedback_cap        9.0 to 12.0 fF    10.08      9.21       10.96      9.21       extracted core  noise
 lvlshift_delay      at most 10 ns     1.51       1.70       2.30       1.46       schematic       lvlshift
 bias_current        9.5 to 10.5 uA    10.05      10.02      10.04      10.09      schematic       bias
 bias_compliance     9.5 to 10.5 uA    9.97       9.98       9.95       9.96       schematic       bias
-model_agreement     at most 3 %       0.34       0.36       0.32       0.36       extracted core  model
+model_agreement     at most 3 %       0.34       0.37       0.33       0.34       extracted core  model
 model_settle        at most 10 %      5.8        6.2        5.0        7.6        model           model
-model_gain          12.8 to 17.6      15.52      17.09      14.26      16.94      model           model_blocks
+model_gain          12.8 to 17.6      15.53      17.10      14.26      16.95      model           model_blocks
 ==================  ================  =========  =========  =========  =========  ==============  ============
 
 function_typ and supply_current are judged at tt alone, and their figures at
@@ -267,7 +267,7 @@ testbench reads (section 7). Its window is C0's drawn 10 fF at the MIM's
 couple from DET and INM to OUT. The low-gain window is the high-gain window
 divided by the bank's ratio of 20 and widened by the MIM's 0.9 and 1.1 at the
 bcs and wcs corners. The ratio of the two gains (function_typ over
-low_gain) is 19.83 at tt and 19.81 to 20.08 over the corners, because the
+low_gain) is 19.95 at tt and 19.93 to 20.22 over the corners, because the
 bank is drawn smaller by what its extraction adds (section 11). The dark
 level at the ADC input is 1.18 to 1.41 V and the 1.2 nA level 2.35 to
 2.69 V over the corners.
@@ -310,8 +310,8 @@ from the same run. DET lies below VREF in every lit run.
 Run                                      tt      ss_cold  ss_hot  ff_hot
 =======================================  ======  =======  ======  ======
 high gain, 1.2 nA                        0.60    0.68     0.73    0.54
-low gain, 12 nA                          0.33    0.40     0.48    0.25
-low gain, 24 nA                          0.63    0.70     0.80    0.58
+low gain, 12 nA                          0.32    0.37     0.46    0.23
+low gain, 24 nA                          0.62    0.68     0.78    0.55
 settling time, slowest run (us)          0.45    0.44     0.47    0.46
 =======================================  ======  =======  ======  ======
 
@@ -324,19 +324,19 @@ following table. The schematic figures were printed by
 ==================  ================  ==============================  ==============================
 Row                 Limit             Extracted core                  Schematic
 ==================  ================  ==============================  ==============================
-inl                 at most 1 %       0.018 to 0.029                  0.034 to 0.052 (ss_hot, ff_hot)
+inl                 at most 1 %       0.018 to 0.029                  0.035 to 0.060 (not tt)
 detector_settle     at most 1.0 us    0.44 to 0.47                    0.43 to 0.45
-bias_error          within 2 mV       -0.18 to +0.17 mV               +0.07 to +0.45 mV
-bias_error_raw      reported          -6.65 to +8.27 mV               -10.57 to +10.65 mV
+bias_error          within 2 mV       -0.14 to +0.14 mV               +0.08 to +0.42 mV
+bias_error_raw      reported          -5.88 to +7.11 mV               -10.57 to +10.65 mV
 ==================  ================  ==============================  ==============================
 
 The schematic channel testbench stopped with "Timestep too small" at node
-IREF at tt (4.23 us, in the first frame's reset taper) and at ss_cold
-(88.2 us), so it gave no schematic inl there (``doc/failures.rst`` 10.4).
-The auto-zero dummy is sized on the extracted core, whose residue it
-centres, so the schematic's bias error sits 0.26 mV higher.
+IREF at tt (4.23 us, in the first frame's reset taper), so it gave no
+schematic inl there (``doc/failures.rst`` 10.4). The auto-zero dummy is
+sized on the extracted core, whose residue it centres, so the schematic's
+bias error sits 0.25 mV higher.
 
-The stretch rows are missed. The noise is 180 to 224 e- against 150 e-,
+The stretch rows are missed. The noise is 181 to 225 e- against 150 e-,
 because the sum counts the hard-reset island term (section 7). Buffer
 settling is 35.6 to 48.4 ns against 40 ns. Faster buffers tried on the
 schematic settled in 45 ns but kept only 55 to 59 degrees of margin, so the
@@ -360,12 +360,12 @@ table from the same sign-off run as section 6.
 ====================  ================  =========  =========  =========  =========
 Row                   Limit             tt         ss_cold    ss_hot     ff_hot
 ====================  ================  =========  =========  =========  =========
-cds_function          at most 2 %       0.121      0.136      0.255      0.196
-cds_dark              within 2 mV       0.012      0.003      0.032      0.041
-cds_rejection         at most 2 %       0.090      0.089      0.008      0.148
-cds_over_range        within 2 mV       0.041      0.007      0.101      0.709
+cds_function          at most 2 %       0.122      0.137      0.255      0.196
+cds_dark              within 2 mV       0.013      0.002      0.036      0.046
+cds_rejection         at most 2 %       0.088      0.089      0.011      0.148
+cds_over_range        within 2 mV       0.040      0.007      0.101      0.686
 cds_over_range_flags  0 misjudged       0          0          0          0
-cds_floor             at most 2 %       0.47       0.75       1.30       1.19
+cds_floor             at most 2 %       0.47       0.75       1.30       1.20
 ====================  ================  =========  =========  =========  =========
 
 cds_function is the largest deviation of the 0.3 to 1.2 nA differences from
@@ -374,7 +374,7 @@ dark difference, which holds no pedestal. cds_rejection is the shift of the
 packet frame's difference from the dark difference, in % of the shift of
 its signal conversion, which is what normal mode would read. cds_floor
 compares the NINT = 15 frame with the NINT = 100 line scaled by (15 - 8)/92.
-The CDS gain over the 92-cycle window is 15.86 uV per electron at tt.
+The CDS gain over the 92-cycle window is 15.87 uV per electron at tt.
 
 Above full scale the difference is not monotonic, because the baseline
 already holds the current of the first eight cycles: at 10 nA the signal
@@ -408,23 +408,23 @@ following table.
 ======================================  =====  =======  ======  ======
 Term                                    tt     ss_cold  ss_hot  ff_hot
 ======================================  =====  =======  ======  ======
-reset switch, kT (island + Cf)          166    146      182     181
-OTA on DET at reset release             103    94       110     117
+reset switch, kT (island + Cf)          167    147      183     182
+OTA on DET at reset release             104    95       111     118
 OTA and sample switch at HOLD           50     44       55      55
 auto-zero sample on C_az                9      7        11      9
-follower, read leg and buffer           20     17       22      20
-leakage shot noise                      0.4    0.4      0.8     0.8
-total, root sum of squares              203    180      221     224
+follower, read leg and buffer           19     17       22      20
+leakage shot noise                      0.4    0.5      0.9     1.0
+total, root sum of squares              204    181      222     225
 ======================================  =====  =======  ======  ======
 
-The island plus Cf is 170 to 172 fF over the corners. The effective Cf that
-the bench reads on the extracted core is 10.09 fF at tt (9.21 to 10.97 fF
+The island plus Cf is 172 to 174 fF over the corners. The effective Cf that
+the bench reads on the extracted core is 10.08 fF at tt (9.21 to 10.96 fF
 over the corners with the MIM's corner factors). C0 is drawn as 9.32 fF, so
 that the wiring's coupling from DET and INM to OUT brings it to 10 fF
 (section 11). The project row feedback_cap holds it to 9.0 to 12.0 fF
 (section 6). The leakage term takes
 the current of DET at its operating point, which misses the leakage at INM
-(section 8). The 34 fA that the model finds at ss_hot would make it 1.5 e-,
+(section 8). The 33 fA that the model finds at ss_hot would make it 1.4 e-,
 which leaves the total unchanged.
 
 7.1 CDS mode
@@ -441,16 +441,16 @@ and buffer count twice, and the leakage shot noise is taken over the
 window. ``benches/noise.spice`` writes the spectrum at HOLD from 100 Hz to
 1 GHz and ``biaxel/noise.py`` weights and integrates it. The estimate, from
 .noise plus sampled kT/C like the normal one, is listed in electrons rms in
-the following table, printed by ``signoff sim signoff/biaxel.toml noise
---corner tt,ss_cold,ss_hot,ff_hot`` on the extracted core.
+the following table, from the sign-off run of section 6, on the extracted
+core.
 
 ======================================  =====  =======  ======  ======
 Term                                    tt     ss_cold  ss_hot  ff_hot
 ======================================  =====  =======  ======  ======
-OTA and sample switch at HOLD, twice    71.4   62.8     78.6    77.6
-follower, read leg and buffer, twice    27.6   23.4     31.2    28.4
-leakage shot noise over the window      0.4    0.4      0.8     0.8
-total, root sum of squares              76.6   67.0     84.6    82.7
+OTA and sample switch at HOLD, twice    71.7   63.1     79.0    77.9
+follower, read leg and buffer, twice    27.6   23.4     31.1    28.4
+leakage shot noise over the window      0.4    0.5      0.9     0.9
+total, root sum of squares              76.8   67.3     84.9    82.9
 ======================================  =====  =======  ======  ======
 
 The project row cds_noise holds the total to 150 electrons at every corner.
@@ -525,23 +525,23 @@ extracted core, with the other blocks from their schematics.
 =============================  ======  =======  ======  ======
 Figure                         tt      ss_cold  ss_hot  ff_hot
 =============================  ======  =======  ======  ======
-Cf (fF)                        10.09   9.21     10.97   9.21
-Cf in low gain (fF)            200.2   184.2    216.3   184.2
-C_island (fF)                  171.4   170.4    171.8   170.7
-A0                             5141    4959     4929    5246
-beta                           0.0569  0.0521   0.0620  0.0520
+Cf (fF)                        10.08   9.21     10.96   9.21
+Cf in low gain (fF)            201.3   185.2    217.4   185.3
+C_island (fF)                  173.1   172.1    173.5   172.3
+A0                             5142    4960     4932    5249
+beta                           0.0564  0.0516   0.0613  0.0515
 finite-gain error (%)          0.34    0.39     0.33    0.37
-t_eff for 10 us (us)           9.806   9.847    9.811   9.785
+t_eff for 10 us (us)           9.806   9.846    9.810   9.784
 A_sh                           1.0049  1.0054   1.0041  1.0058
 A_sf                           0.9980  0.9979   0.9978  0.9980
 A_buf                          0.9971  0.9988   0.9963  0.9955
-pedestal at OUT (mV)           49.0    53.8     45.7    54.2
-residual DET offset (mV)       0.00    -0.06    -0.12   0.12
-node leakage (fA)              3.1     -2.7     33.3    24.2
-noise (e-)                     203     180      221     224
-model gain (uV/e-)             15.52   17.09    14.26   16.94
-transistor gain (uV/e-)        15.57   17.16    14.30   17.00
-model_agreement (%)            0.34    0.36     0.32    0.36
+pedestal at OUT (mV)           49.1    53.9     46.0    54.5
+residual DET offset (mV)       0.00    -0.06    -0.12   0.11
+node leakage (fA)              2.9     1.2      33.4    28.4
+noise (e-)                     204     181      222     225
+model gain (uV/e-)             15.53   17.10    14.26   16.95
+transistor gain (uV/e-)        15.58   17.17    14.31   17.01
+model_agreement (%)            0.34    0.37     0.33    0.34
 =============================  ======  =======  ======  ======
 
 The node leakage is the dark ramp's current less the 0.5 fA of the shunt.
@@ -549,12 +549,12 @@ Over the ramp's 7.5 us it is resolved to a few fA, so the small figures
 at tt and ss_cold stand for no measurable leakage. The long_frame run of
 section 16, on the core before the OTA of section 5 took its present bias,
 integrated dark frames of several milliseconds and found 3.75 fA at tt and
-25 fA at ff_hot, against 3.6 and 24.7 fA from the model now.
+25 fA at ff_hot, against 3.4 and 28.9 fA from the model now.
 An operating point of DET alone, with INM and DET held by 1 Gohm paths,
 gave 3.4 and -9.8 fA, because it misses the leakage at INM, so the model
 does not use it. The model's conversion gain is 0.3 to 0.4% below
 the transistors' at every corner, against the 3% of model_agreement. The
-model's gain at tt, 15.52 uV/e-, is also held to the function_typ window by
+model's gain at tt, 15.53 uV/e-, is also held to the function_typ window by
 the project row model_gain in the model_blocks testbench, so that the C0
 fault moves a model figure out of its window (section 14).
 
@@ -688,10 +688,10 @@ signoff/biaxel.toml`` are listed in the following table.
 ===================  =============  ======  =======  ======  ======  ==============
 Row                  Limit          tt      ss_cold  ss_hot  ff_hot  Bench
 ===================  =============  ======  =======  ======  ======  ==============
-overload_recovery    at most 2 mV   0.103   0.020    0.095   0.797   overload
-nint_change          at most 1 %    0.0003  0.0006   0.0003  0.0000  nint
+overload_recovery    at most 2 mV   0.104   0.020    0.096   0.797   overload
+nint_change          at most 1 %    0.0003  0.0008   0.0003  0.0001  nint
 nint_clip            at most 1 mV   0.0010  0.0009   0.0031  0.0040  nint
-powerup_order        at most 1 %    0.0157  0.0109   0.0031  0.0075  powerup
+powerup_order        at most 1 %    0.0124  0.0216   0.0037  0.0065  powerup
 ===================  =============  ======  =======  ======  ======  ==============
 
 ``overload`` integrates 10 nA at high gain for one frame, about eight times
@@ -765,8 +765,8 @@ between the OTA and the bank, below the switch block, so INM runs from the
 pair's gates to its top plate in a few microns. The switch block holds the
 T-switches, the clamp and the gain switches in their own ptap ring, with the
 taper driver and its 75 fF cmim above a VSS line. C2 lies above the bank,
-2.3 um clear of its OUT plates, and Y reaches its top plate on Metal4 from
-the switch block, and its bottom plate meets the VREF line below the VDD rail.
+2.3 um clear of its OUT plates. Y reaches C2's top plate on Metal4 from the
+switch block, and C2's bottom plate meets the VREF line below the VDD rail.
 The bank is a 10 by 7 array of units at a 3.3 um pitch, with C0's halves at
 the two ends of the middle row, C1's 38 units between them and a ring of
 dummies, and DET leaving through the ring. Every unit is centred under a
@@ -783,9 +783,10 @@ the net in ``build/extracted/ctia_core.spice`` from
 =======  ==========  ==========  ===========================================
 Net      Estimate    Extracted   Note
 =======  ==========  ==========  ===========================================
-DET      13 fF       30.3 fF     2.6 fF of it is to INM across C_az's edge
+DET      13 fF       30.9 fF     2.6 fF of it is to INM across C_az's edge
 INM      8 fF        13.2 fF
-OUT      33 fF       60.3 fF     includes 28.7 fF to X in the bank
+OUT      33 fF       61.0 fF     includes 28.7 fF to X in the bank
+Y        none        7.3 fF      1.0 fF of it is to OUT, in Cf in low gain
 HOLD     5 fF        17.8 fF     6.5 fF of it is to SHO, which the follower bootstraps
 =======  ==========  ==========  ===========================================
 
@@ -802,7 +803,8 @@ The units are drawn smaller than the capacitors that the gains need,
 because the extraction adds to both. C0's two halves are 1.71 um squares,
 so that the DET and INM coupling brings C0 to 10 fF. C1's 38 units, and the
 dummies, are 1.63 um squares, because X's TopMetal1 runs over OUT's Metal5
-add 28.7 fF to C1. The common centroid and the dummy ring are unchanged. A
+add 28.7 fF to C1, and Y's wiring adds 1.0 fF in low gain. The common
+centroid and the dummy ring are unchanged. A
 first draw with 5 fF units for both gave 10.71 fF and a gain ratio of 21.4
 at tt (``doc/failures.rst``).
 
@@ -818,10 +820,10 @@ table, in fF.
 Capacitor          tt      ss_cold  ss_hot  ff_hot
 =================  ======  =======  ======  ======
 C0 drawn           9.32    8.44     10.20   8.44
-C0 effective       10.09   9.21     10.97   9.21
+C0 effective       10.08   9.21     10.96   9.21
 C1 drawn           161.4   146.2    176.5   146.2
-C1 effective       190.1   174.9    205.3   175.0
-gain ratio         19.83   20.01    19.81   20.08
+C1 effective       191.2   176.0    206.4   176.1
+gain ratio         19.95   20.14    19.93   20.22
 =================  ======  =======  ======  ======
 
 The gain ratio is function_typ over low_gain from the channel testbench, so
@@ -1173,24 +1175,23 @@ testbench took 37.5. The rest, builds included, took 91.6 minutes, against
 -------------------------------------------
 
 The testbenches of the whole channel and the variant take IREF from
-``benches/iref_source.spice``, a reference of real compliance with the
-1 pF of a pin, except the powerup testbench, whose reference is ramped with
-VDD (``doc/failures.rst`` 10.4). ``make startup`` (outside CI)
-ramps VDD and VDDD over 1 us and runs each variant into the first frame's
-reset phase, at the four corners, once with the configuration's own
-time-step control (gear, reltol 1e-4) and once with the testbenches'
-settings added (xtrtol 7, reltol 1e-3). Under the configuration's own
-control all eight runs reached 4.2 us, with the reset strobe rising at
-3.70 us (cycle 16.5 of the first frame) as the timing table gives. Under
-the testbenches' settings seven did, and the variant at ss_cold stopped
-at 0.67 us with "Timestep too small" at node IREF (``doc/failures.rst``
-10.4). The quad and quad_cds testbenches, which use the same settings,
-ran through at ss_cold in CI. The levels at 4.2 us under the
-configuration's own control are listed in the following table, printed
+``benches/iref_source.spice``, a reference of real compliance with the 1 pF
+of a pin, except the powerup testbench, whose reference is ramped with VDD
+(``doc/failures.rst`` 10.4). ``make startup`` (outside CI) ramps VDD and
+VDDD over 1 us and runs each variant into the first frame's reset phase, at
+the four corners, once with the configuration's own time-step control (gear,
+reltol 1e-4) and once with the testbenches' settings added (xtrtol 7, reltol
+1e-3). Under the configuration's own control all eight runs reached 4.2 us,
+with the reset strobe rising at 3.70 us (cycle 16.5 of the first frame) as
+the timing table gives. Under the testbenches' settings seven did, and the
+variant at ss_cold stopped at 0.68 us with "Timestep too small" at node IREF
+(``doc/failures.rst`` 10.4). The quad and quad_cds testbenches, which use
+the same settings, ran through at ss_cold in CI. The levels at 4.2 us under
+the configuration's own control are listed in the following table, printed
 by ``signoff sim signoff/startup/startup.toml startup`` and ``signoff sim
-signoff/startup/quad_startup.toml quad_startup`` (``make startup``) with
-the cores extracted (channel 0 of the variant). The seven runs under the
-testbenches' settings agree with them to within 0.5 mV.
+signoff/startup/quad_startup.toml quad_startup`` (``make startup``) with the
+cores extracted (channel 0 of the variant), on the core with C2. The seven
+runs under the testbenches' settings agree with them to within 0.5 mV.
 
 ==============================  ======  =======  ======  ======
 Figure                          tt      ss_cold  ss_hot  ff_hot
@@ -1198,7 +1199,7 @@ Figure                          tt      ss_cold  ss_hot  ff_hot
 IREF (V), both variants         1.278   1.352    1.359   1.207
 DET less VREF (mV), channel     -0.9    -1.5     -1.3    -0.4
 OUT (V), channel                0.501   0.505    0.502   0.500
-SHO (V), channel                1.243   1.363    1.234   1.127
+SHO (V), channel                1.243   1.362    1.234   1.127
 supply current (mA), channel    1.53    1.49     1.54    1.57
 supply current (mA), variant    1.89    1.83     1.93    1.95
 ==============================  ======  =======  ======  ======
@@ -1432,9 +1433,9 @@ are listed in the following table.
 Row                  Limit             tt         ss_cold    ss_hot     ff_hot     Source          Bench
 ===================  ================  =========  =========  =========  =========  ==============  ============
 quad_function        at most 2 %       0.105      0.099      0.222      0.178      extracted core  quad
-quad_function_typ    12.8 to 17.6      15.56      17.15      14.29      16.99      extracted core  quad
-quad_inl             at most 1 %       0.024      0.029      0.019      0.034      extracted core  quad
-crosstalk            at most 1 mV      0.20       0.23       0.16       0.27       extracted core  quad
+quad_function_typ    12.8 to 17.6      15.57      17.16      14.29      17.00      extracted core  quad
+quad_inl             at most 1 %       0.025      0.029      0.020      0.034      extracted core  quad
+crosstalk            at most 1 mV      0.20       0.23       0.17       0.27       extracted core  quad
 quad_supply          at most 2.2 mA    1.87       1.82       1.89       1.91       extracted core  quad
 quad_settle          at most 60 ns     39.2       39.3       49.6       39.2       schematic       mux_step
 ===================  ================  =========  =========  =========  =========  ==============  ============
@@ -1477,9 +1478,9 @@ are listed in the following table.
 ===================  ================  =========  =========  =========  =========
 Row                  Limit             tt         ss_cold    ss_hot     ff_hot
 ===================  ================  =========  =========  =========  =========
-quad_over_range      within 2 mV       0.31       0.37       0.32       0.19
-quad_cds_function    at most 2 %       0.132      0.133      0.286      0.232
-quad_cds_dark        within 2 mV       0.007      0.003      0.007      0.013
+quad_over_range      within 2 mV       0.31       0.41       0.32       0.19
+quad_cds_function    at most 2 %       0.133      0.133      0.286      0.231
+quad_cds_dark        within 2 mV       0.007      0.003      0.007      0.014
 quad_cds_floor       at most 2 %       0.31       0.59       1.08       0.87
 ===================  ================  =========  =========  =========  =========
 
@@ -1488,7 +1489,7 @@ frame after it within 2 mV of its all-dark reading. The channel read right
 after the clipped one settles from the buffer's top rail within the read
 (``doc/failures.rst`` 10.5), and the reads of those frames are stepped at
 2 ns. At ss_cold all three dark channels of the over-range frame move
-together by about 0.37 mV, and the read after the clipped channel adds less
+together by about 0.40 mV, and the read after the clipped channel adds less
 than 0.01 mV to that.
 
 ``doc/plots/quad_reads.png`` shows the reset phase in which frame 6 of the
@@ -1540,13 +1541,18 @@ which the last fresh-clone CI missed by 56 s (section 14), and
 the variant's power-up at ss_cold under the testbenches' time-step
 settings (section 14.5).
 
+C2, which keeps the loop's margin in low gain, more than doubles the island
+at DET in low gain, so the model's low-gain noise floor at 10 us is 954 e-
+at tt and the low-gain dynamic range 64.2 dB (section 8.1, ``make
+records``). No row of the specification holds low-gain noise.
+
 GAIN's strobe follows its latch at cycle 0, the edge at which sample falls
 and the hold capacitor keeps the frame before. When GAIN changes, the gain
 switches move while that sample is taken: switching from low to high gain
 before frame 11 of the channel testbench moved the low-gain reading of
 frame 10 by -0.28 mV at tt, in a run before the OTA's present bias
 (``doc/failures.rst`` 2.5). The gain_change frame, whose gain strobe
-also moves at its sample edge, reads 0.21 to 0.23% off the high-gain line
+also moves at its sample edge, reads 0.20 to 0.22% off the high-gain line
 (section 6), which is likely the same disturbance, though the two were not
 separated by a run. The disturbance grows with the held level and is
 largest for a frame near full scale, so the frame read at a gain change is

@@ -557,7 +557,9 @@ node IREF at ss_cold, 0.67 us into the power-up, under the same settings
 (``make records``). Under trtol of 1 with reltol of 1e-3 it ran through in
 70 s of CPU time, and under trtol of 7 with the configuration's reltol of
 1e-4 in 81 s, against 49 s at tt before. It now keeps reltol at 1e-4, as
-the nint testbench does.
+the nint testbench does. ``make startup`` on the core with C2 again stopped
+the variant at ss_cold under the testbenches' settings, at 0.68 us at node
+IREF, and the other 15 runs reached the first frame's reset phase.
 
 In the fresh-clone CI on the same design the powerup testbench stopped at
 node IREF at ff_hot with VDD first, 1.48 us into the supply ramp, under
@@ -567,7 +569,9 @@ ngspice's own trtol of 1 for XSPICE circuits ran through at both, in 1.28
 times the CPU time at tt. The powerup testbench now keeps trtol at 1 with
 reltol of 1e-3, and ``signoff sim signoff/biaxel.toml powerup --corner
 tt,ss_cold,ss_hot,ff_hot`` ran all eight runs through, with powerup_order
-at 0.022% or less against 1%.
+at 0.022% or less against 1%. With C2 the schematic channel testbench ran
+through at ss_cold and still stopped at tt, at 4.23 us at node IREF
+(``signoff sim --schematic signoff/biaxel.toml channel``).
 
 10.5 Read after an over-range channel
 -------------------------------------

@@ -71,23 +71,23 @@ gives every corner.
 |---|---|---|---|---|---|
 | inl | at most 1 % | 0.029 % | ff_hot | extracted core | channel |
 | function | at most 2 % | 0.24 % | ss_hot | extracted core | channel |
-| function_typ | 12.8 to 17.6 uV/e- | 15.56 uV/e- | tt | extracted core | channel |
+| function_typ | 12.8 to 17.6 uV/e- | 15.57 uV/e- | tt | extracted core | channel |
 | supply_current | at most 1.7 mA | 1.54 mA | tt | extracted core | channel |
-| low_gain (project row) | 0.58 to 0.98 uV/e- | 0.721 uV/e- | ss_hot | extracted core | channel |
-| gain_change (project row) | at most 2 % | 0.23 % | tt | extracted core | channel |
+| low_gain (project row) | 0.58 to 0.98 uV/e- | 0.717 uV/e- | ss_hot | extracted core | channel |
+| gain_change (project row) | at most 2 % | 0.22 % | tt | extracted core | channel |
 | buffer_settle | at most 60 ns | 48.4 ns | ss_hot | schematic | buffer_step |
 | buffer_stability | at least 60 deg | 67.5 deg | ss_cold | schematic | buffer_loop |
 | ctia_stability | at least 60 deg | 68.7 deg | ss_cold | extracted core | ctia_loop |
 | detector_settle | at most 1.0 us | 0.47 us | ss_hot | extracted core | reset |
-| bias_error | within 2 mV, mean and 3 sigma | -0.18 to +0.17 mV | tt, 30 samples | extracted core | autozero |
-| noise | at most 250 e- (estimate) | 224 e- | ff_hot | extracted core | noise |
+| bias_error | within 2 mV, mean and 3 sigma | -0.14 to +0.14 mV | tt, 30 samples | extracted core | autozero |
+| noise | at most 250 e- (estimate) | 225 e- | ff_hot | extracted core | noise |
 | feedback_cap (project row) | 9.0 to 12.0 fF | 9.21 fF | ss_cold | extracted core | noise |
 | lvlshift_delay (project row) | at most 10 ns | 2.30 ns | ss_hot, 3.6 V | schematic | lvlshift |
 | bias_current (project row) | 9.5 to 10.5 uA | 10.09 uA | ff_hot | schematic | bias |
 | bias_compliance (project row, node at 0.7 V) | 9.5 to 10.5 uA | 9.95 uA | ss_hot | schematic | bias |
-| model_agreement | at most 3 % | 0.36 % | ss_cold | extracted core against the model | model |
+| model_agreement | at most 3 % | 0.37 % | ss_cold | extracted core against the model | model |
 | model_settle (project row) | at most 10 % | 7.6 % | ff_hot | model against its own transistor step | model |
-| model_gain (project row) | 12.8 to 17.6 uV/e- | 15.52 uV/e- | tt | model | model_blocks |
+| model_gain (project row) | 12.8 to 17.6 uV/e- | 15.53 uV/e- | tt | model | model_blocks |
 | logic_bench | 0 failures | 0 of 3,215,758 checks | tt (RTL) | Verilator | sequencer_bench |
 | logic_reset | 0 unknown outputs | 0 | tt (RTL) | Icarus | sequencer_reset |
 | logic_setup_slack | at least 0 ns | 28.89 ns | slow Liberty | routed, OpenSTA | sequencer_flow |
@@ -95,13 +95,13 @@ gives every corner.
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
 | logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
 | overload_recovery (project row) | at most 2 mV | 0.80 mV | ff_hot | extracted core | overload |
-| nint_change (project row) | at most 1 % | 0.0006 % | ss_cold | extracted core | nint |
+| nint_change (project row) | at most 1 % | 0.0008 % | ss_cold | extracted core | nint |
 | nint_clip (project row) | at most 1 mV | 0.0040 mV | ff_hot | extracted core | nint |
-| powerup_order (project row) | at most 1 % | 0.016 % | tt, both orders | extracted core | powerup |
+| powerup_order (project row) | at most 1 % | 0.022 % | ss_cold, both orders | extracted core | powerup |
 | cds_function (project row) | at most 2 % | 0.25 % | ss_hot | extracted core | channel |
-| cds_dark (project row) | within 2 mV | 0.041 mV | ff_hot | extracted core | channel |
+| cds_dark (project row) | within 2 mV | 0.046 mV | ff_hot | extracted core | channel |
 | cds_rejection (project row) | at most 2 % | 0.15 % | ff_hot | extracted core | channel |
-| cds_over_range (project row) | within 2 mV | 0.71 mV | ff_hot | extracted core | channel |
+| cds_over_range (project row) | within 2 mV | 0.69 mV | ff_hot | extracted core | channel |
 | cds_over_range_flags (project row) | 0 misjudged pairs | 0 | every corner | extracted core | channel |
 | cds_floor (project row) | at most 2 % | 1.30 % | ss_hot | extracted core | channel |
 | cds_noise (project row) | at most 150 e- (estimate) | 85 e- | ss_hot | extracted core | noise |
@@ -117,12 +117,12 @@ set by low gain with neither Ch nor C_rl on OUT, whose loop runs at 33 to
 45 MHz with C2 on DET.
 detector_settle covers high gain dark and at 1.2 nA and low gain at 12 and
 24 nA, each lit run read to the end of integration, where DET stays within
-0.80 mV of VREF (low gain at 24 nA, ss_hot). The stretch rows are missed:
-noise is 224 e- against 150 e-, CDS noise 85 e- against 65 e-, and buffer
-settling 48.4 ns against 40 ns. Bias error before auto-zero is -6.65 to
-+8.27 mV over the same samples. The bank's units are drawn smaller by what
-the extraction adds, so that the effective capacitances are 10.09 and
-200.2 fF at tt and the gain ratio is 19.83 (datasheet section 11.1). In CDS
+0.78 mV of VREF (low gain at 24 nA, ss_hot). The stretch rows are missed:
+noise is 225 e- against 150 e-, CDS noise 85 e- against 65 e-, and buffer
+settling 48.4 ns against 40 ns. Bias error before auto-zero is -5.88 to
++7.11 mV over the same samples. The bank's units are drawn smaller by what
+the extraction adds, so that the effective capacitances are 10.08 and
+201.3 fF at tt and the gain ratio is 19.95 (datasheet section 11.1). In CDS
 mode a pair whose signal conversion lies above VDD less 0.18 V is over range
 (datasheet section 6.1).
 
@@ -134,7 +134,7 @@ worst of the four channels, with the cores extracted.
 | Row | Limit | Figure | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
 | quad_function | at most 2 % | 0.22 % | ss_hot | extracted cores | quad |
-| quad_function_typ | 12.8 to 17.6 uV/e- | 15.56 uV/e- | tt | extracted cores | quad |
+| quad_function_typ | 12.8 to 17.6 uV/e- | 15.57 uV/e- | tt | extracted cores | quad |
 | quad_inl | at most 1 % | 0.034 % | ff_hot | extracted cores | quad |
 | crosstalk (project row) | at most 1 mV | 0.27 mV | ff_hot | extracted cores | quad |
 | quad_supply (project row) | at most 2.2 mA | 1.87 mA | tt | extracted cores | quad |
@@ -145,9 +145,9 @@ worst of the four channels, with the cores extracted.
 | logic_hold_slack | at least 0 ns | 0.10 ns | fast Liberty | routed, OpenSTA | sequencer_flow |
 | logic_route | 0 violations | 0 | | routed | sequencer_flow |
 | logic_rules (project row) | 0 violators | 0 | slow and fast Liberty | routed, OpenSTA | sequencer_flow |
-| quad_over_range (project row) | within 2 mV | 0.37 mV | ss_cold | extracted cores | quad_cds |
+| quad_over_range (project row) | within 2 mV | 0.41 mV | ss_cold | extracted cores | quad_cds |
 | quad_cds_function (project row) | at most 2 % | 0.29 % | ss_hot | extracted cores | quad_cds |
-| quad_cds_dark (project row) | within 2 mV | 0.013 mV | ff_hot | extracted cores | quad_cds |
+| quad_cds_dark (project row) | within 2 mV | 0.014 mV | ff_hot | extracted cores | quad_cds |
 | quad_cds_floor (project row) | at most 2 % | 1.08 % | ss_hot | extracted cores | quad_cds |
 
 VREF must come from a source of at most 300 ohm with 100 pF at the pins,
