@@ -222,7 +222,8 @@ behind. The follower runs at 10 uA so that it recharges SHO within about
 =============
 
 Every figure below was printed by ``signoff run signoff/biaxel.toml``, the
-sign-off that ``make test`` runs in CI, at the corner of its column. The
+sign-off that ``make test`` runs in CI, in the fresh-clone CI on 430cc0d
+(section 14), at the corner of its column. The
 source column says which netlist made it. "Extracted core" means that
 ctia_core was simulated from its extracted layout (capacitance only) and the
 read leg, buffer, bias cells and level shifters from their schematics. "Schematic" rows
@@ -924,22 +925,25 @@ measurements and the model, and then ``signoff run`` on the three
 configurations in ``signoff/`` side by side (``make signoff``), the
 variant's first because its quad and quad_cds testbenches are the longest
 runs. The cores are shared out: half to the variant, half and one more to
-the channel, and one to the drawn core (section 14.6). Each ended in
-SIGNOFF PASS: every row of sections 6, 6.1, 7.1, 9, 10 and 15 met, and
-every planted fault caught. A run of ``.ci/run`` in a fresh clone with an
-empty HOME, on e02afc3, took 30 min 56 s on 8 cores and 209.9 CPU minutes
-(user and system time as ``time`` printed them), against the
-specification's 30 minutes. The variant's rows took 27 min 53 s and its
-faults 2 min 19 s, and the channel's rows 24 min 59 s and faults 2 min 28 s.
-The same testbenches took 56 min 56 s and 393.5 CPU minutes in the
-fresh-clone CI on 5792aa7, on a slower machine, and the fresh-clone CI on
-8c640a8, before the change of section 6, took 23 min 48 s and 159.7 CPU
-minutes. The 30 minutes are therefore not shown met (``signoff/pending``
-lists it). Before the CDS mode, the fresh-clone CI on 8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the variant, the
-channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU minutes. The same
-sign-off on 6cfd92d, before the changes of section 14.1, took 35 min 15 s
-on 5 cores, and an earlier fresh-clone CI of 6cfd92d took 49 min 25 s on
-8 cores.
+the channel, and one to the drawn core (section 14.6). Each ended in SIGNOFF
+PASS: every row of sections 6, 6.1, 7.1, 9, 10 and 15 met, and every planted
+fault caught. A run of ``.ci/run`` in a fresh clone with an empty HOME, on
+430cc0d, took 28 min 53 s on 8 cores and 199.8 CPU minutes (user and system
+time as ``time`` printed them), against the specification's 30 minutes. The
+variant's rows took 25 min 55 s and its faults 2 min 32 s, and the channel's
+rows 24 min 30 s and faults 2 min 31 s. The fresh-clone CI on eff7a51, in
+which one powerup run stopped at node IREF (``doc/failures.rst`` 10.4), took
+28 min 58 s and 197.5 CPU minutes. Nearly the same testbenches took 30 min
+56 s and 209.9 CPU minutes in the fresh-clone CI on e02afc3 and 32 min 24 s
+on d2eb112, and 56 min 56 s and 393.5 CPU minutes on 5792aa7, on a slower
+machine. The fresh-clone CI on 8c640a8, before the change of section 6, took
+23 min 48 s and 159.7 CPU minutes. The 30 minutes are therefore not shown
+met with margin (``signoff/pending`` lists it). Before the CDS mode, the
+fresh-clone CI on 8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the
+variant, the channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU minutes.
+The same sign-off on 6cfd92d, before the changes of section 14.1, took 35
+min 15 s on 5 cores, and an earlier fresh-clone CI of 6cfd92d took 49 min 25
+s on 8 cores.
 
 The sign-off's own table labels every row of ``signoff/biaxel.toml`` "met
 on the schematic", although ctia_core is simulated from its extraction in
@@ -1270,9 +1274,9 @@ total                                                                393.5
 ==================================  ======  =======  ======  ======  ======
 
 On 2 cores of the same machine the sum would take about 200 minutes of
-wall time, past the 120 minutes that CI may take there. The 209.9 CPU
-minutes of the fresh-clone CI on e02afc3 (section 14) would take at least
-105 minutes on 2 cores as fast as that machine's, inside the 120 minutes
+wall time, past the 120 minutes that CI may take there. The 199.8 CPU
+minutes of the fresh-clone CI on 430cc0d (section 14) would take at least
+100 minutes on 2 cores as fast as that machine's, inside the 120 minutes
 with little to spare.
 On this machine the nint testbench took 6.8 CPU minutes at tt and ss_hot
 with the configuration's reltol, against 3.9 with reltol of 1e-3 in a CI
@@ -1418,7 +1422,7 @@ limit.
 ----------------
 
 Every figure below was printed by ``signoff run signoff/quad.toml`` in the
-fresh-clone CI on 5792aa7 (section 14), with the four cores extracted
+fresh-clone CI on 430cc0d (section 14), with the four cores extracted
 and the legs, buffer, bias cells and level shifters as schematics. The quad
 testbench (``benches/quad.spice``, high gain, NINT = 100) runs power-up, a
 discarded frame at NINT = 2, an all-dark frame, four frames that
@@ -1537,7 +1541,8 @@ CDS mode of both variants are built and signed off (sections 4.1, 6.1 and
 the drawn buffer, legs and bias cells with the variant's top-level layout.
 Review cases C4, D1 and D4 to D6 (``doc/design_review.rst``) are covered
 by it. It also lists two items that are not shown met: CI's 30 minutes,
-which the last fresh-clone CI missed by 56 s (section 14), and
+which the last fresh-clone CI kept by 67 s while earlier ones missed it by
+up to 2 min 24 s (section 14), and
 the variant's power-up at ss_cold under the testbenches' time-step
 settings (section 14.5).
 

@@ -29,7 +29,7 @@ mkdir -p "$WORK_HOME"
 "${flow[@]}" finish > "$log" 2>&1 || { tail -n 40 "$log" >&2; exit 1; }
 
 # ---------------------------------------------------------------- timing
-# Slack comes from a separate OpenSTA session on the final design, with the
+# Slack comes from a separate OpenSTA run on the final design, with the
 # flow's extracted parasitics, both corners' Liberty and flow/constraint.sdc.
 "${flow[@]}" run RUN_SCRIPT="$PWD/flow/slack.tcl" >> "$log" 2>&1 || { tail -n 40 "$log" >&2; exit 1; }
 

@@ -25,7 +25,7 @@ foreach corner $::env(CORNERS) {
 }
 
 # ---------------------------------------------------------------- slack
-# Written in one go at the end, so a failed session leaves no file.
+# Written in one go at the end, so a failed run leaves no file.
 set lines {}
 foreach corner $::env(CORNERS) {
     lappend lines "slack $corner setup [format %.4f [sta::worst_slack -corner $corner -max]]"

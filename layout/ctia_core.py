@@ -645,7 +645,7 @@ def draw_switches(d, x0=0.0, y0=0.0):
     # Taper capacitor
     # --------------------------------------------------------------------------
 
-    # The top plate reaches GRST through a TopMetal1 lead and a Metal5 island
+    # The top plate reaches GRST through a TopMetal1 strap and a Metal5 island
     # 0.6 um off the bottom plate. Its stack and the VSS one are the only
     # Metal4 in the region.
     cap = d.cmim(20.0, 11.6, 7, 7)
@@ -1093,7 +1093,7 @@ def draw_core(c):
     # ---------------------------------------------------------------- C2 and Y
     # C2 lies above the bank, 2.3 um clear of its OUT plates. Y rises on Metal4
     # in the gap left of the bank, away from DET and X, and reaches the top
-    # plate through a TopMetal1 lead over a Metal5 island. The bottom plate
+    # plate through a TopMetal1 strap over a Metal5 island. The bottom plate
     # meets the VREF line on Metal4 below the VDD rail.
     c2 = c.cmim(84.0, 46.0, 18.2, 18.2)
     y_sw = pin(sw_pins, "Y")

@@ -108,8 +108,9 @@ gives every corner.
 
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all five planted
 faults caught. CI runs it side by side with the variant's and the core's
-configurations, and its run in a fresh clone on e02afc3 took 30 min 56 s on 8
-cores and 209.9 minutes of CPU time, so CI's 30 minutes are not shown met
+configurations, and its run in a fresh clone on 430cc0d took 28 min 53 s on 8
+cores and 199.8 minutes of CPU time. Earlier runs of nearly the same benches
+took up to 32 min 24 s, so CI's 30 minutes are not shown met with margin
 (`signoff/pending`, datasheet section 14). The drawn core has its own
 configuration, `signoff/ctia_core.toml`, which judges DRC, LVS and
 ctia_stability on the core alone and ends in SIGNOFF PASS. ctia_stability is
