@@ -75,223 +75,77 @@ RHOLDD   det   vref   1e9 noisy=0
 RHOLDH   hold  vref   1e9 noisy=0
 
 .control
-* auto-zero before sample rises
-alterparam s_rst=0
-alterparam s_az=1
-alterparam s_clp=1
-alterparam s_load=1
-alterparam s_smp=0
-alterparam s_gain=0
-alterparam out_level=0
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_az = 0
-let phase_az = -180
-meas ac ugf_az when tmag=1
-meas ac phase_az find tphase when tmag=1
-let pm_az_deg = 180 + phase_az
-let ugf_az_mhz = ugf_az/1e6
-echo "pm_az_deg = $&pm_az_deg"
-echo "ugf_az_mhz = $&ugf_az_mhz"
-set pm_az = $&pm_az_deg
+* The loop states, one column each, in this order:
+*   az       auto-zero before sample rises
+*   azch     auto-zero with Ch
+*   reset    reset, high gain
+*   hg       high-gain integration
+*   bare     high gain with neither Ch nor C_rl: a CDS frame from the
+*            baseline sample at c = 8 until sample rises again, and every
+*            high-gain frame between cycle 0 and 0.5
+*   lg_load  low-gain integration before load falls at c = 4, and through
+*            short frames
+*   lg       low-gain integration
+*   lg_bare  low gain with neither Ch nor C_rl: every low-gain frame between
+*            cycle 0 and 0.5, and a low-gain CDS frame from the baseline
+*            sample until sample rises again
+compose rst_of   values 0 0 1 0   0   0   0   0
+compose az_of    values 1 1 0 0   0   0   0   0
+compose clp_of   values 1 1 0 0   0   0   0   0
+compose load_of  values 1 1 1 0   0   1   0   0
+compose smp_of   values 0 1 1 1   0   1   1   0
+compose gain_of  values 0 0 0 0   0   1   1   1
+compose level_of values 0 0 0 0.5 0.5 0.5 0.5 0.5
 
-* auto-zero with Ch
-alterparam s_rst=0
-alterparam s_az=1
-alterparam s_clp=1
-alterparam s_load=1
-alterparam s_smp=1
-alterparam s_gain=0
-alterparam out_level=0
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_azch = 0
-let phase_azch = -180
-meas ac ugf_azch when tmag=1
-meas ac phase_azch find tphase when tmag=1
-let pm_azch_deg = 180 + phase_azch
-let ugf_azch_mhz = ugf_azch/1e6
-echo "pm_azch_deg = $&pm_azch_deg"
-echo "ugf_azch_mhz = $&ugf_azch_mhz"
-set pm_azch = $&pm_azch_deg
-
-* power-up from zero in auto-zero with Ch
-tran 1n 1u uic
-meas tran powerup_out_v find v(out) at=1u
-
-* reset, high gain
-alterparam s_rst=1
-alterparam s_az=0
-alterparam s_clp=0
-alterparam s_load=1
-alterparam s_smp=1
-alterparam s_gain=0
-alterparam out_level=0
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_reset = 0
-let phase_reset = -180
-meas ac ugf_reset when tmag=1
-meas ac phase_reset find tphase when tmag=1
-let pm_reset_deg = 180 + phase_reset
-let ugf_reset_mhz = ugf_reset/1e6
-echo "pm_reset_deg = $&pm_reset_deg"
-echo "ugf_reset_mhz = $&ugf_reset_mhz"
-set pm_reset = $&pm_reset_deg
-
-* high-gain integration
-alterparam s_rst=0
-alterparam s_az=0
-alterparam s_clp=0
-alterparam s_load=0
-alterparam s_smp=1
-alterparam s_gain=0
-alterparam out_level=0.5
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_hg = 0
-let phase_hg = -180
-meas ac ugf_hg when tmag=1
-meas ac phase_hg find tphase when tmag=1
-let pm_hg_deg = 180 + phase_hg
-let ugf_hg_mhz = ugf_hg/1e6
-echo "pm_hg_deg = $&pm_hg_deg"
-echo "ugf_hg_mhz = $&ugf_hg_mhz"
-set pm_hg = $&pm_hg_deg
-
-* high-gain integration with neither Ch nor C_rl
-* In CDS mode OUT runs so from the baseline sample at c = 8 until sample rises
-* again, and every frame does between cycle 0 and 0.5.
-alterparam s_rst=0
-alterparam s_az=0
-alterparam s_clp=0
-alterparam s_load=0
-alterparam s_smp=0
-alterparam s_gain=0
-alterparam out_level=0.5
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_bare = 0
-let phase_bare = -180
-meas ac ugf_bare when tmag=1
-meas ac phase_bare find tphase when tmag=1
-let pm_bare_deg = 180 + phase_bare
-let ugf_bare_mhz = ugf_bare/1e6
-echo "pm_bare_deg = $&pm_bare_deg"
-echo "ugf_bare_mhz = $&ugf_bare_mhz"
-set pm_bare = $&pm_bare_deg
-
-* low-gain integration before load falls
-* Load falls at c = 4 of the count, and short frames keep C_rl on OUT throughout.
-alterparam s_rst=0
-alterparam s_az=0
-alterparam s_clp=0
-alterparam s_load=1
-alterparam s_smp=1
-alterparam s_gain=1
-alterparam out_level=0.5
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_lg_load = 0
-let phase_lg_load = -180
-meas ac ugf_lg_load when tmag=1
-meas ac phase_lg_load find tphase when tmag=1
-let pm_lg_load_deg = 180 + phase_lg_load
-let ugf_lg_load_mhz = ugf_lg_load/1e6
-echo "pm_lg_load_deg = $&pm_lg_load_deg"
-echo "ugf_lg_load_mhz = $&ugf_lg_load_mhz"
-set pm_lg_load = $&pm_lg_load_deg
-
-* low-gain integration
-alterparam s_rst=0
-alterparam s_az=0
-alterparam s_clp=0
-alterparam s_load=0
-alterparam s_smp=1
-alterparam s_gain=1
-alterparam out_level=0.5
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_lg = 0
-let phase_lg = -180
-meas ac ugf_lg when tmag=1
-meas ac phase_lg find tphase when tmag=1
-let pm_lg_deg = 180 + phase_lg
-let ugf_lg_mhz = ugf_lg/1e6
-echo "pm_lg_deg = $&pm_lg_deg"
-echo "ugf_lg_mhz = $&ugf_lg_mhz"
-set pm_lg = $&pm_lg_deg
-
-* low gain with neither Ch nor C_rl
-* Every low-gain frame runs so between cycle 0 and 0.5, and a low-gain CDS
-* frame from the baseline sample until sample rises again.
-alterparam s_rst=0
-alterparam s_az=0
-alterparam s_clp=0
-alterparam s_load=0
-alterparam s_smp=0
-alterparam s_gain=1
-alterparam out_level=0.5
-reset
-ac dec 40 10 1g
-let t = v(inm)/(v(vrefa)-v(inm))
-let tmag = abs(t)
-let tphase = 180/PI*cph(t)
-let ugf_lg_bare = 0
-let phase_lg_bare = -180
-meas ac ugf_lg_bare when tmag=1
-meas ac phase_lg_bare find tphase when tmag=1
-let pm_lg_bare_deg = 180 + phase_lg_bare
-let ugf_lg_bare_mhz = ugf_lg_bare/1e6
-echo "pm_lg_bare_deg = $&pm_lg_bare_deg"
-echo "ugf_lg_bare_mhz = $&ugf_lg_bare_mhz"
-set pm_lg_bare = $&pm_lg_bare_deg
-
-* least margin
-let pm_deg = $pm_az
-if $pm_azch < pm_deg
-  let pm_deg = $pm_azch
-end
-if $pm_reset < pm_deg
-  let pm_deg = $pm_reset
-end
-if $pm_hg < pm_deg
-  let pm_deg = $pm_hg
-end
-if $pm_lg_load < pm_deg
-  let pm_deg = $pm_lg_load
-end
-if $pm_lg < pm_deg
-  let pm_deg = $pm_lg
-end
-if $pm_bare < pm_deg
-  let pm_deg = $pm_bare
-end
-if $pm_lg_bare < pm_deg
-  let pm_deg = $pm_lg_bare
+* A failed measure keeps its old value, so each starts from a margin of 0.
+let k = 0
+let pm_deg = 360
+foreach state az azch reset hg bare lg_load lg lg_bare
+  let value = rst_of[k]
+  alterparam s_rst=$&value
+  let value = az_of[k]
+  alterparam s_az=$&value
+  let value = clp_of[k]
+  alterparam s_clp=$&value
+  let value = load_of[k]
+  alterparam s_load=$&value
+  let value = smp_of[k]
+  alterparam s_smp=$&value
+  let value = gain_of[k]
+  alterparam s_gain=$&value
+  let value = level_of[k]
+  alterparam out_level=$&value
+  reset
+  ac dec 40 10 1g
+  let t = v(inm)/(v(vrefa)-v(inm))
+  let tmag = abs(t)
+  let tphase = 180/PI*cph(t)
+  let ugf_{$state} = 0
+  let phase_{$state} = -180
+  meas ac ugf_{$state} when tmag=1
+  meas ac phase_{$state} find tphase when tmag=1
+  let ugf_mhz = ugf_{$state}/1e6
+  let pm = 180 + phase_{$state}
+  echo "pm_{$state}_deg = $&pm"
+  echo "ugf_{$state}_mhz = $&ugf_mhz"
+  if pm < pm_deg
+    let pm_deg = pm
+  end
+  let k = k + 1
 end
 echo "pm_deg = $&pm_deg"
+
+* power-up from zero in auto-zero with Ch
+alterparam s_rst=0
+alterparam s_az=1
+alterparam s_clp=1
+alterparam s_load=1
+alterparam s_smp=1
+alterparam s_gain=0
+alterparam out_level=0
+reset
+tran 1n 1u uic
+meas tran powerup_out_v find v(out) at=1u
 .endc
 
 .end

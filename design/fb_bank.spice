@@ -66,7 +66,10 @@ XSG      X    GAIN  DET  VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSGB     X    GAINB VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * Y is parked at VREF in high gain, so XSL holds no voltage and its junction
 * is all that DET carries of C2.
+* 2u as XSG: 4u gave a degree less margin, because the switch's resistance
+* in series with C2 lends phase near the crossover, and twice the junction
 XSL      Y    GAIN  DET  VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* minimum, because it only parks Y
 XSLB     Y    GAINB VREF VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends fb_bank

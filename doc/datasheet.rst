@@ -793,7 +793,8 @@ HOLD     5 fF        17.8 fF     6.5 fF of it is to SHO, which the follower boot
 
 Coupling from DET or INM to OUT adds to Cf. The extraction gives 0.66 fF
 from DET to OUT, most of it the fringe of the C0 units themselves, and
-0.043 fF from INM to OUT, so 0.71 fF is added against a budget of 1 fF.
+0.043 fF from INM to OUT, so 0.70 fF is added against a budget of 1 fF. Y's
+0.98 fF to OUT adds to Cf in low gain only, where Cf is 200 fF.
 ``doc/plots/ctia_core_layout.png``, made by ``layout/ctia_core_plot.py``
 (``make plots``), shows the drawn core.
 
