@@ -123,7 +123,7 @@ at 84 to 101 MHz, where the OTA's own poles left 41.7 to 43.3 degrees
 tt,ss_cold,ss_hot,ff_hot``, extracted core). ctia_loop measured the
 high-gain form of the state but not this one. It now measures both.
 
-The ways tried are listed below. Each was added by hand to the extracted
+The ways tried are listed below. Each was added to a copy of the extracted
 core's netlist of that run, and its figures are the state's least and
 largest margin over the four corners.
 
