@@ -934,19 +934,20 @@ time as ``time`` printed them), against the specification's 30 minutes. The
 variant's rows took 25 min 55 s and its faults 2 min 32 s, and the channel's
 rows 24 min 30 s and faults 2 min 31 s. The fresh-clone CI on eff7a51, in
 which one powerup run stopped at node IREF (``doc/failures.rst`` 10.4), took
-28 min 58 s and 197.5 CPU minutes, and the fresh-clone CIs on 4a5335a and
-c4c5f7e, whose figures equal those of 430cc0d, took 29 min 22 s and 30 min
-38 s, and 198.2 and 212.2 CPU minutes. Nearly the same testbenches took 30
-min 56 s and 209.9 CPU minutes in the fresh-clone CI on e02afc3 and 32 min
-24 s on d2eb112, and 56 min 56 s and 393.5 CPU minutes on 5792aa7, on a
-slower machine. The fresh-clone CI on 8c640a8, before the change of section
-6, took 23 min 48 s and 159.7 CPU minutes. The 30 minutes are therefore not
-shown met with margin (``signoff/pending`` lists it). Before the CDS mode,
-the fresh-clone CI on 8cb060c took 20 min 37 s and 141.8 CPU minutes. Before
-the variant, the channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU
-minutes. The same sign-off on 6cfd92d, before the changes of section 14.1,
-took 35 min 15 s on 5 cores, and an earlier fresh-clone CI of 6cfd92d took
-49 min 25 s on 8 cores.
+28 min 58 s and 197.5 CPU minutes, and the fresh-clone CIs on 4a5335a,
+c4c5f7e and df23e08, whose figures equal those of 430cc0d, took 29 min 22 s,
+30 min 38 s and 30 min 48 s, and 198.2, 212.2 and 218.0 CPU minutes. Nearly
+the same testbenches took 30 min 56 s and 209.9 CPU minutes in the
+fresh-clone CI on e02afc3 and 32 min 24 s on d2eb112, and 56 min 56 s and
+393.5 CPU minutes on 5792aa7, on a slower machine. The fresh-clone CI on
+8c640a8, before the change of section 6, took 23 min 48 s and 159.7 CPU
+minutes. The 30 minutes are therefore not shown met with margin
+(``signoff/pending`` lists it). Before the CDS mode, the fresh-clone CI on
+8cb060c took 20 min 37 s and 141.8 CPU minutes. Before the variant, the
+channel's CI on 62ea096 took 15 min 17 s and 96.4 CPU minutes. The same
+sign-off on 6cfd92d, before the changes of section 14.1, took 35 min 15 s on
+5 cores, and an earlier fresh-clone CI of 6cfd92d took 49 min 25 s on 8
+cores.
 
 The sign-off's own table labels every row of ``signoff/biaxel.toml`` "met
 on the schematic", although ctia_core is simulated from its extraction in
@@ -1545,7 +1546,7 @@ the drawn buffer, legs and bias cells with the variant's top-level layout.
 Review cases C4, D1 and D4 to D6 (``doc/design_review.rst``) are covered
 by it. It also lists two items that are not shown met: CI's 30 minutes,
 which fresh-clone CIs of the same testbenches kept by up to 67 s and
-missed by up to 38 s, and earlier ones missed by up to 2 min 24 s
+missed by up to 48 s, and earlier ones missed by up to 2 min 24 s
 (section 14), and
 the variant's power-up at ss_cold under the testbenches' time-step
 settings (section 14.5).

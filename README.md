@@ -109,9 +109,10 @@ gives every corner.
 `signoff run signoff/biaxel.toml` ends in SIGNOFF PASS, with all five planted
 faults caught. CI runs it side by side with the variant's and the core's
 configurations, and its run in a fresh clone on 430cc0d took 28 min 53 s on 8
-cores and 199.8 minutes of CPU time. Later runs of the same benches took up
-to 30 min 38 s, and earlier runs of nearly the same benches up to 32 min 24 s,
-so CI's 30 minutes are not shown met with margin
+cores and 199.8 minutes of CPU time. Runs of the same benches on 4a5335a,
+c4c5f7e and df23e08 took 29 min 22 s, 30 min 38 s and 30 min 48 s, and
+earlier runs of nearly the same benches up to 32 min 24 s, so CI's 30 minutes
+are not shown met with margin
 (`signoff/pending`, datasheet section 14). The drawn core has its own
 configuration, `signoff/ctia_core.toml`, which judges DRC, LVS and
 ctia_stability on the core alone and ends in SIGNOFF PASS. ctia_stability is
